@@ -28,6 +28,12 @@ RATIO_SHARE_MV = 0.5
 ERROR_SCALE_V = 0.75
 SIGMA_EPS_BUDGET = RATIO_SHARE_MV * 1e-3 / (3 * ERROR_SCALE_V)
 
+# Margin for the sign-off estimate of the gain sigma
+# A sigma from 40 mismatch samples has a standard error of sigma / sqrt(2 (40 - 1)), so the
+# predicted sigma is kept two standard errors under the budget.
+MISMATCH_SAMPLES = 40
+ESTIMATE_MARGIN = 1 + 2 / math.sqrt(2 * (MISMATCH_SAMPLES - 1))
+
 # Instrument
 NOISE_AF = 50.0
 NAVG = 10
@@ -135,6 +141,11 @@ class Sizing:
     unit_um: float
     n_units: int
     budget: float = SIGMA_EPS_BUDGET
+    margin: float = ESTIMATE_MARGIN
+
+    @property
+    def target(self):
+        return self.budget / self.margin
 
     @property
     def unit_area_um2(self):
@@ -312,11 +323,17 @@ def analyse(step_v, sizes, noise_af=NOISE_AF, navg=NAVG, seed=1):
 
 # Sizing
 
-def size_array(k_pair, unit_um, budget=SIGMA_EPS_BUDGET):
-    """Smallest count of square units with K_pair / sqrt(2 N A) within the budget."""
-    needed_area = k_pair ** 2 / (2 * budget ** 2)
+def size_array(k_pair, unit_um, budget=SIGMA_EPS_BUDGET, margin=ESTIMATE_MARGIN, even=True):
+    """Smallest count of square units with K_pair / sqrt(2 N A) within budget / margin."""
+    target = budget / margin
+    needed_area = k_pair ** 2 / (2 * target ** 2)
     n_units = max(1, math.ceil(needed_area / actual_area_um2(unit_um, unit_um) * (1 - 1e-12)))
-    return Sizing(k_pair, unit_um, n_units, budget)
+
+    # round up to an even count, so each capacitor splits into pairs placed point-symmetric
+    # about the centre of the common-centroid array
+    if even:
+        n_units += n_units % 2
+    return Sizing(k_pair, unit_um, n_units, budget, margin)
 
 
 def report_lines(fit, sizing):
@@ -337,6 +354,7 @@ def report_lines(fit, sizing):
         f"cf_pf = {1e12 * sizing.capacitance_f:.4f}",
         f"sigma_eps_pct = {100 * sizing.sigma_eps:.5f}",
         f"sigma_eps_budget_pct = {100 * sizing.budget:.5f}",
+        f"sigma_eps_target_pct = {100 * sizing.target:.5f}",
         f"ratio_error_3sigma_mv = {1e3 * sizing.ratio_error_3sigma_v:.4f}",
         f"ktc_noise_uv = {1e6 * sizing.ktc_noise_v:.2f}",
     ]
@@ -419,7 +437,7 @@ def fit_file(path, noise_af, navg, seed):
 def print_sizing(fit, unit_um):
     sizing = size_array(fit.k_pair, unit_um)
     progress(f"sizing {sizing.n_units} units of {unit_um:g} x {unit_um:g} um for sigma(eps) "
-             f"<= {100 * sizing.budget:.4f} %")
+             f"<= {100 * sizing.target:.4f} % (budget {100 * sizing.budget:.4f} % over {sizing.margin:.4f})")
     for line in report_lines(fit, sizing):
         print(line, flush=True)
 
@@ -458,7 +476,7 @@ def main(argv=None):
     run_parser.add_argument("--seed", type=int, default=1, help="seed of the models and of the instrument noise")
     fit_parser.add_argument("--seed", type=int, default=1, help="seed of the instrument noise")
     for command in (run_parser, fit_parser):
-        command.add_argument("--unit", type=float, default=10.0, help="side of the square unit (um)")
+        command.add_argument("--unit", type=float, default=11.0, help="side of the square unit (um)")
     for command in (run_parser, repeat_parser):
         command.add_argument("--section", default="tt_mm", help="model section of the kit")
         command.add_argument("--bench", type=Path, default=BENCH)

@@ -133,7 +133,7 @@ def test_file_without_readings_fails(tmp_path):
 # Sizing from the budget
 
 def test_sizing_known_answer():
-    sizing = pelgrom.size_array(KIT_K_PAIR, 10)
+    sizing = pelgrom.size_array(KIT_K_PAIR, 10, margin=1, even=False)
     assert sizing.n_units == 5
     assert 100 * sizing.sigma_eps == pytest.approx(0.0207, abs=0.00005)
     assert 1e3 * sizing.ratio_error_3sigma_v == pytest.approx(0.466, abs=0.0005)
@@ -147,7 +147,7 @@ def test_printed_sizing():
                                          KIT_K_PAIR / math.sqrt(pelgrom.actual_area_um2(side, side)), 0.0, 1)
                   for side in SIDES_UM]
     fit = pelgrom.fit_pelgrom(statistics)
-    lines = pelgrom.report_lines(fit, pelgrom.size_array(fit.k_pair, 10))
+    lines = pelgrom.report_lines(fit, pelgrom.size_array(fit.k_pair, 10, margin=1, even=False))
     values = dict(re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in lines)
     assert float(values["k_pair_pct_um"]) == pytest.approx(0.6647, abs=0.0001)
     assert float(values["k_unit_pct_um"]) == pytest.approx(0.47, abs=0.0001)
@@ -159,7 +159,7 @@ def test_printed_sizing():
 @pytest.mark.parametrize("k_values, counts", [((0.0063, 0.00645), (4, 5)), ((0.00645, 0.0063), (5, 4))])
 def test_smallest_count_meets_budget(k_values, counts):
     for k_pair, count in zip(k_values, counts):
-        sizing = pelgrom.size_array(k_pair, 10)
+        sizing = pelgrom.size_array(k_pair, 10, margin=1, even=False)
         assert sizing.n_units == count
         assert sizing.sigma_eps <= pelgrom.SIGMA_EPS_BUDGET
         assert pelgrom.Sizing(k_pair, 10, count - 1).sigma_eps > pelgrom.SIGMA_EPS_BUDGET
@@ -167,7 +167,41 @@ def test_smallest_count_meets_budget(k_values, counts):
 
 @pytest.mark.parametrize("unit_um, count", [(5, 17), (20, 2)])
 def test_count_follows_unit(unit_um, count):
-    assert pelgrom.size_array(KIT_K_PAIR, unit_um).n_units == count
+    assert pelgrom.size_array(KIT_K_PAIR, unit_um, margin=1, even=False).n_units == count
+
+
+# Margin for the 40-sample estimate
+
+def test_estimate_margin_known_answer():
+    assert pelgrom.ESTIMATE_MARGIN == pytest.approx(1 + 2 / math.sqrt(78), rel=1e-12)
+    assert pelgrom.ESTIMATE_MARGIN == pytest.approx(1.22646, abs=1e-5)
+    assert 100 * pelgrom.Sizing(KIT_K_PAIR, 11, 6).target == pytest.approx(0.01812, abs=0.00001)
+
+
+def test_sizing_with_margin_known_answer():
+    sizing = pelgrom.size_array(KIT_K_PAIR, 11)
+    assert sizing.n_units == 6
+    assert 100 * sizing.sigma_eps == pytest.approx(0.01721, abs=0.00001)
+    assert sizing.sigma_eps <= pelgrom.SIGMA_EPS_BUDGET / pelgrom.ESTIMATE_MARGIN
+    assert 1e12 * sizing.capacitance_f == pytest.approx(1.4918, abs=0.0001)
+    assert 1e3 * sizing.ratio_error_3sigma_v == pytest.approx(0.387, abs=0.001)
+    assert 1e6 * sizing.ktc_noise_v == pytest.approx(52.7, abs=0.1)
+
+
+@pytest.mark.parametrize("k_values, counts", [((0.0063, 0.0068), (5, 6)), ((0.0068, 0.0063), (6, 5))])
+def test_margin_sets_count(k_values, counts):
+    for k_pair, count in zip(k_values, counts):
+        sizing = pelgrom.size_array(k_pair, 11, even=False)
+        assert sizing.n_units == count
+        assert sizing.sigma_eps <= sizing.target
+        assert pelgrom.Sizing(k_pair, 11, count - 1).sigma_eps > sizing.target
+
+
+@pytest.mark.parametrize("unit_um, count", [(10, 8), (11, 6), (12, 6)])
+def test_count_rounds_up_to_even(unit_um, count):
+    sizing = pelgrom.size_array(KIT_K_PAIR, unit_um)
+    assert sizing.n_units == count
+    assert sizing.sigma_eps <= sizing.target
 
 
 # Bench and kit
