@@ -5,8 +5,8 @@
 
 * capacitances of the operating-point ties
 * Parameters stand bare in the expressions: a braced sum of them gave its last term alone here.
-.param sampling_cap = 1.03p
-.param feedback_cap = 1.03p
+.param sampling_cap = 1.49p
+.param feedback_cap = 1.49p
 .param summing_parasitic = 0.3p  $ input pair and wiring, from the feedback factor of 0.436 at 1 MHz
 
 * whole stage at vin = 0
