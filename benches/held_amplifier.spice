@@ -38,9 +38,8 @@ ramp_vinn amp_vinn_line amp_vinn 50
 bamp_high amp_high 0 v = {vdd} * v(amp_power)
 vamp_low amp_low 0 0
 
-* bias, copy of xbias and xspare
-xamp_bias amp_vdd 0 amp_ib1 amp_ib2 bias
-xamp_spare amp_ib2 amp_ib2 amp_vdd amp_vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ as xspare
+* bias, copy of xbias
+xamp_bias amp_vdd 0 amp_ib1 bias
 
 * core, copy of xcore with p1 low and p2 high
 * The sense inputs sit on the load side of the probes, so one probe a side breaks both loops.

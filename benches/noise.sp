@@ -21,10 +21,9 @@ rsample_vinn sample_vinn_line sample_vinn 50
 vsample_high sample_high 0 {vdd}
 vsample_low sample_low 0 0
 
-* bias and core in phi1, copy of xbias, xspare and xcore
+* bias and core in phi1, copy of xbias and xcore
 * The core is there for the summing nodes' real load: the input pair's gates and the off switches.
-xsample_bias sample_vdd 0 sample_ib1 sample_ib2 bias
-xsample_spare sample_ib2 sample_ib2 sample_vdd sample_vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ as xspare
+xsample_bias sample_vdd 0 sample_ib1 bias
 xsample_core sample_vdd 0 sample_sp sample_sn sample_bsp sample_bfp sample_bsn sample_bfn sample_outp sample_outn
 + sample_outp sample_outn sample_vcm sample_ib1 sample_high sample_low sample_low sample_high core
 

@@ -5,14 +5,13 @@ vramp vsupply 0 pwl(0 0 10u {vdd})
 rsupply vsupply vdd 0.5
 
 * bias under test
-xbias vdd 0 ib1 ib2 bias
+xbias vdd 0 ib1 bias
 
-* loads as in the stage: the OTA on ib1, the spare diode on ib2
+* load as in the stage: the OTA on ib1
 * The OTA's inputs sit at half the ramping supply, cmc on its own replica level, shorts closed.
 vsense ib1 ota_ib 0
 xota vdd 0 mid mid outp outn vbcm vbcm ota_ib vdd 0 ota
 bmid mid 0 v = v(vdd) / 2
-xspare ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 .save i(vsense) v(vdd)
 .tran 10n 20u

@@ -1,5 +1,5 @@
 * bias
-.subckt bias VDD VSS ib1 ib2
+.subckt bias VDD VSS ib1
 
 * beta multiplier core
 xm1 ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ unit device, moderate inversion
@@ -23,7 +23,6 @@ xsh ng sx VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.15 ad=0.15 ps=1.58 pd=
 
 * output sinks
 xm5 ib1 ng VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 1:1 copy of xm1
-xm6 ib2 ng VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 1:1 copy of xm1
 
 * wire loads
 cw_ng ng VSS 10f

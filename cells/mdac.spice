@@ -5,8 +5,7 @@
 xclk VDD VSS phi1 phi1e phi2 p1 p1b p1e p1eb p2 p2b clkbuf
 
 * bias
-xbias VDD VSS ib1 ib2 bias
-xspare ib2 ib2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ diode load keeps the spare output in saturation
+xbias VDD VSS ib1 bias
 
 * amplifier, CMFB and capacitors
 xcore VDD VSS sp sn bsp bfp bsn bfn voutp voutn voutp voutn vcm ib1 p1 p1b p2 p2b core
