@@ -48,6 +48,11 @@ bsample_error sample_error 0 v = (1 + summing_parasitic / (sampling_cap + feedba
 + * (v(sample_sp) - v(sample_sn))
 + - (v(sample_bsp) + v(sample_bfp) - v(sample_bsn) - v(sample_bfn)) / 2
 
+* voltage held across the next stage's sampling capacitors in the amplification phase
+* The next stage keeps only what passes its switches onto its capacitors, so the amplifier's noise is
+* read there. The figure includes the noise of the next stage's own switches.
+bamp_held amp_held 0 v = v(xamp_load.lbp) - v(xamp_load.ltp) - v(xamp_load.lbn) + v(xamp_load.ltn)
+
 .include benches/held_amplifier.control
 
 .control

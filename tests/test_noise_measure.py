@@ -11,20 +11,18 @@ KELVIN = 300.15
 
 
 def test_kt_over_c_parts(tmp_path):
-    print("10 pF on each amplifier output and 4 pF on the sampled node, each behind 1 kohm")
+    print("5 pF on the held node and 4 pF on the sampled node, each behind 1 kohm")
     figures = run_deck(tmp_path, """noise measurement on known RC networks
 vamp_vinp amp_source 0 dc 0 ac 0
-ramp_p amp_source amp_outp 1k
-camp_p amp_outp 0 10p
-ramp_n amp_outn 0 1k
-camp_n amp_outn 0 10p
+ramp amp_source amp_held 1k
+camp amp_held 0 5p
 vsample_vinp sample_source 0 dc 0 ac 1
 rsample sample_source sample_error 1k
 csample sample_error 0 4p
 .include $ROOT/benches/noise_measure.control
 .end
 """)
-    amplifier = math.sqrt(2 * BOLTZMANN * KELVIN / 10e-12) / 2 * 1e3
+    amplifier = math.sqrt(BOLTZMANN * KELVIN / 5e-12) / 2 * 1e3
     sampling = math.sqrt(BOLTZMANN * KELVIN / 4e-12) * 1e3
     print(f"expected {amplifier:.5f} mV and {sampling:.5f} mV")
     assert figures["amplifier_noise_mv"] == pytest.approx(amplifier, rel=5e-3)
