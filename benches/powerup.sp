@@ -1,0 +1,37 @@
+MDAC power-up from a dead supply with the clocks running
+.include benches/environment.spice
+.include cells/core.spice
+.include cells/switches.spice
+.include cells/mdac.spice
+
+* device under test
+xdut VDD 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 rst_n voutp voutn d1 d0 mdac
+
+* input alternating between mid-scale and +0.6 V, stepping in the previous phi2
+* Its common mode and swing follow the common-mode line, which ramps with the supply.
+vdiff vdiff 0 pulse(0 0.6 71n 1n 1n 99n 200n)
+binp vinp_source 0 v = v(vcm_line) * (1 + v(vdiff) / (2 * {vcm}))
+rinp vinp_source vinp 50
+binn vinn_source 0 v = v(vcm_line) * (1 - v(vdiff) / (2 * {vcm}))
+rinn vinn_source vinn 50
+
+.control
+save v(vdiff) v(voutp) v(voutn) v(d1) v(d0)
+
+* ramp the supply, references and common mode from zero over 10 us
+* The clocks and rst_n keep their full swing from the start, as an external clock source would.
+let ramp_end = 10u
+let vdd_level = @vsupply[dc]
+let vrefp_level = @vrefp_source[dc]
+let vrefn_level = @vrefn_source[dc]
+let vcm_level = @vcm_source[dc]
+alter @vsupply[pwl] = [ 0 0 10u $&vdd_level ]
+alter @vrefp_source[pwl] = [ 0 0 10u $&vrefp_level ]
+alter @vrefn_source[pwl] = [ 0 0 10u $&vrefn_level ]
+alter @vcm_source[pwl] = [ 0 0 10u $&vcm_level ]
+tran 0.5n 14u
+
+set periods = 140
+.endc
+.include benches/powerup_samples.control
+.end
