@@ -30,18 +30,21 @@ xmnc_n o1n vcn srcn VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 as=5.8 ad=5.8 ps
 * bottom sinks
 * Half of each sink is a fixed mirror, half is gated by both first-stage outputs.
 * The gated halves carry the differential signal equally on both sides and set the first-stage common mode.
+* A gm mismatch between the two sense devices on one sink is a random differential conductance at o1,
+* larger than the cascode's own, so it sets the spread of the OTA gain and of the stage gain with it.
+* Four times the area of 10/1 um halves that spread at the same current density.
 xmfix_p srcp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 as=5.8 ad=5.8 ps=25.74 pd=25.74  $ 2.5 units, 50 uA
 xmfix_n srcn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 as=5.8 ad=5.8 ps=25.74 pd=25.74  $ matched to xmfix_p
-xmsen_pp srcp o1p VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 as=2.9 ad=2.9 ps=10.58 pd=10.58  $ 25 uA, area for 0.5 mV input-referred offset
-xmsen_pn srcp o1n VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 as=2.9 ad=2.9 ps=10.58 pd=10.58  $ matched common-mode sense device
-xmsen_np srcn o1p VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 as=2.9 ad=2.9 ps=10.58 pd=10.58  $ matched common-mode sense device
-xmsen_nn srcn o1n VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 as=2.9 ad=2.9 ps=10.58 pd=10.58  $ matched common-mode sense device
+xmsen_pp srcp o1p VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 as=5.8 ad=5.8 ps=21.16 pd=21.16  $ 25 uA, area for the random first-stage gain, see below
+xmsen_pn srcp o1n VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 as=5.8 ad=5.8 ps=21.16 pd=21.16  $ matched common-mode sense device
+xmsen_np srcn o1p VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 as=5.8 ad=5.8 ps=21.16 pd=21.16  $ matched common-mode sense device
+xmsen_nn srcn o1n VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 as=5.8 ad=5.8 ps=21.16 pd=21.16  $ matched common-mode sense device
 
 * second stage
 * Each load is split: a long low-threshold quarter held by the replica level vbld, and a short part on cmc.
 * The short part keeps the gate capacitance on cmc near that of the sense and refresh capacitors, which
 * then pass about 40 % of an output common-mode step to cmc. One inversion keeps the cmc loop negative.
-xmdrv_p outn o1p VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32 as=46.4 ad=46.4 ps=169.3 pd=169.3  $ 0.6 mA and 7 mS at tt
+xmdrv_p outn o1p VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32 as=46.4 ad=46.4 ps=169.3 pd=169.3  $ 0.5 mA and 7.4 mS at tt
 xmdrv_n outp o1n VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32 as=46.4 ad=46.4 ps=169.3 pd=169.3  $ matched to xmdrv_p
 xmld_p outp vbld VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 as=23.2 ad=23.2 ps=84.64 pd=84.64  $ a quarter of the current, 0.2 V saturation voltage at ss_cold
 xmld_n outn vbld VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 as=23.2 ad=23.2 ps=84.64 pd=84.64  $ matched to xmld_p
@@ -49,8 +52,8 @@ xmcm_p outp cmc VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=30 as=34.8 ad=34.
 xmcm_n outn cmc VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=30 as=34.8 ad=34.8 ps=128.7 pd=128.7  $ matched to xmcm_p
 
 * Miller compensation with nulling resistors
-xrz_p o1n zp VSS sky130_fd_pr__res_high_po w=1.41 l=2  $ 0.75 kohm, left-half-plane zero near the loop crossover
-xrz_n o1p zn VSS sky130_fd_pr__res_high_po w=1.41 l=2  $ matched to xrz_p
+xrz_p o1n zp VSS sky130_fd_pr__res_high_po w=1.41 l=4  $ 1.5 kohm, left-half-plane zero near the loop crossover
+xrz_n o1p zn VSS sky130_fd_pr__res_high_po w=1.41 l=4  $ matched to xrz_p
 xcc_p0 zp outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ two halves of 1.05 pF, 70 MHz loop crossover at ss_hot
 xcc_p1 zp outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ second half of xcc_p0
 xcc_n0 zn outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ matched to xcc_p0
@@ -70,7 +73,7 @@ xmrtop xr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=2 nf=6 as=8.7 ad=8.7 ps=31.
 xmrtail xr vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ twentieth of the tail, one input device's share
 xmrcas xr vcn sr VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ tenth of xmnc_p
 xmrfix sr vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ tenth of xmfix_p
-xmrsen sr xr VSS VSS sky130_fd_pr__nfet_01v8 w=2.15 l=1 nf=1 as=0.6235 ad=0.6235 ps=4.88 pd=4.88  $ tenth of the sense pair, widened for the narrow-finger threshold
+xmrsen sr xr VSS VSS sky130_fd_pr__nfet_01v8 w=4.3 l=2 nf=1 as=1.247 ad=1.247 ps=9.18 pd=9.18  $ tenth of the sense pair, widened for the narrow-finger threshold
 xmrdrv vbld xr VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58  $ 1/32 of xmdrv_p
 xmrld vbld vbld VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 as=2.9 ad=2.9 ps=10.58 pd=10.58  $ 1/8 of xmld_p for the whole replica current
 xmrdrc vbcm xr VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=0.5 nf=1 as=1.537 ad=1.537 ps=11.18 pd=11.18  $ 1/32 of xmdrv_p, widened for its low drain voltage

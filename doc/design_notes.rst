@@ -47,6 +47,19 @@ Weak common-mode loop
    fixed replica level (vbld) and three quarters on a 120/0.5 um device gated by cmc. The CM loop
    gain is now 16 to 29 dB (loop bench, every corner).
 
+Gain spread from the first stage's local common-mode sense
+   Over 40 samples the stage gain spread was 0.0121 %, against 0.0086 % predicted from the
+   capacitors alone (mismatch bench, tt). Sixteen of the samples, rerun with the capacitances and
+   the summing-node voltages printed, showed that the rest follows the summing-node difference,
+   that is the OTA's gain: a gm mismatch between the two sense devices on one first-stage sink is
+   a random differential conductance at o1, larger than the cascode's own, so the OTA gain scattered
+   about its nominal value by more than its own size. The sense devices are now 20/2 um instead of
+   10/1 um, which halved the scatter of the summing-node difference, and the gain spread over 40
+   samples is 0.0109 %. The extra gate capacitance on o1 cost 8 deg of phase margin, which a
+   1.5 kohm nulling resistor (from 0.75 kohm) gave back (loop bench: 72.1 deg at ff_cold). The
+   longer sense devices sit at a lower gate voltage, so the drivers now carry 0.49 mA instead of
+   0.72 mA at tt and the stage takes 3.0 mW.
+
 Short low-threshold PMOS as the cmc device
    At l = 0.35 um the low-threshold PMOS has about 0.5 /V of gds/Id, which would have cut the
    output resistance and A0. The cmc device is a regular pfet_01v8 at l = 0.5 um, with a replica of
@@ -95,6 +108,16 @@ Comparator and ladder
    The SR latch's NAND gates hung directly on the StrongARM outputs, and the latch's state changed
    the load on one side. Identical inverters now buffer both outputs, with a NOR latch and the
    decided NOR behind them. The error dropped to 0.1 mV with stiff thresholds.
+
+Decided flag ahead of the SR latch
+   The decided flag was a NOR of the buffered StrongARM outputs, so it rose as soon as they split,
+   while the SR latch behind them still held the last cycle's D. When a comparator decides after
+   phi2 has risen, the selects then race the latch. In a shortened copy of the residue bench on
+   that comparator, the stale D = -1 level cleared only 0 to 22 ps before both comparators counted
+   as decided (tt, ff_cold and ss_cold). The flag is now an and-or-invert of (sp and qb) or
+   (sn and q), which rises only once the latch agrees, and the margin is 0.21 ns at tt (residue
+   bench, ``select_margin_ns``). The comparator's decision time grew by two gate delays, to
+   0.95 ns at ss_hot (comparator bench).
 
 Kickback memory in the ladder
    Kickback into the 150 kohm ladder taps leaves 1.5 to 4.6 mV of systematic threshold error and
