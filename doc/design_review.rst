@@ -160,3 +160,77 @@ plan. They are kept here with the run that now covers them.
      - The core brings out the CMFB sense inputs (sensep, sensen), joined to the outputs in the
        stage, so one probe a side breaks both loops.
      - loop bench
+
+Review of the first cut
+-----------------------
+
+The first whole stage was reviewed by reading its netlists and waveforms and by running it with
+inputs of its own. The cases below changed the design or its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The gain sigma met its 0.0125 % budget row at 0.01247 %. A sigma from 40 samples has a
+       standard error of about 11 %, so any change of the netlist drew again and failed the row
+       about half the time.
+     - serious
+     - The sizing targets a predicted sigma of at most the budget divided by 1 + 2 / sqrt(78)
+       (0.815 of it): six 11 x 11 um units a capacitor, 1.49 pF, an even count so that each
+       capacitor is point-symmetric about the array's centre. The resized stage then showed
+       0.0121 % against 0.0086 % predicted for the capacitors, the rest from the OTA's gain
+       spread (see the design notes), so the first stage's common-mode sense devices were
+       enlarged from 10/1 to 20/2 um: 0.0109 %.
+     - known-answer tests of the margin and the sizing in ``tests/test_pelgrom.py``; mismatch
+       bench, 40 samples, ``gain_sigma_budget``
+   * - F2
+     - A comparator that decides after phi2 has risen raised its decided flag as soon as its
+       StrongARM outputs split, while its SR latch still held the last cycle's D. In a shortened
+       copy of the residue bench (two levels, the earlier comparator) the stale D = -1 level
+       cleared 0, 8 and 22 ps before both comparators counted as decided at tt, ff_cold and
+       ss_cold, so the stale select was one gate delay from showing.
+     - moderate
+     - The decided flag is an and-or-invert of (sp and qb) or (sn and q), so it rises only once
+       the SR latch agrees with the StrongARM outputs.
+     - residue bench, last level (rst_n released 1.5 ns after phi2 rises): rows
+       ``late_decision``, ``stale_select`` and ``select_margin``, with that level's residue
+       and held residue inside the residue rows
+   * - F3
+     - Start-up was shown for the bias alone. The CMFB's clamps and the first decisions had never
+       run from a dead supply.
+     - moderate
+     - New bench: the whole stage from a 10 us ramp of the supply, references and common mode,
+       with the clocks and rst_n at full swing from the start.
+     - powerup bench, row ``powerup`` (settled within 2 us of the ramp's end)
+   * - F4
+     - Every bench held the input still through phi1, so the level-dependent delay of the CMOS
+       input switches was never seen.
+     - serious
+     - See the tracking row and the input switches below.
+     - tracking bench, row ``tracking``
+   * - F5
+     - The amplification phase's noise was integrated at the OTA outputs to 10 GHz, where the
+       next stage keeps only what passes its switches onto its capacitors.
+     - moderate
+     - The noise is read as the differential voltage across the next stage's sampling
+       capacitors (which adds that stage's own switch noise), and the phi1 sampled noise is added
+       as before. It stays an estimate.
+     - noise bench, stretch row ``noise``
+   * - F6
+     - A spare bias output fed a diode that burned 36 uW for nothing.
+     - minor
+     - The output and its diode are removed.
+     - startup, residue and power figures
+   * - F7
+     - The corners never crossed: slow and cold at the high supply, fast and hot at the low
+       supply, and the passives at the opposite corner to the transistors.
+     - moderate
+     - ``make crossing`` runs the residue, loop, startup and power-up benches there. The figures
+       are in the design notes.
+     - ``make crossing``, outside CI
