@@ -3,7 +3,7 @@
 CONFIG := signoff/mazstage.toml
 PYTHON ?= python3
 
-.PHONY: residue test pytest signoff sizing sizing-repeat plots pending clean
+.PHONY: residue test pytest signoff sizing sizing-repeat plots pending crossing clean
 
 # residue bench at the typical corner
 residue:
@@ -47,6 +47,13 @@ plots:
 	  cp build/signoff/mazstage.sim.residue/spec/residue/$$corner/residue_samples.txt build/plots/residue_$$corner.txt; \
 	done
 	$(PYTHON) -m mazstage.plots $(foreach corner,$(CORNERS),$(corner)=build/plots/residue_$(corner).txt) --output doc/residue_error.png
+
+# crossing corners, outside sign-off: figures go to build/crossing/BENCH/spec/table.md
+CROSSING := ss_cold_high_supply,ff_hot_low_supply,ss_passives_low,ff_passives_high
+crossing:
+	for bench in residue loop startup powerup; do \
+	  signoff sim crossing/crossing.toml $$bench --corner $(CROSSING) --samples 0 --out build/crossing/$$bench || exit 1; \
+	done
 
 clean:
 	rm -rf build

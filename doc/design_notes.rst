@@ -178,3 +178,77 @@ Readout amplifier stalled the transient
 Loop bench operating point failed at ss_cold
    The whole stage's phi2 state, with floating summing nodes, made the operating point fail. The
    whole stage is switched to its phi1 state for the analyses, and only the held copy is analysed.
+
+Crossing corners
+----------------
+
+``make crossing`` runs the residue, loop, startup and power-up benches at four corners that the
+specification's ranges allow but the sign-off corners do not cross, on the schematics (run on the
+design of this commit's parent, before the core was drawn). The corners are ss at -40 C and 1.89 V
+with the passives high, ff at 95 C and 1.71 V with the passives low, ss at 95 C and 1.71 V with the
+passives low, and ff at -40 C and 1.89 V with the passives high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, cold, 1.89 V
+     - ff, hot, 1.71 V
+     - ss, passives low
+     - ff, passives high
+   * - residue error (mV)
+     - 0.167
+     - 0.200
+     - 0.186
+     - 0.136
+   * - held residue (mV)
+     - 0.166
+     - 0.164
+     - 0.172
+     - 0.140
+   * - select margin (ns)
+     - 0.22
+     - 0.20
+     - 0.27
+     - 0.17
+   * - power (mW)
+     - 2.02
+     - 4.40
+     - 4.12
+     - 2.25
+   * - loop phase margin (deg)
+     - 83.0
+     - 75.4
+     - 78.4
+     - 81.3
+   * - DC loop gain (dB)
+     - 97.8
+     - 80.2
+     - 88.3
+     - 93.6
+   * - output common mode (V)
+     - 0.908
+     - 0.873
+     - 0.888
+     - 0.889
+   * - bias start-up (us)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - power-up settled (us)
+     - 0.10
+     - never (4.0)
+     - 0.10
+     - 0.10
+
+Every row holds at the crossings but the power-up row at ff, hot and 1.71 V. There the stage
+converts from the first period after the ramp (the residue of the known level is within 0.1 mV),
+but the output common mode sits 27 to 30 mV below vcm, outside the 20 mV that the power-up figure
+allows. The switched-capacitor CMFB puts the output common mode at vcm plus the error of its vbcm
+replica, and the replica's driver and cmc copies work at drain voltages of about 0.5 V where the
+output devices see 0.9 V, so their channel-length modulation differs with the corner. The same
+crossing read 0.870 V with the earlier sense devices, so the error is the replica's. It is listed
+and not mended. The residue error (0.200 mV), the power (4.40 mW) and the DC loop gain (80.2 dB)
+at ff, hot and 1.71 V are also worse than at any of the four sign-off corners, with all three
+still inside their limits.
