@@ -1,0 +1,38 @@
+MDAC tracking a full-scale sine near half the sample rate
+.include benches/environment.spice
+.include cells/core.spice
+.include cells/switches.spice
+.include cells/mdac.spice
+
+* device under test
+xdut VDD 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 rst_n voutp voutn d1 d0 mdac
+
+* coherent sine, 15 periods over 32 samples after a lead-in of three clock periods
+.param cycles = 15
+.param count = 32
+.param lead = 3
+.param amplitude = 0.98
+.param phase = 0
+.param fin = {fs * cycles / count}
+.csparam cycles = {cycles}
+.csparam count = {count}
+.csparam lead = {lead}
+.csparam amplitude = {amplitude}
+.csparam phase = {phase}
+.csparam fin = {fin}
+.csparam period = {1 / fs}
+vdiff vdiff 0 sin(0 {amplitude} {fin} 0 0 {phase})
+
+* input through 50 ohm a side
+binp vinp_source 0 v = {vcm} + v(vdiff)/2
+rinp vinp_source vinp 50
+binn vinn_source 0 v = {vcm} - v(vdiff)/2
+rinn vinn_source vinn 50
+
+.control
+save v(vdiff) v(voutp) v(voutn) v(d1) v(d0) v(phi1e) v(phi2)
+let stop = (lead + count) * period + 1e-9
+tran 0.5n $&stop
+.endc
+.include benches/tracking_samples.control
+.end
