@@ -3,14 +3,18 @@
 + p1 p1b p1e p1eb p2 p2b selp selpb selz selzb seln selnb
 
 * input sampling on the bottom plates
-xsinsp vinp bsp p1 p1b VDD VSS tgate_lvt wn=6 wp=12  $ 1.4 kohm at ss_cold mid-rail, 1.5 ns with 1 pF
-xsinfp vinp bfp p1 p1b VDD VSS tgate_lvt wn=6 wp=12  $ as xsinsp
-xsinsn vinn bsn p1 p1b VDD VSS tgate_lvt wn=6 wp=12  $ as xsinsp
-xsinfn vinn bfn p1 p1b VDD VSS tgate_lvt wn=6 wp=12  $ as xsinsp
+* Bootstrapped switches hold their gate drive as the input moves, so the tracking delay does not
+* change with the level and a fast input is sampled without distortion.
+xsinsp VDD VSS vinp bsp p1b bootstrap
+xsinfp VDD VSS vinp bfp p1b bootstrap
+xsinsn VDD VSS vinn bsn p1b bootstrap
+xsinfn VDD VSS vinn bfn p1b bootstrap
 
 * summing nodes to vcm, opened first by p1e
-xsump sp vcm p1e p1eb VDD VSS tgate_lvt wn=12 wp=24  $ 0.7 kohm at ss_cold mid-rail, 1.5 ns with 2.2 pF
-xsumn sn vcm p1e p1eb VDD VSS tgate_lvt wn=12 wp=24  $ as xsump
+* A CMOS gate at mid-rail is at its weakest, about 0.6 kohm at ss_cold, which with the 3 pF on each
+* summing node would attenuate a 4.7 MHz input by 3 mV, so these switches are bootstrapped too.
+xsump VDD VSS vcm sp p1eb bootstrap
+xsumn VDD VSS vcm sn p1eb bootstrap
 
 * feedback capacitors to the outputs
 xfbp bfp outp p2 p2b VDD VSS tgate_lvt wn=20 wp=40  $ 0.4 kohm across the output swing, inside the loop
