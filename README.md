@@ -50,6 +50,7 @@ comparators have decided.
 | `caparray` | Cs+, Cf+, Cs- and Cf-, each five 10 x 10 um `cap_mim_m3_1` units, and a ring of 22 dummies |
 | `core` | ota, cmfb and caparray, the block to be drawn; its CMFB sense inputs are pins of their own |
 | `switches` | input, summing-node, feedback and reference switches |
+| `bootstrap` | NMOS sampling switch whose gate is held about 0.9 VDD above its input by a 0.42 pF MIM boost capacitor, used for the input and summing-node switches |
 | `tgate`, `tgate_lvt` | CMOS transmission gates sized by parameters |
 | `comparator` | StrongARM with a signal pair and a threshold pair, SR latch and a decided output |
 | `ladder` | res_high_po string of about 0.7 Mohm with taps at 1.025 and 0.775 V |
