@@ -6,7 +6,7 @@
 * No two terminals of any device here are more than the 1.95 V rating of the 1.8 V devices apart for
 * longer than an edge, at ff_cold and 1.89 V too: the bootstrap bench reads every pair of them. The
 * main switch's gate stands up to 3 V above the substrate, but that falls across its inverted channel.
-xmain in gate out VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58  $ 72 to 88 ohm over the input range, a small share of the tracking constant
+xmain in gate out VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58  $ 57 ohm at ff_cold to 133 ohm at ss_hot, within 6 % over the input range
 
 * local clock order
 * late follows ckb by one gate and held by two. At turn-off the boost plate falls and the pass
