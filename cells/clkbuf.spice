@@ -4,14 +4,14 @@
 * phi1 drives: input switches, OTA shorts, CMFB (about 70 fF true, 200 fF complement)
 xa1 VDD VSS phi1 p1i1 inv_drive wn=1 wp=2  $ first stage, light load on the phi1 line
 xa2 VDD VSS p1i1 p1i2 inv_drive wn=3 wp=6  $ taper of three
-xa3 VDD VSS p1i2 p1b inv_drive wn=10 wp=20  $ 0.3 ns into the input switches' PMOS gates
+xa3 VDD VSS p1i2 p1b inv_drive wn=10 wp=20  $ drives the four bootstrapped input switches' clock inputs
 xa4 VDD VSS phi1 p1t1 inv_drive wn=1.5 wp=3  $ first stage, light load on the phi1 line
 xa5 VDD VSS p1t1 p1 inv_drive wn=5 wp=10  $ NMOS gates, a third of the complement's load
 
 * phi1e drives: summing-node switches and the comparator clock gate
 xb1 VDD VSS phi1e p1ei1 inv_drive wn=1 wp=2  $ first stage, light load on the phi1e line
 xb2 VDD VSS p1ei1 p1ei2 inv_drive wn=2 wp=4  $ taper of two
-xb3 VDD VSS p1ei2 p1eb inv_drive wn=4 wp=8  $ summing-node switches' PMOS gates, about 60 fF
+xb3 VDD VSS p1ei2 p1eb inv_drive wn=4 wp=8  $ drives the two bootstrapped summing-node switches' clock inputs
 xb4 VDD VSS phi1e p1et1 inv_drive wn=1 wp=2  $ first stage, light load on the phi1e line
 xb5 VDD VSS p1et1 p1e inv_drive wn=3 wp=6  $ summing-node NMOS gates and the comparator clock gate
 

@@ -154,6 +154,22 @@ Next stage sampling too early
    the next stage never held. The copy now samples as phi2 falls, as a copy of this stage's timing
    would, and its comparators latch on the same edge.
 
+Moving input missed the residue limit
+   A full-scale 4.7 MHz sine missed the residue limit at every corner, by most at ss_cold
+   (39.7 mV, tracking bench). The CMOS input and summing-node switches peak in resistance at
+   mid-rail, so the tracking delay changed with the level, and its 1.3 to 3.3 ns time constant
+   also attenuated the input. Bootstrapped NMOS switches with a 0.42 pF boost capacitor hold the
+   gate drive near 0.9 VDD above the input and cut the constant to 0.2 to 0.6 ns. The tracking
+   error is now 0.09 to 0.59 mV (tracking bench, every corner). The summing-node switches had to
+   be bootstrapped too: a CMOS gate of about 0.6 kohm at ss_cold with 3 pF on each summing node
+   alone attenuates the input by about 3 mV.
+
+Overshoot on the logic edges
+   At 1.89 V every logic edge, the clock buffers' own included, overshoots past the 1.95 V rating
+   for a few tens of picoseconds (2.13 V peak at ff_cold, bootstrap bench ``peak_mv``). The
+   bootstrap bench therefore judges each device by the highest voltage that it holds for at least
+   0.1 ns, and prints the raw peak beside it.
+
 Staircase one period late
    A first run of the residue bench on behavioural stand-ins showed every level sampled one
    period after its step. The steps now come 30 ns before the sampling phase of their own period.

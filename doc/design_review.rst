@@ -212,8 +212,11 @@ inputs of its own. The cases below changed the design or its benches.
      - Every bench held the input still through phi1, so the level-dependent delay of the CMOS
        input switches was never seen.
      - serious
-     - See the tracking row and the input switches below.
-     - tracking bench, row ``tracking``
+     - A full-scale sine at 15/32 of fs missed by 3.4 to 39.7 mV (ss_cold) with the CMOS
+       switches, whose resistance peaks at mid-rail. The input and summing-node switches are now
+       bootstrapped NMOS switches with a 0.42 pF MIM boost capacitor, 0.09 to 0.59 mV.
+     - tracking bench, row ``tracking``, every corner; bootstrap bench, rows ``switch_stress`` and
+       ``switch_forward_bulk``
    * - F5
      - The amplification phase's noise was integrated at the OTA outputs to 10 GHz, where the
        next stage keeps only what passes its switches onto its capacitors.
