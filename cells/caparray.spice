@@ -60,11 +60,4 @@ xdummy22 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ same unit as the active
 xdummy23 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ same unit as the active ones
 xdummy24 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ same unit as the active ones
 
-* wire loads
-cw_sp sp VSS 10f  $ summing-node bus on the top plates
-cw_sn sn VSS 10f
-cw_bsp bsp VSS 30f  $ metal 3 bottom plates over substrate, about 5 fF a unit with the bus
-cw_bfp bfp VSS 30f
-cw_bsn bsn VSS 30f
-cw_bfn bfn VSS 30f
 .ends caparray

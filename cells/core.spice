@@ -13,8 +13,4 @@ xcmfb VDD VSS sensep sensen cmc vcm vbcm p1 p1b p2 p2b cmfb
 * capacitor array
 xcap sp sn bsp bfp bsn bfn VSS caparray
 
-* wire loads
-cw_outp outp VSS 20f  $ output bus to the feedback switches and the pins
-cw_outn outn VSS 20f
-cw_cmc cmc VSS 5f
 .ends core

@@ -1,0 +1,222 @@
+# MDAC core layout
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root layout amplifier.tcl]
+file mkdir [file join $root build layout]
+cd [file join $root build layout]
+
+# unit pitch and array map
+# Rows run south to north, columns west to east. A is Cs+, B is Cf+, C is Cs-, D is Cf-. The
+# map is point-symmetric, so every capacitor's centroid is the array's centre, and mirroring it
+# east to west swaps + and -.
+set unit_pitch_x 14.0
+set unit_pitch_y 12.6
+set active_map {
+    {A C B D A C}
+    {D B C A D B}
+    {B D A C B D}
+    {C A D B C A}
+}
+array set top_net {A sp B sp C sn D sn}
+array set bottom_net {A bsp B bfp C bsn D bfn}
+
+# bottom-plate buses on metal2 under each row, offsets from the row's centre
+array set bus_offset {VSS -4.4 bsp -2.2 bfp 0.0 bsn 2.2 bfn 4.4}
+
+# bottom-plate trunks on metal3 beside the array
+array set trunk_x {VSS_west -8.93 bsp -12.43 bfp -15.93 VSS_east 106.93 bsn 110.43 bfn 113.93}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+proc place {cell name x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0
+    identify $name
+}
+
+# draw one 11 x 11 um unit with the kit's generator
+proc draw_unit {} {
+    load mim_unit
+    box values 0 0 0 0
+    set parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 11 l 11 nx 1 ny 1}]
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
+}
+
+# place the units and wire their plates
+proc draw_array {} {
+    global unit_pitch_x unit_pitch_y active_map top_net bottom_net bus_offset trunk_x
+    load caparray
+    set count [dict create]
+
+    # place units
+    for {set i 0} {$i < 6} {incr i} {
+        for {set j 0} {$j < 8} {incr j} {
+            set x [expr {$j * $unit_pitch_x}]
+            set y [expr {$i * $unit_pitch_y}]
+            if {$i == 0 || $i == 5 || $j == 0 || $j == 7} {
+                set kind dummy
+            } else {
+                set kind [lindex $active_map [expr {$i - 1}] [expr {$j - 1}]]
+            }
+            dict incr count $kind
+            place mim_unit unit_${kind}[dict get $count $kind] $x $y
+
+            # tap the bottom plate on its bus
+            if {$kind eq "dummy"} {
+                set net VSS
+            } else {
+                set net $bottom_net($kind)
+            }
+            set bus_y [expr {$y + $bus_offset($net)}]
+            rect via2 [expr {$x + 4.95}] [expr {$bus_y - 0.4}] [expr {$x + 5.75}] [expr {$bus_y + 0.4}]
+
+            # join a dummy's plates, or lift an active top plate to its metal5 trunk
+            if {$kind eq "dummy"} {
+                rect metal4 [expr {$x + 4.4}] [expr {$y - 1.0}] [expr {$x + 6.2}] [expr {$y + 1.0}]
+            } else {
+                set offset [expr {$top_net($kind) eq "sp" ? -2.5 : 2.5}]
+                rect via4 [expr {$x + $offset - 0.8}] [expr {$y - 0.8}] [expr {$x + $offset + 0.8}] [expr {$y + 0.8}]
+            }
+        }
+    }
+
+    # run VSS buses under every row
+    for {set i 0} {$i < 6} {incr i} {
+        set bus_y [expr {$i * $unit_pitch_y + $bus_offset(VSS)}]
+        rect metal2 [expr {$trunk_x(VSS_west) - 1.0}] [expr {$bus_y - 0.5}] [expr {$trunk_x(VSS_east) + 1.0}] [expr {$bus_y + 0.5}]
+        foreach side {VSS_west VSS_east} {
+            rect via2 [expr {$trunk_x($side) - 0.8}] [expr {$bus_y - 0.4}] [expr {$trunk_x($side) + 0.8}] [expr {$bus_y + 0.4}]
+        }
+    }
+    foreach side {VSS_west VSS_east} {
+        rect metal3 [expr {$trunk_x($side) - 1.0}] -5.4 [expr {$trunk_x($side) + 1.0}] [expr {5 * $unit_pitch_y - 3.4}]
+    }
+
+    # run bottom-plate buses under the active rows to their trunks
+    # The + buses end at the west trunks and the - buses at the east ones, so each pair has the same length.
+    foreach net {bsp bfp bsn bfn} {
+        for {set i 1} {$i < 5} {incr i} {
+            set bus_y [expr {$i * $unit_pitch_y + $bus_offset($net)}]
+            if {$net in {bsp bfp}} {
+                set x1 [expr {$trunk_x($net) - 1.0}]
+                set x2 [expr {7 * $unit_pitch_x + 6.0}]
+            } else {
+                set x1 -6.0
+                set x2 [expr {$trunk_x($net) + 1.0}]
+            }
+            rect metal2 $x1 [expr {$bus_y - 0.5}] $x2 [expr {$bus_y + 0.5}]
+            rect via2 [expr {$trunk_x($net) - 0.8}] [expr {$bus_y - 0.4}] [expr {$trunk_x($net) + 0.8}] [expr {$bus_y + 0.4}]
+        }
+        set top [expr {5 * $unit_pitch_y + 5.7 + 3.0}]
+        rect metal3 [expr {$trunk_x($net) - 1.0}] [expr {$unit_pitch_y + $bus_offset($net) - 0.9}] [expr {$trunk_x($net) + 1.0}] $top
+        pin $net metal3 [expr {$trunk_x($net) - 1.0}] [expr {$top - 2.0}] [expr {$trunk_x($net) + 1.0}] $top
+    }
+
+    # run summing-node trunks on metal5 over the columns
+    # The sn trunks drop to metal4 under the sp bus, the one crossing of the two summing nodes.
+    set sp_bus_y -10.7
+    set sn_bus_y -16.2
+    set trunk_top [expr {4 * $unit_pitch_y + 0.8}]
+    for {set j 1} {$j < 7} {incr j} {
+        set x [expr {$j * $unit_pitch_x}]
+        set xp [expr {$x - 2.5}]
+        set xn [expr {$x + 2.5}]
+        rect metal5 [expr {$xp - 0.8}] [expr {$sp_bus_y - 0.8}] [expr {$xp + 0.8}] $trunk_top
+        rect metal5 [expr {$xn - 0.8}] [expr {$sp_bus_y + 2.7}] [expr {$xn + 0.8}] $trunk_top
+        rect via4 [expr {$xn - 0.8}] [expr {$sp_bus_y + 2.7}] [expr {$xn + 0.8}] [expr {$sp_bus_y + 4.3}]
+        rect metal4 [expr {$xn - 0.8}] [expr {$sp_bus_y - 4.3}] [expr {$xn + 0.8}] [expr {$sp_bus_y + 4.3}]
+        rect via4 [expr {$xn - 0.8}] [expr {$sp_bus_y - 4.3}] [expr {$xn + 0.8}] [expr {$sp_bus_y - 2.7}]
+        rect metal5 [expr {$xn - 0.8}] [expr {$sn_bus_y - 0.8}] [expr {$xn + 0.8}] [expr {$sp_bus_y - 2.7}]
+    }
+
+    # run summing-node buses south of the array
+    set west [expr {$unit_pitch_x - 3.3}]
+    set east [expr {6 * $unit_pitch_x - 1.7}]
+    pin sp metal5 $west [expr {$sp_bus_y - 0.8}] $east [expr {$sp_bus_y + 0.8}]
+    pin sn metal5 [expr {$west + 5.0}] [expr {$sn_bus_y - 0.8}] [expr {$east + 5.0}] [expr {$sn_bus_y + 0.8}]
+    pin VSS metal3 [expr {$trunk_x(VSS_west) - 1.0}] -5.4 [expr {$trunk_x(VSS_west) + 1.0}] -3.4
+}
+
+# find a port of the amplifier, in its own microns
+proc amp_pin {name} {
+    load amp
+    units microns
+    box values 0 0 0 0
+    findlabel $name
+    return [box values]
+}
+
+# place the amplifier under the array and wire the core
+proc draw_core {} {
+    foreach name {outp sp sn outn VDD VSS vcm ib p1 p1b p2 p2b sensep sensen} {
+        set amp($name) [amp_pin $name]
+    }
+    load amp
+    units microns
+    select top cell
+    lassign [box values] amp_x1 amp_y1 amp_x2 amp_y2
+    set sp_x [expr {([lindex $amp(sp) 0] + [lindex $amp(sp) 2]) / 2.0}]
+    set sn_x [expr {([lindex $amp(sn) 0] + [lindex $amp(sn) 2]) / 2.0}]
+
+    # centre the array over the summing-node pins
+    set array_x [expr {round((($sp_x + $sn_x) / 2.0 - 49.0) * 200) / 200.0}]
+    set array_y [expr {round(($amp_y2 + 8.0 + 17.0) * 200) / 200.0}]
+    load core
+    place amp amp 0 0
+    place caparray array $array_x $array_y
+
+    # drop the summing nodes from their metal5 buses to the amplifier's pins
+    foreach net {sp sn} bus_y {-10.7 -16.2} {
+        set x [expr {$net eq "sp" ? $sp_x : $sn_x}]
+        set y [expr {$array_y + $bus_y}]
+        rect via4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+        rect via3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+        rect via2 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+        rect metal2 [expr {$x - 0.4}] [lindex $amp($net) 1] [expr {$x + 0.4}] [expr {$y + 0.4}]
+        pin $net metal2 [expr {$x - 0.4}] [expr {$amp_y2 + 1.0}] [expr {$x + 0.4}] [expr {$amp_y2 + 2.0}]
+    }
+
+    # run VSS from the west trunk round the amplifier to its pin
+    set trunk_x [expr {$array_x - 8.93}]
+    set west_x [expr {min($amp_x1, $array_x - 16.93) - 5.0}]
+    set bend_y [expr {$amp_y2 + 4.0}]
+    set south_y [expr {$amp_y1 - 5.0}]
+    set vss_x [expr {([lindex $amp(VSS) 0] + [lindex $amp(VSS) 2]) / 2.0}]
+    rect metal3 [expr {$trunk_x - 1.0}] [expr {$bend_y - 1.0}] [expr {$trunk_x + 1.0}] [expr {$array_y - 5.0}]
+    rect metal3 [expr {$west_x - 1.0}] [expr {$bend_y - 1.0}] [expr {$trunk_x + 1.0}] [expr {$bend_y + 1.0}]
+    rect metal3 [expr {$west_x - 1.0}] [expr {$south_y - 1.0}] [expr {$west_x + 1.0}] [expr {$bend_y + 1.0}]
+    rect metal3 [expr {$west_x - 1.0}] [expr {$south_y - 1.0}] [expr {$vss_x + 1.0}] [expr {$south_y + 1.0}]
+    rect via2 [expr {$vss_x - 0.4}] [expr {$south_y - 0.4}] [expr {$vss_x + 0.4}] [expr {$south_y + 0.4}]
+    rect metal2 [expr {$vss_x - 0.4}] [expr {$south_y - 0.4}] [expr {$vss_x + 0.4}] [lindex $amp(VSS) 3]
+
+    # label the amplifier's own ports in the top cell
+    foreach name {outp outn VDD VSS vcm ib p1 p1b p2 p2b sensep sensen} {
+        pin $name metal2 {*}$amp($name)
+    }
+
+    # label the bottom plates on their trunks
+    array set trunk {bsp -12.43 bfp -15.93 bsn 110.43 bfn 113.93}
+    set top [expr {$array_y + 5 * 12.6 + 8.7}]
+    foreach net {bsp bfp bsn bfn} {
+        set x [expr {$array_x + $trunk($net)}]
+        pin $net metal3 [expr {$x - 1.0}] [expr {$top - 2.0}] [expr {$x + 1.0}] $top
+    }
+}
+
+# build and write the core
+draw_amp
+draw_unit
+draw_array
+draw_core
+load core
+gds write core.gds
+quit -noprompt
