@@ -3,19 +3,35 @@
 CONFIG := signoff/mazstage.toml
 PYTHON ?= python3
 
-.PHONY: residue test pytest signoff sizing sizing-repeat plots pending clean
+.PHONY: residue test layout extract layout-plot pytest signoff sizing sizing-repeat plots pending clean
 
 # residue bench at the typical corner
 residue:
 	signoff sim $(CONFIG) residue --corner tt
 
-# what CI runs: tests and sign-off, then the list of what is not met yet
+# what CI runs: layout and extraction, tests and sign-off, then the list of what is not met yet
 test:
 	@status=0; \
+	$(MAKE) --no-print-directory layout || status=1; \
+	$(MAKE) --no-print-directory extract || status=1; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+# core layout from its Magic script, then its extracted netlist
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -f build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null
+	test -s build/layout/core.gds
+
+extract:
+	rm -f build/extracted/core.spice
+	signoff extract signoff/core.toml core
+
+layout-plot:
+	$(PYTHON_EXE) layout/plot_core.py build/layout/core.gds --output doc/core_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
