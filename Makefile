@@ -2,6 +2,7 @@
 
 CONFIG := signoff/mazstage.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 .PHONY: residue test layout extract layout-plot pytest signoff sizing sizing-repeat plots pending clean
 
