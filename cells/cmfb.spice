@@ -39,10 +39,4 @@ xkh1 VDD outp kh VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 as=0.1218 ad=0.
 xkh2 kh outn cmc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ series device gated by the other output
 xkl1 VSS outp kl VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ weak, only pulls cmc down from a high start
 xkl2 kl outn cmc VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ series device gated by the other output
-
-* wire loads
-cw_rtp rtp VSS 2f
-cw_rtn rtn VSS 2f
-cw_rbp rbp VSS 2f
-cw_rbn rbn VSS 2f
 .ends cmfb

@@ -79,15 +79,4 @@ xmrcm vbcm vbcm VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 as=1.45 ad=1.45 p
 * vbcm reservoir
 * The refresh capacitors draw on vbcm every phi1, and the replica diode alone is a weak source.
 xcbcm vbcm VDD sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 0.25 pF, near the two refresh capacitors
-
-* wire loads
-cw_o1p o1p VSS 10f
-cw_o1n o1n VSS 10f
-cw_foldp foldp VSS 10f
-cw_foldn foldn VSS 10f
-cw_tail tail VSS 5f
-cw_zp zp VSS 5f
-cw_zn zn VSS 5f
-cw_vbcm vbcm VSS 5f
-cw_vbld vbld VSS 5f
 .ends ota

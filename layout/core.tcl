@@ -175,14 +175,22 @@ proc draw_core {} {
     place caparray array $array_x $array_y
 
     # drop the summing nodes from their metal5 buses to the amplifier's pins
-    foreach net {sp sn} bus_y {-10.7 -16.2} {
-        set x [expr {$net eq "sp" ? $sp_x : $sn_x}]
+    # The pins sit 1 um apart, so each drop leaves its pin on metal2 and turns away from the
+    # other before it climbs, west for sp and east for sn, clear of the sn crossings on metal4.
+    set stack(sp) [expr {$sp_x - 9.4}]
+    set stack(sn) [expr {$sn_x + 9.4}]
+    foreach net {sp sn} bus_y {-10.7 -16.2} turn_y {2.0 3.0} {
+        set pin_x [expr {$net eq "sp" ? $sp_x : $sn_x}]
+        set x $stack($net)
         set y [expr {$array_y + $bus_y}]
+        set turn_y [expr {$amp_y2 + $turn_y}]
         rect via4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
         rect via3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
         rect via2 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-        rect metal2 [expr {$x - 0.4}] [lindex $amp($net) 1] [expr {$x + 0.4}] [expr {$y + 0.4}]
-        pin $net metal2 [expr {$x - 0.4}] [expr {$amp_y2 + 1.0}] [expr {$x + 0.4}] [expr {$amp_y2 + 2.0}]
+        rect metal2 [expr {$x - 0.25}] [expr {$turn_y - 0.25}] [expr {$x + 0.25}] $y
+        rect metal2 [expr {min($x, $pin_x) - 0.25}] [expr {$turn_y - 0.25}] [expr {max($x, $pin_x) + 0.25}] [expr {$turn_y + 0.25}]
+        rect metal2 [expr {$pin_x - 0.25}] [lindex $amp($net) 1] [expr {$pin_x + 0.25}] [expr {$turn_y + 0.25}]
+        pin $net metal2 [expr {$x - 0.25}] [expr {$turn_y + 1.0}] [expr {$x + 0.25}] [expr {$turn_y + 2.0}]
     }
 
     # run VSS from the west trunk round the amplifier to its pin

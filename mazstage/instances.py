@@ -77,10 +77,22 @@ def multiplier(device):
 
 
 def count(devices):
-    """Numbers of MIM units and MOSFETs."""
+    """Numbers of MIM units and MOSFET instances."""
     mims = sum(1 for device in devices if device.model == MIM_MODEL)
     mosfets = sum(1 for device in devices if MOS_MODEL.match(device.model))
     return mims, mosfets
+
+
+def fingers(devices):
+    """MOSFET gate fingers, each of which Magic extracts as an instance of its own."""
+    total = 0
+    for device in devices:
+        if MOS_MODEL.match(device.model):
+            try:
+                total += int(device.parameters.get("nf", "1"))
+            except ValueError:
+                raise NetlistError(f"{device.name}: nf = {device.parameters['nf']} is not a whole number")
+    return total
 
 
 def check(extracted, schematics):
@@ -89,17 +101,17 @@ def check(extracted, schematics):
     merged = [device.name for device in devices if multiplier(device) > 1]
     if merged:
         raise NetlistError(f"{len(merged)} merged instances with m or mult above 1: {', '.join(merged[:5])}")
-    expected_mims = expected_mosfets = 0
+    expected_mims = expected_fingers = 0
     for schematic in schematics:
-        mims, mosfets = count(read_devices(schematic))
-        expected_mims += mims
-        expected_mosfets += mosfets
+        schematic_devices = read_devices(schematic)
+        expected_mims += count(schematic_devices)[0]
+        expected_fingers += fingers(schematic_devices)
     mims, mosfets = count(devices)
     if mims != expected_mims:
         raise NetlistError(f"{mims} MIM instances extracted, {expected_mims} in the schematic")
-    if mosfets < expected_mosfets:
-        raise NetlistError(f"{mosfets} MOSFET instances extracted, fewer than the schematic's {expected_mosfets}")
-    return mims, mosfets, expected_mims, expected_mosfets
+    if mosfets < expected_fingers:
+        raise NetlistError(f"{mosfets} MOSFET instances extracted, fewer than the schematic's {expected_fingers} fingers")
+    return mims, mosfets, expected_mims, expected_fingers
 
 
 def main():
@@ -108,11 +120,11 @@ def main():
     parser.add_argument("schematics", nargs="+")
     arguments = parser.parse_args()
     try:
-        mims, mosfets, expected_mims, expected_mosfets = check(arguments.extracted, arguments.schematics)
+        mims, mosfets, expected_mims, expected_fingers = check(arguments.extracted, arguments.schematics)
     except NetlistError as error:
         sys.exit(f"error: {error}")
     print(f"mim_instances = {mims} (schematic {expected_mims})")
-    print(f"mosfet_instances = {mosfets} (schematic {expected_mosfets})")
+    print(f"mosfet_instances = {mosfets} (schematic fingers {expected_fingers})")
 
 
 if __name__ == "__main__":

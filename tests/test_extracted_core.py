@@ -25,10 +25,10 @@ def say(capsys):
 
 def test_core_keeps_every_instance(say):
     say(f"checking {EXTRACTED.relative_to(ROOT)} against the core's schematics")
-    mims, mosfets, expected_mims, expected_mosfets = instances.check(EXTRACTED, SCHEMATICS)
+    mims, mosfets, expected_mims, expected_fingers = instances.check(EXTRACTED, SCHEMATICS)
     array_mims, _ = instances.count(instances.read_devices(SCHEMATICS[0]))
     say(f"{mims} MIM instances ({array_mims} in the array), {mosfets} MOSFET instances "
-        f"(schematic {expected_mosfets})")
+        f"(schematic fingers {expected_fingers})")
     assert array_mims == ARRAY_UNITS
     assert mims == expected_mims
 
@@ -37,13 +37,14 @@ def test_core_keeps_every_instance(say):
 
 def test_separate_instances_pass(say):
     say("separate instances, m=1 and a continuation line")
-    assert instances.check(CASES / "separate.spice", [CASES / "schematic.spice"]) == (3, 3, 3, 2)
+    assert instances.check(CASES / "separate.spice", [CASES / "schematic.spice"]) == (3, 3, 3, 3)
 
 
 @pytest.mark.parametrize("case, message", [
     ("merged_mim.spice", "m or mult above 1: X0"),
     ("merged_mosfet.spice", "m or mult above 1: X3"),
     ("missing_mim.spice", "2 MIM instances extracted, 3 in the schematic"),
+    ("joined_fingers.spice", "2 MOSFET instances extracted, fewer than the schematic's 3 fingers"),
     ("garbled.spice", "m = two is not a number"),
     ("absent.spice", "is missing"),
 ])
@@ -61,4 +62,6 @@ def test_missing_schematic_fails(say):
 
 def test_schematic_counts(say):
     say("counts on the small schematic")
-    assert instances.count(instances.read_devices(CASES / "schematic.spice")) == (3, 2)
+    devices = instances.read_devices(CASES / "schematic.spice")
+    assert instances.count(devices) == (3, 2)
+    assert instances.fingers(devices) == 3

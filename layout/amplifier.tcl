@@ -1,0 +1,599 @@
+# Amplifier layout
+
+namespace eval amp {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable geometry [dict create]
+    variable tracks {}
+    variable track_pitch 0.8
+    variable track_width 0.4
+    variable row_x 1.5
+    variable row_end 0.0
+
+    # channel order west to east, south pins first and north pins last
+    variable south_pins {VDD VSS vcm ib p1 p1b p2 p2b sensep sensen}
+    variable north_pins {outp sp sn outn}
+    variable channel {
+        VDD VSS vcm ib p1 p1b p2 p2b sensep sensen
+        rtp rbp rtn rbn kl kh cmc vbcm vbld xr sr srcp srcn o1p o1n zp zn tail foldp foldn vcp
+        outp vbp vbn sp sn vcn outn
+    }
+    variable wide_nets {VDD VSS}
+}
+
+proc amp::grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc amp::rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc amp::bbox {layer} {
+    box values -200um -200um 200um 200um
+    select clear
+    select area $layer
+    set internal [select bbox]
+    select clear
+    set result {}
+    foreach value $internal {
+        lappend result [expr {$value / 200.0}]
+    }
+    return $result
+}
+
+proc amp::new_cell {name} {
+    if {[lsearch -exact [cellname list allcells] $name] < 0} {
+        cellname create $name
+    }
+    load $name -silent
+    box values 0 0 0 0
+}
+
+# draw one transistor unit and join its gate contacts
+proc amp::mos_cell {kind w l nf} {
+    variable geometry
+    set name [string map {. p} amp_${kind}_w${w}_l${l}_f${nf}]
+    if {[dict exists $geometry $name]} {
+        return $name
+    }
+    new_cell $name
+    set parameters [dict merge [sky130::sky130_fd_pr__${kind}_defaults] \
+        [list w $w l $l nf $nf guard 0 topc 1 botc 0]]
+    sky130::sky130_fd_pr__${kind}_draw $parameters
+    set diffusion [bbox [expr {[string match n* $kind] ? "ndiff" : "pdiff"}]]
+    set gate [bbox polycont]
+    lassign $gate gx1 gy1 gx2 gy2
+    rect metal1 [expr {$gx1 - 0.06}] [expr {$gy1 - 0.03}] [expr {$gx2 + 0.06}] [expr {$gy2 + 0.03}]
+    dict set geometry $name [dict create diffusion $diffusion gate [list $gx1 [expr {$gy1 - 0.03}] $gx2 [expr {$gy2 + 0.03}]] \
+        pitch [expr {$l + 0.29}] nf $nf]
+    return $name
+}
+
+# draw one capacitor or resistor
+proc amp::passive_cell {kind w l} {
+    variable geometry
+    set name [string map {. p} amp_${kind}_w${w}_l${l}]
+    if {[dict exists $geometry $name]} {
+        return $name
+    }
+    new_cell $name
+    set parameters [dict merge [sky130::sky130_fd_pr__${kind}_defaults] [list w $w l $l guard 0]]
+    sky130::sky130_fd_pr__${kind}_draw $parameters
+    if {$kind eq "cap_mim_m3_1"} {
+        dict set geometry $name [dict create plate [bbox metal3] top [bbox mimcapcontact]]
+    } else {
+        dict set geometry $name [dict create plate [bbox metal1]]
+    }
+    return $name
+}
+
+proc amp::place {cell x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell child 0 0
+}
+
+proc amp::via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc amp::add_track {net y width x1 x2} {
+    variable tracks
+    lappend tracks [list $net $y $width $x1 $x2]
+}
+
+# source and drain nets of one unit, sources outside when nf is even
+proc amp::fingers {nf drain source} {
+    set result {}
+    set outer [expr {$nf % 2 == 0 ? $source : $drain}]
+    set inner [expr {$nf % 2 == 0 ? $drain : $source}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend result [expr {$i % 2 == 0 ? $outer : $inner}]
+    }
+    return $result
+}
+
+# expand a pattern such as ABBA into units, mirroring the east half
+proc amp::pattern {letters units} {
+    set result {}
+    set count [string length $letters]
+    for {set i 0} {$i < $count} {incr i} {
+        set unit [dict get $units [string index $letters $i]]
+        if {2 * $i >= $count} {
+            lset unit 5 [lreverse [lindex $unit 5]]
+        }
+        lappend result $unit
+    }
+    return $result
+}
+
+proc amp::unit {kind w l nf gate drain source} {
+    return [list $kind $w $l $nf $gate [fingers $nf $drain $source]]
+}
+
+# the nets present, in the preferred order first
+proc amp::ordered {preferred nets} {
+    set result {}
+    foreach net [concat $preferred $nets] {
+        if {$net in $nets && $net ni $result} {
+            lappend result $net
+        }
+    }
+    return $result
+}
+
+# place one row of units with its tap strip, stubs and tracks
+# A unit is {kind w l nf gate columns}, or {gap width}.
+proc amp::row {y0 type units {bottom_order {}} {top_order {}}} {
+    variable geometry
+    variable track_pitch
+    variable track_width
+    variable row_x
+    variable row_end
+    set rail [expr {$type eq "n" ? "VSS" : "VDD"}]
+
+    # size the units
+    set placed {}
+    set x $row_x
+    foreach unit $units {
+        if {[lindex $unit 0] eq "gap"} {
+            set x [expr {$x + [lindex $unit 1]}]
+            continue
+        }
+        lassign $unit kind w l nf gate columns
+        set cell [mos_cell $kind $w $l $nf]
+        if {[llength $columns] != $nf + 1} {
+            error "unit $cell has [llength $columns] column nets for $nf fingers"
+        }
+        lassign [dict get $geometry $cell diffusion] dx1 dy1 dx2 dy2
+        set origin [expr {$x - $dx1}]
+        lappend placed [list $cell $origin $gate $columns]
+        set x [expr {$origin + $dx2 + 0.5}]
+    }
+    set x_end [expr {$x - 0.5}]
+    load amp
+
+    # order the nets of both track regions
+    set bottom_nets {}
+    set top_nets {}
+    foreach item $placed {
+        lassign $item cell origin gate columns
+        foreach net $columns {
+            if {$net ne $rail} {
+                lappend bottom_nets $net
+            }
+        }
+        lappend top_nets $gate
+    }
+    set bottom [ordered $bottom_order $bottom_nets]
+    set top [ordered $top_order $top_nets]
+
+    # stack tap, bottom tracks, devices and gate tracks
+    set bottom_y {}
+    for {set i 0} {$i < [llength $bottom]} {incr i} {
+        lappend bottom_y [expr {$y0 + 1.7 + $i * $track_pitch}]
+    }
+    set diffusion_y [expr {$y0 + 1.7 + [llength $bottom] * $track_pitch + 0.3}]
+    set gate_top 0.0
+    set device_top 0.0
+    foreach item $placed {
+        lassign $item cell
+        lassign [dict get $geometry $cell diffusion] dx1 dy1 dx2 dy2
+        lassign [dict get $geometry $cell gate] gx1 gy1 gx2 gy2
+        set gate_top [expr {max($gate_top, $diffusion_y - $dy1 + $gy2)}]
+        set device_top [expr {max($device_top, $diffusion_y - $dy1 + $dy2)}]
+    }
+    set top_y {}
+    for {set i 0} {$i < [llength $top]} {incr i} {
+        lappend top_y [expr {$gate_top + 0.65 + $i * $track_pitch}]
+    }
+    set row_top [expr {$gate_top + 0.65 + [llength $top] * $track_pitch + 0.5}]
+
+    # draw the tap strip and its metal2 strap
+    set tap_x2 [expr {$x_end + 0.3}]
+    if {$type eq "n"} {
+        rect psubdiff 0.3 [expr {$y0 + 0.25}] $tap_x2 [expr {$y0 + 0.75}]
+        rect psubdiffcont 0.4 [expr {$y0 + 0.415}] [expr {$tap_x2 - 0.1}] [expr {$y0 + 0.585}]
+    } else {
+        rect nwell 0 [expr {$y0 - 0.1}] [expr {$tap_x2 + 0.6}] [expr {$device_top + 0.7}]
+        rect nsubdiff 0.3 [expr {$y0 + 0.25}] $tap_x2 [expr {$y0 + 0.75}]
+        rect nsubdiffcont 0.4 [expr {$y0 + 0.415}] [expr {$tap_x2 - 0.1}] [expr {$y0 + 0.585}]
+    }
+    rect locali 0.32 [expr {$y0 + 0.33}] [expr {$tap_x2 - 0.02}] [expr {$y0 + 0.67}]
+    rect viali 0.45 [expr {$y0 + 0.415}] [expr {$tap_x2 - 0.15}] [expr {$y0 + 0.585}]
+    rect metal1 0 $y0 $tap_x2 [expr {$y0 + 1.0}]
+    rect via1 0.3 [expr {$y0 + 0.37}] [expr {$tap_x2 - 0.3}] [expr {$y0 + 0.63}]
+    add_track $rail [expr {$y0 + 0.5}] 0.8 0 $tap_x2
+
+    # place the units and run their stubs
+    set bottom_reach {}
+    set top_reach {}
+    foreach item $placed {
+        lassign $item cell origin gate columns
+        lassign [dict get $geometry $cell diffusion] dx1 dy1 dx2 dy2
+        lassign [dict get $geometry $cell gate] gx1 gy1 gx2 gy2
+        set pitch [dict get $geometry $cell pitch]
+        set oy [expr {$diffusion_y - $dy1}]
+        place $cell $origin $oy
+
+        # drop each source and drain column to its track or to the tap strip
+        for {set i 0} {$i < [llength $columns]} {incr i} {
+            set net [lindex $columns $i]
+            set cx [expr {$origin + $dx1 + 0.145 + $i * $pitch}]
+            if {$net eq $rail} {
+                rect metal1 [expr {$cx - 0.115}] [expr {$y0 + 0.5}] [expr {$cx + 0.115}] [expr {$diffusion_y + 0.05}]
+            } else {
+                set ty [lindex $bottom_y [lsearch -exact $bottom $net]]
+                rect metal1 [expr {$cx - 0.145}] [expr {$ty - 0.18}] [expr {$cx + 0.145}] [expr {$diffusion_y + 0.05}]
+                via1 $cx $ty
+                dict lappend bottom_reach $net $cx
+            }
+        }
+
+        # lift the gate bar to its track
+        set gx [expr {$origin + ($gx1 + $gx2) / 2.0}]
+        set ty [lindex $top_y [lsearch -exact $top $gate]]
+        rect metal1 [expr {$gx - 0.16}] [expr {$oy + $gy1}] [expr {$gx + 0.16}] [expr {$ty + 0.18}]
+        via1 $gx $ty
+        dict lappend top_reach $gate $gx
+    }
+
+    # record the tracks, to be run east to the channel
+    foreach {region names ys} [list $bottom_reach $bottom $bottom_y $top_reach $top $top_y] {
+        foreach net $names y $ys {
+            set reach [dict get $region $net]
+            set x1 [expr {[tcl::mathfunc::min {*}$reach] - 0.3}]
+            set x2 [expr {[tcl::mathfunc::max {*}$reach] + 0.3}]
+            add_track $net $y $track_width $x1 $x2
+        }
+    }
+    set row_end [expr {max($row_end, $tap_x2 + 0.6)}]
+    return $row_top
+}
+
+# place capacitors and resistors above their tracks
+# An item is {cap w l top bottom}, {res w l a b} or {gap width}.
+proc amp::passive_row {y0 items bottom_order} {
+    variable geometry
+    variable track_pitch
+    variable track_width
+    variable row_x
+    variable row_end
+
+    set bottom_y {}
+    for {set i 0} {$i < [llength $bottom_order]} {incr i} {
+        lappend bottom_y [expr {$y0 + 0.7 + $i * $track_pitch}]
+    }
+    set base [expr {$y0 + 0.7 + [llength $bottom_order] * $track_pitch + 3.0}]
+    set reach {}
+    set x $row_x
+    set row_top $base
+    set cells {}
+    foreach item $items {
+        lassign $item kind w l
+        if {$kind eq "gap"} {
+            continue
+        }
+        lappend cells [passive_cell [expr {$kind eq "cap" ? "cap_mim_m3_1" : "res_high_po_1p41"}] $w $l]
+    }
+    load amp
+
+    set index 0
+    foreach item $items {
+        lassign $item kind w l first second
+        if {$kind eq "gap"} {
+            set x [expr {$x + $w}]
+            continue
+        }
+        set cell [lindex $cells $index]
+        incr index
+        lassign [dict get $geometry $cell plate] px1 py1 px2 py2
+        set ox [expr {$x - $px1}]
+        set oy [expr {$base - $py1}]
+        place $cell $ox $oy
+        set row_top [expr {max($row_top, $oy + $py2 + 1.0)}]
+
+        if {$kind eq "cap"} {
+            # bring the top plate out on metal4 and drop it to metal3 south of the plate
+            lassign [dict get $geometry $cell top] tx1 ty1 tx2 ty2
+            set sx [expr {$ox + $tx1 + 1.0}]
+            rect metal4 [expr {$sx - 0.5}] [expr {$base - 2.6}] [expr {$sx + 0.5}] [expr {$oy + $ty1 + 1.0}]
+            rect via3 [expr {$sx - 0.5}] [expr {$base - 2.6}] [expr {$sx + 0.5}] [expr {$base - 1.6}]
+            set ty [lindex $bottom_y [lsearch -exact $bottom_order $first]]
+            rect metal3 [expr {$sx - 0.3}] [expr {$ty - 0.2}] [expr {$sx + 0.3}] [expr {$base - 2.0}]
+            rect via2 [expr {$sx - 0.3}] [expr {$ty - 0.2}] [expr {$sx + 0.3}] [expr {$ty + 0.2}]
+            dict lappend reach $first $sx
+
+            # drop the bottom plate
+            set bx [expr {$ox + $px2 - 1.0}]
+            set ty [lindex $bottom_y [lsearch -exact $bottom_order $second]]
+            rect metal3 [expr {$bx - 0.3}] [expr {$ty - 0.2}] [expr {$bx + 0.3}] [expr {$base + 0.5}]
+            rect via2 [expr {$bx - 0.3}] [expr {$ty - 0.2}] [expr {$bx + 0.3}] [expr {$ty + 0.2}]
+            dict lappend reach $second $bx
+            set x [expr {$ox + $px2 + 2.0}]
+        } else {
+            # drop the south terminal, and bring the north one round the east side
+            set rx [expr {$ox + ($px1 + $px2) / 2.0}]
+            set ty [lindex $bottom_y [lsearch -exact $bottom_order $second]]
+            rect metal1 [expr {$rx - 0.25}] [expr {$ty - 0.18}] [expr {$rx + 0.25}] [expr {$base + 0.5}]
+            via1 $rx $ty
+            dict lappend reach $second $rx
+            set top [expr {$oy + $py2}]
+            set leg [expr {$ox + $px2 + 0.8}]
+            rect metal1 [expr {$rx - 0.25}] [expr {$top - 0.5}] [expr {$rx + 0.25}] [expr {$top + 0.8}]
+            rect metal1 [expr {$rx - 0.25}] [expr {$top + 0.4}] [expr {$leg + 0.2}] [expr {$top + 0.8}]
+            set ty [lindex $bottom_y [lsearch -exact $bottom_order $first]]
+            rect metal1 [expr {$leg - 0.2}] [expr {$ty - 0.18}] [expr {$leg + 0.2}] [expr {$top + 0.8}]
+            via1 $leg $ty
+            dict lappend reach $first $leg
+            set x [expr {$leg + 1.5}]
+        }
+    }
+    foreach net $bottom_order y $bottom_y {
+        set x1 [expr {[tcl::mathfunc::min {*}[dict get $reach $net]] - 0.4}]
+        set x2 [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 0.4}]
+        add_track $net $y $track_width $x1 $x2
+    }
+    set row_end [expr {max($row_end, $x)}]
+    return $row_top
+}
+
+# run the tracks east to one metal3 column a net, and label the pins
+proc amp::channel {height} {
+    variable tracks
+    variable channel
+    variable wide_nets
+    variable south_pins
+    variable north_pins
+    variable row_end
+
+    # group the tracks by net
+    set by_net [dict create]
+    foreach track $tracks {
+        dict lappend by_net [lindex $track 0] $track
+    }
+    foreach net [dict keys $by_net] {
+        if {[lsearch -exact $channel $net] < 0} {
+            error "net $net has no channel column"
+        }
+    }
+
+    # place the columns
+    set x [expr {$row_end + 1.0}]
+    set column_x [dict create]
+    foreach net $channel {
+        set width [expr {$net in $wide_nets ? 2.0 : 0.5}]
+        dict set column_x $net [list [expr {$x + $width / 2.0}] $width]
+        set x [expr {$x + $width + 0.5}]
+    }
+    set cell_width [expr {$x - 0.5}]
+
+    foreach net $channel {
+        lassign [dict get $column_x $net] cx cw
+        set tracks_of [expr {[dict exists $by_net $net] ? [dict get $by_net $net] : {}}]
+        set pinned [expr {$net in $south_pins || $net in $north_pins}]
+        if {[llength $tracks_of] == 0 && !$pinned} {
+            continue
+        }
+
+        # keep a lone track to its own span
+        if {[llength $tracks_of] == 1 && !$pinned} {
+            lassign [lindex $tracks_of 0] name y width x1 x2
+            rect metal2 $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+            continue
+        }
+        set low 1e9
+        set high -1e9
+        foreach track $tracks_of {
+            lassign $track name y width x1
+            rect metal2 $x1 [expr {$y - $width / 2.0}] [expr {$cx + $cw / 2.0}] [expr {$y + $width / 2.0}]
+            rect via2 [expr {$cx - $cw / 2.0}] [expr {$y - $width / 2.0}] [expr {$cx + $cw / 2.0}] [expr {$y + $width / 2.0}]
+            set low [expr {min($low, $y - $width / 2.0)}]
+            set high [expr {max($high, $y + $width / 2.0)}]
+        }
+        if {$net in $south_pins} {
+            set low 0.0
+            rect metal2 [expr {$cx - $cw / 2.0}] 0 [expr {$cx + $cw / 2.0}] 1.0
+            rect via2 [expr {$cx - $cw / 2.0}] 0.2 [expr {$cx + $cw / 2.0}] 0.8
+            box values [grid [expr {$cx - $cw / 2.0}]]um 0um [grid [expr {$cx + $cw / 2.0}]]um 1um
+            label $net c metal2
+            port make
+        }
+        if {$net in $north_pins} {
+            set high $height
+            rect metal2 [expr {$cx - $cw / 2.0}] [expr {$height - 1.0}] [expr {$cx + $cw / 2.0}] $height
+            rect via2 [expr {$cx - $cw / 2.0}] [expr {$height - 0.8}] [expr {$cx + $cw / 2.0}] [expr {$height - 0.2}]
+            box values [grid [expr {$cx - $cw / 2.0}]]um [grid [expr {$height - 1.0}]]um [grid [expr {$cx + $cw / 2.0}]]um [grid $height]um
+            label $net c metal2
+            port make
+        }
+        rect metal3 [expr {$cx - $cw / 2.0}] $low [expr {$cx + $cw / 2.0}] $high
+    }
+    return [list $cell_width $column_x]
+}
+
+proc draw_amp {} {
+    namespace eval amp {
+        set geometry [dict create]
+        set tracks {}
+        set row_end 0.0
+    }
+    amp::new_cell amp
+
+    # CMFB switches
+    set switches {}
+    foreach {drain gate source} {rtp p1 vcm rbp p1 vbcm rtp p2 sensep rbp p2 cmc rbn p2 cmc rtn p2 sensen rbn p1 vbcm rtn p1 vcm} {
+        lappend switches [amp::unit nfet_01v8 0.42 0.15 1 $gate $drain $source]
+    }
+    set y [amp::row 2.0 n $switches]
+    set switches {}
+    foreach {drain gate source} {rtp p1b vcm rbp p1b vbcm rtp p2b sensep rbp p2b cmc rbn p2b cmc rtn p2b sensen rbn p1b vbcm rtn p1b vcm} {
+        lappend switches [amp::unit pfet_01v8_lvt 0.84 0.35 1 $gate $drain $source]
+    }
+    lappend switches {gap 1.0} \
+        [amp::unit pfet_01v8_lvt 0.42 1 1 sensep VSS kl] \
+        [amp::unit pfet_01v8_lvt 0.42 1 1 sensen kl cmc]
+    set y [amp::row $y p $switches]
+
+    # start-up clamps, phi1 shorts and the vcp diode
+    set units [list \
+        [amp::unit nfet_01v8_lvt 0.42 1 1 sensep VDD kh] \
+        [amp::unit nfet_01v8_lvt 0.42 1 1 sensen kh cmc] \
+        {gap 1.0}]
+    for {set i 0} {$i < 2} {incr i} {
+        lappend units [amp::unit nfet_01v8_lvt 3 0.15 1 p1 o1p o1n]
+    }
+    for {set i 0} {$i < 4} {incr i} {
+        lappend units [amp::unit nfet_01v8_lvt 4 0.15 1 p1 outp outn]
+    }
+    lappend units {gap 1.0}
+    for {set i 0} {$i < 4} {incr i} {
+        lappend units [amp::unit nfet_01v8_lvt 5 1 4 vcp vcp VSS]
+    }
+    set y [amp::row $y n $units]
+    set y [amp::row $y p [list \
+        [amp::unit pfet_01v8_lvt 4 0.35 2 p1b o1p o1n] \
+        [amp::unit pfet_01v8_lvt 4 0.35 6 p1b outp outn]]]
+
+    # CMFB capacitors and the vbcm reservoir
+    set y [amp::passive_row $y {
+        {cap 4.85 4.85 cmc sensep}
+        {cap 8.5 8.5 rtp rbp}
+        {cap 11 11 vbcm VDD}
+        {cap 8.5 8.5 rtn rbn}
+        {cap 4.85 4.85 cmc sensen}
+    } {sensep cmc rtp rbp vbcm VDD rtn rbn sensen}]
+
+    # second-stage drivers with their replica copies
+    set driver_p [amp::unit nfet_01v8 5 0.5 4 o1p outn VSS]
+    set driver_n [amp::unit nfet_01v8 5 0.5 4 o1n outp VSS]
+    set units [list [amp::unit nfet_01v8 5 0.5 1 xr vbld VSS]]
+    lappend units {*}[amp::pattern ABBAABBAABBAABBA [list A $driver_p B $driver_n]]
+    lappend units [amp::unit nfet_01v8 5.3 0.5 1 xr vbcm VSS]
+    set y [amp::row [expr {$y + 0.5}] n $units {outn outp vbld vbcm} {o1p o1n xr}]
+
+    # second-stage loads on cmc
+    set load_p [amp::unit pfet_01v8 4 0.5 3 cmc outp VDD]
+    set load_n [amp::unit pfet_01v8 4 0.5 3 cmc outn VDD]
+    set units [amp::pattern ABBAABBAABBAABBAABBA [list A $load_p B $load_n]]
+    lappend units [amp::unit pfet_01v8 5 0.5 1 vbcm vbcm VDD]
+    set y [amp::row $y p $units {outp outn vbcm}]
+
+    # fixed loads and the bias sources on ib
+    set load_p [amp::unit pfet_01v8_lvt 5 1 4 vbld outp VDD]
+    set load_n [amp::unit pfet_01v8_lvt 5 1 4 vbld outn VDD]
+    set units [amp::pattern ABBAABBA [list A $load_p B $load_n]]
+    lappend units [amp::unit pfet_01v8_lvt 5 1 2 vbld vbld VDD] {gap 1.0} \
+        [amp::unit pfet_01v8_lvt 4 1 1 ib ib VDD] \
+        [amp::unit pfet_01v8_lvt 4 1 1 ib vbn VDD] \
+        [amp::unit pfet_01v8_lvt 4 1 1 ib vcn VDD] \
+        [amp::unit pfet_01v8_lvt 0.8 1 1 ib vcp VDD]
+    set y [amp::row $y p $units {outp outn vbld}]
+
+    # Miller capacitors and zero resistors
+    set y [amp::passive_row [expr {$y + 0.5}] {
+        {cap 16 16 zp outp}
+        {cap 16 16 zp outp}
+        {res 1.41 2 o1n zp}
+        {gap 1.0}
+        {res 1.41 2 o1p zn}
+        {cap 16 16 zn outn}
+        {cap 16 16 zn outn}
+    } {outp zp o1n o1p zn outn}]
+
+    # sinks, sense devices, n cascodes and the replica's n side
+    set fix_p [amp::unit nfet_01v8 4 1 1 vbn srcp VSS]
+    set fix_n [amp::unit nfet_01v8 4 1 1 vbn srcn VSS]
+    set units [amp::pattern ABBAABBAAB [list A $fix_p B $fix_n]]
+    lappend units {*}[amp::pattern ABCDDCBA [list \
+        A [amp::unit nfet_01v8 5 1 1 o1p srcp VSS] \
+        B [amp::unit nfet_01v8 5 1 1 o1n srcp VSS] \
+        C [amp::unit nfet_01v8 5 1 1 o1p srcn VSS] \
+        D [amp::unit nfet_01v8 5 1 1 o1n srcn VSS]]]
+    set cascode_p [amp::unit nfet_01v8 4 0.5 1 vcn o1p srcp]
+    set cascode_n [amp::unit nfet_01v8 4 0.5 1 vcn o1n srcn]
+    lappend units {*}[amp::pattern ABBAABBAAB [list A $cascode_p B $cascode_n]]
+    lappend units \
+        [amp::unit nfet_01v8 4 1 1 vbn xr VSS] \
+        [amp::unit nfet_01v8 2 1 1 vbn sr VSS] \
+        [amp::unit nfet_01v8 2.15 1 1 xr sr VSS] \
+        [amp::unit nfet_01v8 2 0.5 1 vcn xr sr]
+    set y [amp::row [expr {$y + 0.5}] n $units {srcp o1p o1n srcn xr sr} {vbn o1p o1n vcn xr}]
+
+    # tail and bias mirrors
+    set units {}
+    for {set i 0} {$i < 5} {incr i} {
+        lappend units [amp::unit nfet_01v8 4 1 4 vbn tail VSS]
+    }
+    lappend units \
+        [amp::unit nfet_01v8 4 1 2 vbn vbn VSS] \
+        [amp::unit nfet_01v8 4 1 2 vbn vbp VSS] \
+        [amp::unit nfet_01v8 1 1 1 vcn vcn VSS]
+    set y [amp::row $y n $units]
+
+    # folded-cascode sources in four rows around a common centroid
+    set top_p [amp::unit pfet_01v8 5 2 6 vbp foldp VDD]
+    set top_n [amp::unit pfet_01v8 5 2 6 vbp foldn VDD]
+    set sources [list A $top_p B $top_n]
+    set y [amp::row $y p [amp::pattern ABABA $sources] {foldp foldn xr vbp}]
+    set units [amp::pattern BABAB $sources]
+    lappend units [amp::unit pfet_01v8 5 2 6 vbp vbp VDD]
+    set y [amp::row $y p $units {foldp foldn xr vbp}]
+    set units [amp::pattern BABAB $sources]
+    lappend units [amp::unit pfet_01v8 5 2 6 vbp xr VDD]
+    set y [amp::row $y p $units {foldp foldn xr vbp}]
+    set y [amp::row $y p [amp::pattern ABABA $sources] {foldp foldn xr vbp}]
+
+    # p cascodes
+    set cascode_p [amp::unit pfet_01v8_lvt 5 1 2 vcp o1p foldp]
+    set cascode_n [amp::unit pfet_01v8_lvt 5 1 2 vcp o1n foldn]
+    set y [amp::row $y p [amp::pattern ABBAABBAABBAABBAABBA [list A $cascode_p B $cascode_n]] {o1p foldp foldn o1n}]
+
+    # input pair between dummies, its gate tracks shielded by the dummies' VSS track
+    set dummy [list nfet_01v8_lvt 5 1 1 VSS {VSS VSS}]
+    set input_p [amp::unit nfet_01v8_lvt 5 1 1 sn foldn tail]
+    set input_n [amp::unit nfet_01v8_lvt 5 1 1 sp foldp tail]
+    set units [list $dummy $dummy]
+    lappend units {*}[amp::pattern ABBAABBAABBAABBAABBA [list A $input_p B $input_n]]
+    lappend units $dummy $dummy
+    set y [amp::row $y n $units {foldn tail foldp} {sp VSS sn}]
+
+    # channel and pins
+    set height [amp::grid [expr {$y + 1.5}]]
+    lassign [amp::channel $height] width column_x
+    set width [amp::grid $width]
+    select top cell
+    puts "amp: $width x $height um"
+    foreach net [concat $amp::south_pins $amp::north_pins] {
+        puts "amp: pin $net at x = [format %.2f [lindex [dict get $column_x $net] 0]]"
+    }
+    return [list $width $height]
+}
+
+# draw and write the cell when run on its own
+if {[file tail [lindex $::argv end]] eq "amplifier.tcl"} {
+    draw_amp
+    file mkdir [file join $amp::root build layout]
+    gds write [file join $amp::root build layout amp.gds]
+    quit -noprompt
+}
