@@ -8,7 +8,7 @@ import klayout.lay as lay
 
 # draw the picture from the written GDS
 def main():
-    parser = argparse.ArgumentParser(description="Draw the core's layout as a PNG.")
+    parser = argparse.ArgumentParser(description="Draw the core's layout as a PNG. doc/core_layout.png is generated this way by make layout-plot.")
     parser.add_argument("gds")
     parser.add_argument("--output", required=True)
     parser.add_argument("--width", type=int, default=900)
