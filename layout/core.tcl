@@ -179,7 +179,7 @@ proc draw_core {} {
     # other before it climbs, west for sp and east for sn, clear of the sn crossings on metal4.
     set stack(sp) [expr {$sp_x - 9.4}]
     set stack(sn) [expr {$sn_x + 9.4}]
-    foreach net {sp sn} bus_y {-10.7 -16.2} turn_y {2.0 3.0} {
+    foreach net {sp sn} bus_y {-10.7 -16.2} turn_y {5.0 6.5} {
         set pin_x [expr {$net eq "sp" ? $sp_x : $sn_x}]
         set x $stack($net)
         set y [expr {$array_y + $bus_y}]
