@@ -155,3 +155,28 @@ Readout amplifier stalled the transient
 Loop bench operating point failed at ss_cold
    The whole stage's phi2 state, with floating summing nodes, made the operating point fail. The
    whole stage is switched to its phi1 state for the analyses, and only the held copy is analysed.
+
+Core layout
+-----------
+
+Loop gain reads 13 dB low on the extracted core
+   The loop bench's probes break the loop at the core's output pins, but the extracted amplifier
+   couples each output to the summing nodes by 0.04 to 0.25 fF inside the core. That path is an
+   internal feedback loop which the probes leave closed, and it brought the 100 Hz loop gain
+   from 92.9 to 79.5 dB at tt in the core loop bench. With those four capacitors taken out of
+   the extracted netlist the bench gave 92.2 dB again (scratch copy of the core loop bench at tt).
+   The total feedback of the stage is not reduced by them.
+
+MIM plates counted twice by the extraction
+   Magic extracts the metal4 top plate over the metal3 bottom plate as 84 aF/um2 of wiring
+   capacitance in parallel with each MIM unit, about 11.5 fF a unit or 4.6 % on top of the
+   model's 2 fF/um2. The share is the same on every unit, so Cs/Cf keeps its ratio.
+
+Summing-node cross-coupling
+   Each metal5 trunk crosses the other summing node's top plates in the checkerboard of the
+   array, which gives about 92 fF between sp and sn in the array alone. It adds to the
+   differential summing-node capacitance and lowers the feedback factor by a few percent.
+
+Core loop bench operating point failed at ss_cold
+   With the summing nodes and cmc held only by their 1 GH ties, gmin and source stepping both
+   stalled at ss_cold. A `.nodeset` at the expected levels lets the operating point converge.

@@ -47,8 +47,8 @@ comparators have decided.
 | `bias` | beta multiplier with a res_high_po resistor and a start-up leg that turns off, two 20 uA sinks |
 | `ota` | folded-cascode first stage on an nfet_01v8_lvt pair with local CM control, common-source second stage, Miller compensation with a nulling resistor, phi1 shorts on both stages |
 | `cmfb` | switched-capacitor CMFB, 50 fF sense and 150 fF refresh capacitors a side |
-| `caparray` | Cs+, Cf+, Cs- and Cf-, each five 10 x 10 um `cap_mim_m3_1` units, and a ring of 22 dummies |
-| `core` | ota, cmfb and caparray, the block to be drawn; its CMFB sense inputs are pins of their own |
+| `caparray` | Cs+, Cf+, Cs- and Cf-, each six 11 x 11 um `cap_mim_m3_1` units, and a ring of 24 dummies |
+| `core` | ota, cmfb and caparray, drawn as one block; its CMFB sense inputs are pins of their own |
 | `switches` | input, summing-node, feedback and reference switches |
 | `tgate`, `tgate_lvt` | CMOS transmission gates sized by parameters |
 | `comparator` | StrongARM with a signal pair and a threshold pair, SR latch and a decided output |
@@ -155,7 +155,10 @@ failing item stands in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make` | runs the residue bench at the typical corner and prints its figures |
-| `make test` | runs what CI runs: the pytest suite, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | runs what CI runs: the core layout and its extraction, the pytest suite, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws the core in Magic and writes `build/layout/core.gds` |
+| `make extract` | extracts the drawn core to `build/extracted/core.spice` and matches it against the schematic |
+| `make layout-plot` | redraws `doc/core_layout.png` from the written GDS |
 | `make sizing` | runs the direct-mismatch bench on the PDK's mismatch models and prints the array sizing |
 | `make sizing-repeat` | repeats the PDK fit over 20 seeds and counts the misses of the three-standard-error tolerance |
 | `make plots` | runs the residue bench at the four corners and redraws `doc/residue_error.png` |
@@ -175,7 +178,6 @@ which runs the benches side by side. On 2 cores, expect about four times the sig
 Every row or part that is not met or not built stands in `signoff/pending`, which CI prints.
 Not built yet: the real-number SystemVerilog model with its 10-bit pipeline bench (the DNL and
 model-agreement rows), the SystemVerilog logic with its Icarus bench, reset test and OpenROAD flow
-(the logic and slack rows), the drawn core with DRC, LVS and extracted figures, and three of the
-four planted faults. The input-referred noise stretch row is printed and not met. The list also
+(the logic and slack rows), and two of the four planted faults. The input-referred noise stretch row is printed and not met. The list also
 holds one case found by reading and not yet simulated: a comparator decision that comes later
 than phi2's rise may show the last cycle's D on the selects for about 0.1 ns.
