@@ -13,8 +13,8 @@ set unit_pitch_x 14.0
 set unit_pitch_y 12.6
 set active_map {
     {A C B D A C}
-    {D B C A D B}
     {B D A C B D}
+    {D B C A D B}
     {C A D B C A}
 }
 array set top_net {A sp B sp C sn D sn}
@@ -35,6 +35,13 @@ proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make
+}
+
+# cross under a metal5 bus on metal4
+proc crossing {x bus_y} {
+    rect via4 [expr {$x - 0.8}] [expr {$bus_y + 2.7}] [expr {$x + 0.8}] [expr {$bus_y + 4.3}]
+    rect metal4 [expr {$x - 0.8}] [expr {$bus_y - 4.3}] [expr {$x + 0.8}] [expr {$bus_y + 4.3}]
+    rect via4 [expr {$x - 0.8}] [expr {$bus_y - 4.3}] [expr {$x + 0.8}] [expr {$bus_y - 2.7}]
 }
 
 proc place {cell name x y} {
@@ -83,8 +90,7 @@ proc draw_array {} {
             if {$kind eq "dummy"} {
                 rect metal4 [expr {$x + 4.4}] [expr {$y - 1.0}] [expr {$x + 6.2}] [expr {$y + 1.0}]
             } else {
-                set offset [expr {$top_net($kind) eq "sp" ? -2.5 : 2.5}]
-                rect via4 [expr {$x + $offset - 0.8}] [expr {$y - 0.8}] [expr {$x + $offset + 0.8}] [expr {$y + 0.8}]
+                rect via4 [expr {$x - 1.55}] [expr {$y - 0.8}] [expr {$x + 0.05}] [expr {$y + 0.8}]
             }
         }
     }
@@ -122,27 +128,51 @@ proc draw_array {} {
     }
 
     # run summing-node trunks on metal5 over the columns
-    # The sn trunks drop to metal4 under the sp bus, the one crossing of the two summing nodes.
-    set sp_bus_y -10.7
-    set sn_bus_y -16.2
-    set trunk_top [expr {4 * $unit_pitch_y + 0.8}]
+    # Each column holds two units of one summing node in its south half and two of the other in
+    # its north half, so every trunk runs over its own plates and the dummies only. A trunk that
+    # meets the other node's inner bus crosses under it on metal4.
+    set south_inner -10.7
+    set south_outer -16.2
+    set north_inner [expr {5 * $unit_pitch_y + 10.7}]
+    set north_outer [expr {$north_inner + 5.5}]
+    set west_x [expr {$trunk_x(bfp) - 3.8}]
+    set east_x [expr {$trunk_x(bfn) + 3.8}]
+    set south_low [expr {2 * $unit_pitch_y + 0.8}]
+    set north_high [expr {3 * $unit_pitch_y - 0.8}]
+    set extent [dict create sp_south {} sn_south {} sp_north {} sn_north {}]
     for {set j 1} {$j < 7} {incr j} {
-        set x [expr {$j * $unit_pitch_x}]
-        set xp [expr {$x - 2.5}]
-        set xn [expr {$x + 2.5}]
-        rect metal5 [expr {$xp - 0.8}] [expr {$sp_bus_y - 0.8}] [expr {$xp + 0.8}] $trunk_top
-        rect metal5 [expr {$xn - 0.8}] [expr {$sp_bus_y + 2.7}] [expr {$xn + 0.8}] $trunk_top
-        rect via4 [expr {$xn - 0.8}] [expr {$sp_bus_y + 2.7}] [expr {$xn + 0.8}] [expr {$sp_bus_y + 4.3}]
-        rect metal4 [expr {$xn - 0.8}] [expr {$sp_bus_y - 4.3}] [expr {$xn + 0.8}] [expr {$sp_bus_y + 4.3}]
-        rect via4 [expr {$xn - 0.8}] [expr {$sp_bus_y - 4.3}] [expr {$xn + 0.8}] [expr {$sp_bus_y - 2.7}]
-        rect metal5 [expr {$xn - 0.8}] [expr {$sn_bus_y - 0.8}] [expr {$xn + 0.8}] [expr {$sp_bus_y - 2.7}]
+        set x [expr {$j * $unit_pitch_x - 0.75}]
+        set south_net $top_net([lindex $active_map 0 [expr {$j - 1}]])
+        set north_net $top_net([lindex $active_map 3 [expr {$j - 1}]])
+        dict lappend extent ${south_net}_south $x
+        dict lappend extent ${north_net}_north $x
+        if {$south_net eq "sp"} {
+            rect metal5 [expr {$x - 0.8}] [expr {$south_inner - 0.8}] [expr {$x + 0.8}] $south_low
+        } else {
+            rect metal5 [expr {$x - 0.8}] [expr {$south_inner + 2.7}] [expr {$x + 0.8}] $south_low
+            crossing $x $south_inner
+            rect metal5 [expr {$x - 0.8}] [expr {$south_outer - 0.8}] [expr {$x + 0.8}] [expr {$south_inner - 2.7}]
+        }
+        if {$north_net eq "sn"} {
+            rect metal5 [expr {$x - 0.8}] $north_high [expr {$x + 0.8}] [expr {$north_inner + 0.8}]
+        } else {
+            rect metal5 [expr {$x - 0.8}] $north_high [expr {$x + 0.8}] [expr {$north_inner - 2.7}]
+            crossing $x $north_inner
+            rect metal5 [expr {$x - 0.8}] [expr {$north_inner + 2.7}] [expr {$x + 0.8}] [expr {$north_outer + 0.8}]
+        }
     }
 
-    # run summing-node buses south of the array
-    set west [expr {$unit_pitch_x - 3.3}]
-    set east [expr {6 * $unit_pitch_x - 1.7}]
-    pin sp metal5 $west [expr {$sp_bus_y - 0.8}] $east [expr {$sp_bus_y + 0.8}]
-    pin sn metal5 [expr {$west + 5.0}] [expr {$sn_bus_y - 0.8}] [expr {$east + 5.0}] [expr {$sn_bus_y + 0.8}]
+    # run summing-node buses round the array, sp down the west side and sn down the east side
+    set sp_south [dict get $extent sp_south]
+    set sn_south [dict get $extent sn_south]
+    set sp_north [dict get $extent sp_north]
+    set sn_north [dict get $extent sn_north]
+    pin sp metal5 [expr {$west_x - 0.8}] [expr {$south_inner - 0.8}] [expr {[tcl::mathfunc::max {*}$sp_south] + 0.8}] [expr {$south_inner + 0.8}]
+    pin sn metal5 [expr {[tcl::mathfunc::min {*}$sn_south] - 0.8}] [expr {$south_outer - 0.8}] [expr {$east_x + 0.8}] [expr {$south_outer + 0.8}]
+    rect metal5 [expr {$west_x - 0.8}] [expr {$north_outer - 0.8}] [expr {[tcl::mathfunc::max {*}$sp_north] + 0.8}] [expr {$north_outer + 0.8}]
+    rect metal5 [expr {[tcl::mathfunc::min {*}$sn_north] - 0.8}] [expr {$north_inner - 0.8}] [expr {$east_x + 0.8}] [expr {$north_inner + 0.8}]
+    rect metal5 [expr {$west_x - 0.8}] [expr {$south_inner - 0.8}] [expr {$west_x + 0.8}] [expr {$north_outer + 0.8}]
+    rect metal5 [expr {$east_x - 0.8}] [expr {$south_outer - 0.8}] [expr {$east_x + 0.8}] [expr {$north_inner + 0.8}]
     pin VSS metal3 [expr {$trunk_x(VSS_west) - 1.0}] -5.4 [expr {$trunk_x(VSS_west) + 1.0}] -3.4
 }
 
