@@ -173,9 +173,10 @@ MIM plates counted twice by the extraction
    model's 2 fF/um2. The share is the same on every unit, so Cs/Cf keeps its ratio.
 
 Summing-node cross-coupling
-   Each metal5 trunk crosses the other summing node's top plates in the checkerboard of the
-   array, which gives about 92 fF between sp and sn in the array alone. It adds to the
-   differential summing-node capacitance and lowers the feedback factor by a few percent.
+   In the first array every column held sp and sn units in turn, so each metal5 trunk crossed the
+   other node's top plates, and the extraction gave 95 fF between sp and sn. The middle two rows
+   of the map are now swapped, which leaves each half-column with one node, and the trunks are fed
+   from buses at both ends of the array. The extracted core now has 13 fF between sp and sn.
 
 Core loop bench operating point failed at ss_cold
    With the summing nodes and cmc held only by their 1 GH ties, gmin and source stepping both
