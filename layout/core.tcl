@@ -24,7 +24,9 @@ array set bottom_net {A bsp B bfp C bsn D bfn}
 array set bus_offset {VSS -4.4 bsp -2.2 bfp 0.0 bsn 2.2 bfn 4.4}
 
 # bottom-plate trunks on metal3 beside the array
-array set trunk_x {VSS_west -8.93 bsp -12.43 bfp -15.93 VSS_east 106.93 bsn 110.43 bfn 113.93}
+# The VSS trunks stand outermost, between the bottom-plate trunks and the summing-node side routes,
+# so that neither route couples more to its Cf trunk than to its Cs trunk.
+array set trunk_x {bsp -8.93 bfp -12.43 VSS_west -15.93 bsn 106.93 bfn 110.43 VSS_east 113.93}
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -135,8 +137,8 @@ proc draw_array {} {
     set south_outer -16.2
     set north_inner [expr {5 * $unit_pitch_y + 10.7}]
     set north_outer [expr {$north_inner + 5.5}]
-    set west_x [expr {$trunk_x(bfp) - 3.8}]
-    set east_x [expr {$trunk_x(bfn) + 3.8}]
+    set west_x [expr {$trunk_x(VSS_west) - 3.8}]
+    set east_x [expr {$trunk_x(VSS_east) + 3.8}]
     set south_low [expr {2 * $unit_pitch_y + 0.8}]
     set north_high [expr {3 * $unit_pitch_y - 0.8}]
     set extent [dict create sp_south {} sn_south {} sp_north {} sn_north {}]
@@ -187,6 +189,7 @@ proc amp_pin {name} {
 
 # place the amplifier under the array and wire the core
 proc draw_core {} {
+    global trunk_x
     foreach name {outp sp sn outn VDD VSS vcm ib p1 p1b p2 p2b sensep sensen} {
         set amp($name) [amp_pin $name]
     }
@@ -224,13 +227,13 @@ proc draw_core {} {
     }
 
     # run VSS from the west trunk round the amplifier to its pin
-    set trunk_x [expr {$array_x - 8.93}]
+    set vss_trunk_x [expr {$array_x + $trunk_x(VSS_west)}]
     set west_x [expr {min($amp_x1, $array_x - 16.93) - 5.0}]
     set bend_y [expr {$amp_y2 + 4.0}]
     set south_y [expr {$amp_y1 - 5.0}]
     set vss_x [expr {([lindex $amp(VSS) 0] + [lindex $amp(VSS) 2]) / 2.0}]
-    rect metal3 [expr {$trunk_x - 1.0}] [expr {$bend_y - 1.0}] [expr {$trunk_x + 1.0}] [expr {$array_y - 5.0}]
-    rect metal3 [expr {$west_x - 1.0}] [expr {$bend_y - 1.0}] [expr {$trunk_x + 1.0}] [expr {$bend_y + 1.0}]
+    rect metal3 [expr {$vss_trunk_x - 1.0}] [expr {$bend_y - 1.0}] [expr {$vss_trunk_x + 1.0}] [expr {$array_y - 5.0}]
+    rect metal3 [expr {$west_x - 1.0}] [expr {$bend_y - 1.0}] [expr {$vss_trunk_x + 1.0}] [expr {$bend_y + 1.0}]
     rect metal3 [expr {$west_x - 1.0}] [expr {$south_y - 1.0}] [expr {$west_x + 1.0}] [expr {$bend_y + 1.0}]
     rect metal3 [expr {$west_x - 1.0}] [expr {$south_y - 1.0}] [expr {$vss_x + 1.0}] [expr {$south_y + 1.0}]
     rect via2 [expr {$vss_x - 0.4}] [expr {$south_y - 0.4}] [expr {$vss_x + 0.4}] [expr {$south_y + 0.4}]
@@ -242,10 +245,9 @@ proc draw_core {} {
     }
 
     # label the bottom plates on their trunks
-    array set trunk {bsp -12.43 bfp -15.93 bsn 110.43 bfn 113.93}
     set top [expr {$array_y + 5 * 12.6 + 8.7}]
     foreach net {bsp bfp bsn bfn} {
-        set x [expr {$array_x + $trunk($net)}]
+        set x [expr {$array_x + $trunk_x($net)}]
         pin $net metal3 [expr {$x - 1.0}] [expr {$top - 2.0}] [expr {$x + 1.0}] $top
     }
 }

@@ -146,6 +146,67 @@ sigma(eps) = K_pair / sqrt(2 N A) sets the count.
 With the plain `tt` section, which carries no mismatch, the fit stops with an error that names the
 cause.
 
+## Core layout
+
+The core is drawn by `layout/core.tcl`, a Magic script that places the amplifier cell `amp`
+(`layout/amplifier.tcl`, the OTA and its CMFB) and, above it, the flip-around array built from
+the PDK's `cap_mim_m3_1` generator. Every wire is drawn by the script. `make layout` writes
+`build/layout/core.gds`, which is 203.4 x 368.1 um. The array with its buses is 139.1 x 97.0 um.
+
+The array holds 48 units of 11 x 11 um on a pitch of 14.0 x 12.6 um. The 24 active units form
+a 4 x 6 core inside a complete ring of 24 dummies, whose plates both sit on VSS. The map below is
+seen from above with north at the top (A is Cs+, B is Cf+, C is Cs-, D is Cf-, d is a dummy). It
+is point-symmetric about the centre, so each capacitor's centroid is the array's centre, and
+mirroring it east to west swaps every + capacitor with its - partner.
+
+| row | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| 6 | d | d | d | d | d | d | d | d |
+| 5 | d | C | A | D | B | C | A | d |
+| 4 | d | D | B | C | A | D | B | d |
+| 3 | d | B | D | A | C | B | D | d |
+| 2 | d | A | C | B | D | A | C | d |
+| 1 | d | d | d | d | d | d | d | d |
+
+The top plates (the first terminal of each unit in `cells/caparray.spice`) carry the summing
+nodes. Each column holds two units of one node in its south half and two of the other in its
+north half, so each half-column has a metal5 trunk that runs over its own plates and the dummies
+alone. The trunks join buses south and north of the array. The north buses come down the west
+side (sp) and the east side (sn) to the south buses, which drop to the amplifier's sp and sn pins.
+Where a trunk meets the other node's bus it passes under it on metal4. The bottom plates are
+tapped on metal2 buses that run under the units, where the plates themselves screen them from the
+summing nodes. The + buses end in metal3 trunks on the west side and the - buses on the east
+side, so each pair has the same length. The bottom-plate pins bsp, bfp, bsn and bfn are at the top
+ends of those trunks, and the summing-node side routes pass outside them.
+
+`signoff run signoff/core.toml` checks the core with KLayout's and Magic's full DRC rules, matches
+it against `cells/core.spice` with its three subcircuits, extracts its wiring capacitance and runs
+`benches/core_loop.sp` on the extracted netlist at the four corners. That bench holds the core
+alone in the amplification phase, with the feedback capacitors closed through the stage's switch
+network, the next stage's sampling network as its load and 20 uA of bias current through a
+10 Mohm source resistance, and measures the loop with the stage's Middlebrook probes. The last run printed:
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| loop phase margin, extracted (deg) | at least 60 | 71.0 | 79.6 | 76.1 | 66.4 |
+| loop phase margin, schematic (deg) | at least 60 | 79.7 | 91.6 | 84.8 | 75.6 |
+| loop unity-gain frequency, extracted (MHz) | | 78.8 | 88.5 | 63.2 | 102.6 |
+| loop gain at 100 Hz, extracted (dB) | | 79.9 | 81.6 | 80.1 | 79.1 |
+
+The same run found no DRC error in either rule deck, matched 122 devices and 18 ports in LVS, and
+extracted 3863 fF of wiring capacitance. The loop gain at 100 Hz reads about 13 dB below the
+schematic's because the probes leave an internal coupling from the outputs to the summing nodes
+closed (see the design notes). The schematic figures come from `signoff sim signoff/core.toml
+core_loop --schematic` at each corner.
+
+The planted fault `tests/faults/layout_cf_on_cs_bus.patch` moves one Cf+ unit's bottom-plate
+tap onto the Cs+ bus, and LVS fails on it. `tests/test_extracted_core.py` checks that the
+extracted netlist keeps all 57 MIM units (48 in the array, 9 in the amplifier) and every
+transistor finger as an instance of its own, with no `m` or `mult` above 1, because a merged
+instance would share one mismatch draw.
+
+![Layout of the core](doc/core_layout.png)
+
 ## Use
 
 You need ngspice, Python 3 with numpy, scipy and matplotlib, pytest, and `signoff`, the project's sign-off
