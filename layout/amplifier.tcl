@@ -6,6 +6,7 @@ namespace eval amp {
     variable tracks {}
     variable track_pitch 0.8
     variable track_width 0.4
+    variable side west
     variable row_x 1.5
     variable row_end 0.0
 
@@ -14,8 +15,8 @@ namespace eval amp {
     variable north_pins {outp sp sn outn}
     variable channel {
         VDD VSS vcm ib p1 p1b p2 p2b sensep sensen
-        rtp rbp rtn rbn kl kh cmc vbcm vbld xr sr srcp srcn o1p o1n zp zn tail foldp foldn vcp
-        outp vbp vbn sp sn vcn outn
+        rtp rbp rtn rbn kl kh cmc vbcm vbld sr srcp srcn zp zn
+        tail vbn xr foldp vbp foldn o1p vcp o1n outp vcn sp sn outn
     }
     variable wide_nets {VDD VSS}
 }
@@ -99,7 +100,8 @@ proc amp::via1 {x y} {
 
 proc amp::add_track {net y width x1 x2} {
     variable tracks
-    lappend tracks [list $net $y $width $x1 $x2]
+    variable side
+    lappend tracks [list $net $y $width $x1 $x2 $side]
 }
 
 # source and drain nets of one unit, sources outside when nf is even
@@ -150,6 +152,7 @@ proc amp::row {y0 type units {bottom_order {}} {top_order {}}} {
     variable track_width
     variable row_x
     variable row_end
+    variable side
     set rail [expr {$type eq "n" ? "VSS" : "VDD"}]
 
     # size the units
@@ -185,6 +188,9 @@ proc amp::row {y0 type units {bottom_order {}} {top_order {}}} {
         }
         lappend top_nets $gate
     }
+    if {$rail in $bottom_order} {
+        lappend bottom_nets $rail
+    }
     set bottom [ordered $bottom_order $bottom_nets]
     set top [ordered $top_order $top_nets]
 
@@ -210,20 +216,21 @@ proc amp::row {y0 type units {bottom_order {}} {top_order {}}} {
     set row_top [expr {$gate_top + 0.65 + [llength $top] * $track_pitch + 0.5}]
 
     # draw the tap strip and its metal2 strap
+    set tap_x1 [expr {$side eq "west" ? 0.0 : $row_x - 1.5}]
     set tap_x2 [expr {$x_end + 0.3}]
     if {$type eq "n"} {
-        rect psubdiff 0.3 [expr {$y0 + 0.25}] $tap_x2 [expr {$y0 + 0.75}]
-        rect psubdiffcont 0.4 [expr {$y0 + 0.415}] [expr {$tap_x2 - 0.1}] [expr {$y0 + 0.585}]
+        rect psubdiff [expr {$tap_x1 + 0.3}] [expr {$y0 + 0.25}] $tap_x2 [expr {$y0 + 0.75}]
+        rect psubdiffcont [expr {$tap_x1 + 0.4}] [expr {$y0 + 0.415}] [expr {$tap_x2 - 0.1}] [expr {$y0 + 0.585}]
     } else {
-        rect nwell 0 [expr {$y0 - 0.1}] [expr {$tap_x2 + 0.6}] [expr {$device_top + 0.7}]
-        rect nsubdiff 0.3 [expr {$y0 + 0.25}] $tap_x2 [expr {$y0 + 0.75}]
-        rect nsubdiffcont 0.4 [expr {$y0 + 0.415}] [expr {$tap_x2 - 0.1}] [expr {$y0 + 0.585}]
+        rect nwell $tap_x1 [expr {$y0 - 0.1}] [expr {$tap_x2 + 0.6}] [expr {$device_top + 0.7}]
+        rect nsubdiff [expr {$tap_x1 + 0.3}] [expr {$y0 + 0.25}] $tap_x2 [expr {$y0 + 0.75}]
+        rect nsubdiffcont [expr {$tap_x1 + 0.4}] [expr {$y0 + 0.415}] [expr {$tap_x2 - 0.1}] [expr {$y0 + 0.585}]
     }
-    rect locali 0.32 [expr {$y0 + 0.33}] [expr {$tap_x2 - 0.02}] [expr {$y0 + 0.67}]
-    rect viali 0.45 [expr {$y0 + 0.415}] [expr {$tap_x2 - 0.15}] [expr {$y0 + 0.585}]
-    rect metal1 0 $y0 $tap_x2 [expr {$y0 + 1.0}]
-    rect via1 0.3 [expr {$y0 + 0.37}] [expr {$tap_x2 - 0.3}] [expr {$y0 + 0.63}]
-    add_track $rail [expr {$y0 + 0.5}] 0.8 0 $tap_x2
+    rect locali [expr {$tap_x1 + 0.32}] [expr {$y0 + 0.33}] [expr {$tap_x2 - 0.02}] [expr {$y0 + 0.67}]
+    rect viali [expr {$tap_x1 + 0.45}] [expr {$y0 + 0.415}] [expr {$tap_x2 - 0.15}] [expr {$y0 + 0.585}]
+    rect metal1 $tap_x1 $y0 $tap_x2 [expr {$y0 + 1.0}]
+    rect via1 [expr {$tap_x1 + 0.3}] [expr {$y0 + 0.37}] [expr {$tap_x2 - 0.3}] [expr {$y0 + 0.63}]
+    add_track $rail [expr {$y0 + 0.5}] 0.8 $tap_x1 $tap_x2
 
     # place the units and run their stubs
     set bottom_reach {}
@@ -258,12 +265,17 @@ proc amp::row {y0 type units {bottom_order {}} {top_order {}}} {
         dict lappend top_reach $gate $gx
     }
 
-    # record the tracks, to be run east to the channel
+    # record the tracks, a rail track without vias being a shield the row long
     foreach {region names ys} [list $bottom_reach $bottom $bottom_y $top_reach $top $top_y] {
         foreach net $names y $ys {
-            set reach [dict get $region $net]
-            set x1 [expr {[tcl::mathfunc::min {*}$reach] - 0.3}]
-            set x2 [expr {[tcl::mathfunc::max {*}$reach] + 0.3}]
+            if {[dict exists $region $net]} {
+                set reach [dict get $region $net]
+                set x1 [expr {[tcl::mathfunc::min {*}$reach] - 0.3}]
+                set x2 [expr {[tcl::mathfunc::max {*}$reach] + 0.3}]
+            } else {
+                set x1 [expr {$row_x - 0.3}]
+                set x2 [expr {$x_end + 0.3}]
+            }
             add_track $net $y $track_width $x1 $x2
         }
     }
@@ -350,22 +362,39 @@ proc amp::passive_row {y0 items bottom_order} {
         }
     }
     foreach net $bottom_order y $bottom_y {
-        set x1 [expr {[tcl::mathfunc::min {*}[dict get $reach $net]] - 0.4}]
-        set x2 [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 0.4}]
+        if {[dict exists $reach $net]} {
+            set x1 [expr {[tcl::mathfunc::min {*}[dict get $reach $net]] - 0.4}]
+            set x2 [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 0.4}]
+        } else {
+            set x1 [expr {$row_x - 0.3}]
+            set x2 [expr {$x - 1.5}]
+        }
         add_track $net $y $track_width $x1 $x2
     }
     set row_end [expr {max($row_end, $x)}]
     return $row_top
 }
 
-# run the tracks east to one metal3 column a net, and label the pins
-proc amp::channel {height} {
+# width of the channel between the stacks
+proc amp::channel_width {} {
+    variable channel
+    variable wide_nets
+    set width 0.0
+    foreach net $channel {
+        set width [expr {$width + ($net in $wide_nets ? 2.0 : 0.5) + 0.5}]
+    }
+    return $width
+}
+
+# run the tracks to one metal3 column a net, and label the pins
+# Tracks of the west stack reach their column on metal2. Tracks of the east stack climb to
+# metal4 at the channel's east edge and cross the columns there, so that no two tracks can meet.
+proc amp::channel {x height} {
     variable tracks
     variable channel
     variable wide_nets
     variable south_pins
     variable north_pins
-    variable row_end
 
     # group the tracks by net
     set by_net [dict create]
@@ -379,14 +408,13 @@ proc amp::channel {height} {
     }
 
     # place the columns
-    set x [expr {$row_end + 1.0}]
     set column_x [dict create]
     foreach net $channel {
         set width [expr {$net in $wide_nets ? 2.0 : 0.5}]
         dict set column_x $net [list [expr {$x + $width / 2.0}] $width]
         set x [expr {$x + $width + 0.5}]
     }
-    set cell_width [expr {$x - 0.5}]
+    set hop_x [expr {$x + 1.2}]
 
     foreach net $channel {
         lassign [dict get $column_x $net] cx cw
@@ -405,11 +433,22 @@ proc amp::channel {height} {
         set low 1e9
         set high -1e9
         foreach track $tracks_of {
-            lassign $track name y width x1
-            rect metal2 $x1 [expr {$y - $width / 2.0}] [expr {$cx + $cw / 2.0}] [expr {$y + $width / 2.0}]
-            rect via2 [expr {$cx - $cw / 2.0}] [expr {$y - $width / 2.0}] [expr {$cx + $cw / 2.0}] [expr {$y + $width / 2.0}]
-            set low [expr {min($low, $y - $width / 2.0)}]
-            set high [expr {max($high, $y + $width / 2.0)}]
+            lassign $track name y width x1 x2 side
+            set y1 [expr {$y - $width / 2.0}]
+            set y2 [expr {$y + $width / 2.0}]
+            if {$side eq "west"} {
+                rect metal2 $x1 $y1 [expr {$cx + $cw / 2.0}] $y2
+                rect via2 [expr {$cx - $cw / 2.0}] $y1 [expr {$cx + $cw / 2.0}] $y2
+            } else {
+                rect metal2 [expr {$hop_x - 0.35}] $y1 $x2 $y2
+                rect via2 [expr {$hop_x - 0.2}] $y1 [expr {$hop_x + 0.2}] $y2
+                rect metal3 [expr {$hop_x - 1.1}] $y1 [expr {$hop_x + 0.35}] $y2
+                rect via3 [expr {$hop_x - 1.05}] $y1 [expr {$hop_x - 0.65}] $y2
+                rect metal4 [expr {$cx - $cw / 2.0}] $y1 [expr {$hop_x - 0.55}] $y2
+                rect via3 [expr {$cx - $cw / 2.0}] $y1 [expr {$cx + $cw / 2.0}] $y2
+            }
+            set low [expr {min($low, $y1)}]
+            set high [expr {max($high, $y2)}]
         }
         if {$net in $south_pins} {
             set low 0.0
@@ -429,23 +468,25 @@ proc amp::channel {height} {
         }
         rect metal3 [expr {$cx - $cw / 2.0}] $low [expr {$cx + $cw / 2.0}] $high
     }
-    return [list $cell_width $column_x]
+    return $column_x
 }
 
 proc draw_amp {} {
     namespace eval amp {
         set geometry [dict create]
         set tracks {}
+        set side west
+        set row_x 1.5
         set row_end 0.0
     }
     amp::new_cell amp
 
-    # CMFB switches
+    # CMFB switches, where the clocks enter
     set switches {}
     foreach {drain gate source} {rtp p1 vcm rbp p1 vbcm rtp p2 sensep rbp p2 cmc rbn p2 cmc rtn p2 sensen rbn p1 vbcm rtn p1 vcm} {
         lappend switches [amp::unit nfet_01v8 0.42 0.15 1 $gate $drain $source]
     }
-    set y [amp::row 2.0 n $switches]
+    set y [amp::row 2.0 n $switches {rtp vcm rbp vbcm cmc rbn rtn sensep sensen}]
     set switches {}
     foreach {drain gate source} {rtp p1b vcm rbp p1b vbcm rtp p2b sensep rbp p2b cmc rbn p2b cmc rtn p2b sensen rbn p1b vbcm rtn p1b vcm} {
         lappend switches [amp::unit pfet_01v8_lvt 0.84 0.35 1 $gate $drain $source]
@@ -453,73 +494,18 @@ proc draw_amp {} {
     lappend switches {gap 1.0} \
         [amp::unit pfet_01v8_lvt 0.42 1 1 sensep VSS kl] \
         [amp::unit pfet_01v8_lvt 0.42 1 1 sensen kl cmc]
-    set y [amp::row $y p $switches]
+    set y [amp::row $y p $switches {rtp vcm rbp vbcm cmc rbn rtn sensep sensen}]
 
-    # start-up clamps, phi1 shorts and the vcp diode
-    set units [list \
-        [amp::unit nfet_01v8_lvt 0.42 1 1 sensep VDD kh] \
-        [amp::unit nfet_01v8_lvt 0.42 1 1 sensen kh cmc] \
-        {gap 1.0}]
-    for {set i 0} {$i < 2} {incr i} {
-        lappend units [amp::unit nfet_01v8_lvt 3 0.15 1 p1 o1p o1n]
+    # tail and bias mirrors
+    set units {}
+    for {set i 0} {$i < 5} {incr i} {
+        lappend units [amp::unit nfet_01v8 4 1 4 vbn tail VSS]
     }
-    for {set i 0} {$i < 4} {incr i} {
-        lappend units [amp::unit nfet_01v8_lvt 4 0.15 1 p1 outp outn]
-    }
-    lappend units {gap 1.0}
-    for {set i 0} {$i < 4} {incr i} {
-        lappend units [amp::unit nfet_01v8_lvt 5 1 4 vcp vcp VSS]
-    }
-    set y [amp::row $y n $units]
-    set y [amp::row $y p [list \
-        [amp::unit pfet_01v8_lvt 4 0.35 2 p1b o1p o1n] \
-        [amp::unit pfet_01v8_lvt 4 0.35 6 p1b outp outn]]]
-
-    # CMFB capacitors and the vbcm reservoir
-    set y [amp::passive_row $y {
-        {cap 4.85 4.85 cmc sensep}
-        {cap 8.5 8.5 rtp rbp}
-        {cap 11 11 vbcm VDD}
-        {cap 8.5 8.5 rtn rbn}
-        {cap 4.85 4.85 cmc sensen}
-    } {sensep cmc rtp rbp vbcm VDD rtn rbn sensen}]
-
-    # second-stage drivers with their replica copies
-    set driver_p [amp::unit nfet_01v8 5 0.5 4 o1p outn VSS]
-    set driver_n [amp::unit nfet_01v8 5 0.5 4 o1n outp VSS]
-    set units [list [amp::unit nfet_01v8 5 0.5 1 xr vbld VSS]]
-    lappend units {*}[amp::pattern ABBAABBAABBAABBA [list A $driver_p B $driver_n]]
-    lappend units [amp::unit nfet_01v8 5.3 0.5 1 xr vbcm VSS]
-    set y [amp::row [expr {$y + 0.5}] n $units {outn outp vbld vbcm} {o1p o1n xr}]
-
-    # second-stage loads on cmc
-    set load_p [amp::unit pfet_01v8 4 0.5 3 cmc outp VDD]
-    set load_n [amp::unit pfet_01v8 4 0.5 3 cmc outn VDD]
-    set units [amp::pattern ABBAABBAABBAABBAABBA [list A $load_p B $load_n]]
-    lappend units [amp::unit pfet_01v8 5 0.5 1 vbcm vbcm VDD]
-    set y [amp::row $y p $units {outp outn vbcm}]
-
-    # fixed loads and the bias sources on ib
-    set load_p [amp::unit pfet_01v8_lvt 5 1 4 vbld outp VDD]
-    set load_n [amp::unit pfet_01v8_lvt 5 1 4 vbld outn VDD]
-    set units [amp::pattern ABBAABBA [list A $load_p B $load_n]]
-    lappend units [amp::unit pfet_01v8_lvt 5 1 2 vbld vbld VDD] {gap 1.0} \
-        [amp::unit pfet_01v8_lvt 4 1 1 ib ib VDD] \
-        [amp::unit pfet_01v8_lvt 4 1 1 ib vbn VDD] \
-        [amp::unit pfet_01v8_lvt 4 1 1 ib vcn VDD] \
-        [amp::unit pfet_01v8_lvt 0.8 1 1 ib vcp VDD]
-    set y [amp::row $y p $units {outp outn vbld}]
-
-    # Miller capacitors and zero resistors
-    set y [amp::passive_row [expr {$y + 0.5}] {
-        {cap 16 16 zp outp}
-        {cap 16 16 zp outp}
-        {res 1.41 2 o1n zp}
-        {gap 1.0}
-        {res 1.41 2 o1p zn}
-        {cap 16 16 zn outn}
-        {cap 16 16 zn outn}
-    } {outp zp o1n o1p zn outn}]
+    lappend units \
+        [amp::unit nfet_01v8 4 1 2 vbn vbn VSS] \
+        [amp::unit nfet_01v8 4 1 2 vbn vbp VSS] \
+        [amp::unit nfet_01v8 1 1 1 vcn vcn VSS]
+    set y [amp::row $y n $units {tail vbn vbp vcn} {vbn vcn}]
 
     # sinks, sense devices, n cascodes and the replica's n side
     set fix_p [amp::unit nfet_01v8 4 1 1 vbn srcp VSS]
@@ -538,36 +524,26 @@ proc draw_amp {} {
         [amp::unit nfet_01v8 2 1 1 vbn sr VSS] \
         [amp::unit nfet_01v8 2.15 1 1 xr sr VSS] \
         [amp::unit nfet_01v8 2 0.5 1 vcn xr sr]
-    set y [amp::row [expr {$y + 0.5}] n $units {srcp o1p o1n srcn xr sr} {vbn o1p o1n vcn xr}]
-
-    # tail and bias mirrors
-    set units {}
-    for {set i 0} {$i < 5} {incr i} {
-        lappend units [amp::unit nfet_01v8 4 1 4 vbn tail VSS]
-    }
-    lappend units \
-        [amp::unit nfet_01v8 4 1 2 vbn vbn VSS] \
-        [amp::unit nfet_01v8 4 1 2 vbn vbp VSS] \
-        [amp::unit nfet_01v8 1 1 1 vcn vcn VSS]
-    set y [amp::row $y n $units]
+    set y [amp::row $y n $units {srcp xr o1p sr o1n srcn} {o1p vbn xr vcn o1n}]
 
     # folded-cascode sources in four rows around a common centroid
     set top_p [amp::unit pfet_01v8 5 2 6 vbp foldp VDD]
     set top_n [amp::unit pfet_01v8 5 2 6 vbp foldn VDD]
     set sources [list A $top_p B $top_n]
-    set y [amp::row $y p [amp::pattern ABABA $sources] {foldp foldn xr vbp}]
+    set order {foldp VDD xr vbp foldn}
+    set y [amp::row $y p [amp::pattern ABABA $sources] $order]
     set units [amp::pattern BABAB $sources]
     lappend units [amp::unit pfet_01v8 5 2 6 vbp vbp VDD]
-    set y [amp::row $y p $units {foldp foldn xr vbp}]
+    set y [amp::row $y p $units $order]
     set units [amp::pattern BABAB $sources]
     lappend units [amp::unit pfet_01v8 5 2 6 vbp xr VDD]
-    set y [amp::row $y p $units {foldp foldn xr vbp}]
-    set y [amp::row $y p [amp::pattern ABABA $sources] {foldp foldn xr vbp}]
+    set y [amp::row $y p $units $order]
+    set y [amp::row $y p [amp::pattern ABABA $sources] $order]
 
     # p cascodes
     set cascode_p [amp::unit pfet_01v8_lvt 5 1 2 vcp o1p foldp]
     set cascode_n [amp::unit pfet_01v8_lvt 5 1 2 vcp o1n foldn]
-    set y [amp::row $y p [amp::pattern ABBAABBAABBAABBAABBA [list A $cascode_p B $cascode_n]] {o1p foldp foldn o1n}]
+    set y [amp::row $y p [amp::pattern ABBAABBAABBAABBAABBA [list A $cascode_p B $cascode_n]] {o1p foldp VDD foldn o1n}]
 
     # input pair between dummies, its gate tracks shielded by the dummies' VSS track
     set dummy [list nfet_01v8_lvt 5 1 1 VSS {VSS VSS}]
@@ -576,13 +552,84 @@ proc draw_amp {} {
     set units [list $dummy $dummy]
     lappend units {*}[amp::pattern ABBAABBAABBAABBAABBA [list A $input_p B $input_n]]
     lappend units $dummy $dummy
-    set y [amp::row $y n $units {foldn tail foldp} {sp VSS sn}]
+    set west_top [amp::row $y n $units {foldn tail foldp} {sp VSS sn}]
+
+    # east stack beyond the channel
+    set channel_x [expr {$amp::row_end + 1.0}]
+    set amp::side east
+    set amp::row_x [expr {$channel_x + [amp::channel_width] + 3.5}]
+    set amp::row_end 0.0
+
+    # start-up clamps, phi1 shorts and the vcp diode
+    set units [list \
+        [amp::unit nfet_01v8_lvt 0.42 1 1 sensep VDD kh] \
+        [amp::unit nfet_01v8_lvt 0.42 1 1 sensen kh cmc] \
+        {gap 1.0}]
+    for {set i 0} {$i < 2} {incr i} {
+        lappend units [amp::unit nfet_01v8_lvt 3 0.15 1 p1 o1p o1n]
+    }
+    for {set i 0} {$i < 4} {incr i} {
+        lappend units [amp::unit nfet_01v8_lvt 4 0.15 1 p1 outp outn]
+    }
+    lappend units {gap 1.0}
+    for {set i 0} {$i < 4} {incr i} {
+        lappend units [amp::unit nfet_01v8_lvt 5 1 4 vcp vcp VSS]
+    }
+    set y [amp::row 2.0 n $units {o1p kh o1n VDD outp cmc outn vcp}]
+    set y [amp::row $y p [list \
+        [amp::unit pfet_01v8_lvt 4 0.35 2 p1b o1p o1n] \
+        [amp::unit pfet_01v8_lvt 4 0.35 6 p1b outp outn]] {o1p outn o1n outp}]
+
+    # CMFB capacitors and the vbcm reservoir
+    set y [amp::passive_row $y {
+        {cap 4.85 4.85 cmc sensep}
+        {cap 8.5 8.5 rtp rbp}
+        {cap 11 11 vbcm VDD}
+        {cap 8.5 8.5 rtn rbn}
+        {cap 4.85 4.85 cmc sensen}
+    } {sensep cmc rtp rbp vbcm VDD rtn rbn sensen}]
+
+    # second-stage drivers with their replica copies
+    set driver_p [amp::unit nfet_01v8 5 0.5 4 o1p outn VSS]
+    set driver_n [amp::unit nfet_01v8 5 0.5 4 o1n outp VSS]
+    set units [list [amp::unit nfet_01v8 5 0.5 1 xr vbld VSS]]
+    lappend units {*}[amp::pattern ABBAABBAABBAABBA [list A $driver_p B $driver_n]]
+    lappend units [amp::unit nfet_01v8 5.3 0.5 1 xr vbcm VSS]
+    set y [amp::row [expr {$y + 0.5}] n $units {outn vbld vbcm outp} {o1p xr o1n}]
+
+    # second-stage loads on cmc
+    set load_p [amp::unit pfet_01v8 4 0.5 3 cmc outp VDD]
+    set load_n [amp::unit pfet_01v8 4 0.5 3 cmc outn VDD]
+    set units [amp::pattern ABBAABBAABBAABBAABBA [list A $load_p B $load_n]]
+    lappend units [amp::unit pfet_01v8 5 0.5 1 vbcm vbcm VDD]
+    set y [amp::row $y p $units {outp vbcm outn}]
+
+    # fixed loads and the bias sources on ib
+    set load_p [amp::unit pfet_01v8_lvt 5 1 4 vbld outp VDD]
+    set load_n [amp::unit pfet_01v8_lvt 5 1 4 vbld outn VDD]
+    set units [amp::pattern ABBAABBA [list A $load_p B $load_n]]
+    lappend units [amp::unit pfet_01v8_lvt 5 1 2 vbld vbld VDD] {gap 1.0} \
+        [amp::unit pfet_01v8_lvt 4 1 1 ib ib VDD] \
+        [amp::unit pfet_01v8_lvt 4 1 1 ib vbn VDD] \
+        [amp::unit pfet_01v8_lvt 4 1 1 ib vcn VDD] \
+        [amp::unit pfet_01v8_lvt 0.8 1 1 ib vcp VDD]
+    set y [amp::row $y p $units {outp vbld ib vbn vcn vcp outn}]
+
+    # Miller capacitors and zero resistors
+    set east_top [amp::passive_row [expr {$y + 0.5}] {
+        {cap 16 16 zp outp}
+        {cap 16 16 zp outp}
+        {res 1.41 2 o1n zp}
+        {gap 1.0}
+        {res 1.41 2 o1p zn}
+        {cap 16 16 zn outn}
+        {cap 16 16 zn outn}
+    } {zp o1n outp VSS outn o1p zn}]
 
     # channel and pins
-    set height [amp::grid [expr {$y + 1.5}]]
-    lassign [amp::channel $height] width column_x
-    set width [amp::grid $width]
-    select top cell
+    set height [amp::grid [expr {max($west_top, $east_top) + 1.5}]]
+    set width [amp::grid $amp::row_end]
+    set column_x [amp::channel $channel_x $height]
     puts "amp: $width x $height um"
     foreach net [concat $amp::south_pins $amp::north_pins] {
         puts "amp: pin $net at x = [format %.2f [lindex [dict get $column_x $net] 0]]"
