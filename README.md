@@ -151,7 +151,7 @@ cause.
 The core is drawn by `layout/core.tcl`, a Magic script that places the amplifier cell `amp`
 (`layout/amplifier.tcl`, the OTA and its CMFB) and, above it, the flip-around array built from
 the PDK's `cap_mim_m3_1` generator. Every wire is drawn by the script. `make layout` writes
-`build/layout/core.gds`, which is 203.4 x 368.1 um. The array with its buses is 139.1 x 97.0 um.
+`build/layout/core.gds`, which is 226.7 x 248.8 um. The array with its buses is 139.1 x 97.0 um.
 
 The array holds 48 units of 11 x 11 um on a pitch of 14.0 x 12.6 um. The 24 active units form
 a 4 x 6 core inside a complete ring of 24 dummies, whose plates both sit on VSS. The map below is
