@@ -23,6 +23,10 @@ array set bottom_net {A bsp B bfp C bsn D bfn}
 # bottom-plate buses on metal2 under each row, offsets from the row's centre
 array set bus_offset {VSS -4.4 bsp -2.2 bfp 0.0 bsn 2.2 bfn 4.4}
 
+# summing-node buses south of the array, offsets from the first row's centre
+set south_inner -10.7
+set south_outer -16.2
+
 # bottom-plate trunks on metal3 beside the array
 # The VSS trunks stand outermost, between the bottom-plate trunks and the summing-node side routes,
 # so that neither route couples more to its Cf trunk than to its Cs trunk.
@@ -62,7 +66,7 @@ proc draw_unit {} {
 
 # place the units and wire their plates
 proc draw_array {} {
-    global unit_pitch_x unit_pitch_y active_map top_net bottom_net bus_offset trunk_x
+    global unit_pitch_x unit_pitch_y active_map top_net bottom_net bus_offset trunk_x south_inner south_outer
     load caparray
     set count [dict create]
 
@@ -133,8 +137,6 @@ proc draw_array {} {
     # Each column holds two units of one summing node in its south half and two of the other in
     # its north half, so every trunk runs over its own plates and the dummies only. A trunk that
     # meets the other node's inner bus crosses under it on metal4.
-    set south_inner -10.7
-    set south_outer -16.2
     set north_inner [expr {5 * $unit_pitch_y + 10.7}]
     set north_outer [expr {$north_inner + 5.5}]
     set west_x [expr {$trunk_x(VSS_west) - 3.8}]
@@ -189,7 +191,7 @@ proc amp_pin {name} {
 
 # place the amplifier under the array and wire the core
 proc draw_core {} {
-    global trunk_x
+    global trunk_x unit_pitch_x unit_pitch_y south_inner south_outer
     foreach name {outp sp sn outn VDD VSS vcm ib p1 p1b p2 p2b sensep sensen} {
         set amp($name) [amp_pin $name]
     }
@@ -201,8 +203,8 @@ proc draw_core {} {
     set sn_x [expr {([lindex $amp(sn) 0] + [lindex $amp(sn) 2]) / 2.0}]
 
     # centre the array over the summing-node pins
-    set array_x [expr {round((($sp_x + $sn_x) / 2.0 - 49.0) * 200) / 200.0}]
-    set array_y [expr {round(($amp_y2 + 8.0 + 17.0) * 200) / 200.0}]
+    set array_x [expr {round((($sp_x + $sn_x) / 2.0 - 3.5 * $unit_pitch_x) * 200) / 200.0}]
+    set array_y [expr {round(($amp_y2 + 8.0 - $south_outer + 0.8) * 200) / 200.0}]
     load core
     place amp amp 0 0
     place caparray array $array_x $array_y
@@ -212,7 +214,7 @@ proc draw_core {} {
     # other before it climbs, west for sp and east for sn, clear of the sn crossings on metal4.
     set stack(sp) [expr {$sp_x - 9.4}]
     set stack(sn) [expr {$sn_x + 9.4}]
-    foreach net {sp sn} bus_y {-10.7 -16.2} turn_y {5.0 6.5} {
+    foreach net {sp sn} bus_y [list $south_inner $south_outer] turn_y {5.0 6.5} {
         set pin_x [expr {$net eq "sp" ? $sp_x : $sn_x}]
         set x $stack($net)
         set y [expr {$array_y + $bus_y}]
@@ -228,7 +230,7 @@ proc draw_core {} {
 
     # run VSS from the west trunk round the amplifier to its pin
     set vss_trunk_x [expr {$array_x + $trunk_x(VSS_west)}]
-    set west_x [expr {min($amp_x1, $array_x - 16.93) - 5.0}]
+    set west_x [expr {min($amp_x1, $vss_trunk_x - 1.0) - 5.0}]
     set bend_y [expr {$amp_y2 + 4.0}]
     set south_y [expr {$amp_y1 - 5.0}]
     set vss_x [expr {([lindex $amp(VSS) 0] + [lindex $amp(VSS) 2]) / 2.0}]
@@ -245,7 +247,7 @@ proc draw_core {} {
     }
 
     # label the bottom plates on their trunks
-    set top [expr {$array_y + 5 * 12.6 + 8.7}]
+    set top [expr {$array_y + 5 * $unit_pitch_y + 8.7}]
     foreach net {bsp bfp bsn bfn} {
         set x [expr {$array_x + $trunk_x($net)}]
         pin $net metal3 [expr {$x - 1.0}] [expr {$top - 2.0}] [expr {$x + 1.0}] $top
