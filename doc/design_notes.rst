@@ -159,13 +159,13 @@ Loop bench operating point failed at ss_cold
 Core layout
 -----------
 
-Loop gain reads 13 dB low on the extracted core
+Loop gain reads 17 dB low on the extracted core
    The loop bench's probes break the loop at the core's output pins, but the extracted amplifier
-   couples each output to the summing nodes by 0.04 to 0.25 fF inside the core. That path is an
+   couples each output to the summing nodes by 0.06 to 0.31 fF inside the core. That path is an
    internal feedback loop which the probes leave closed, and it brought the 100 Hz loop gain
-   from 92.9 to 79.5 dB at tt in the core loop bench. With those four capacitors taken out of
-   the extracted netlist the bench gave 92.2 dB again (scratch copy of the core loop bench at tt).
-   The total feedback of the stage is not reduced by them.
+   from 92.9 to 75.4 dB at tt in the core loop bench. With those four capacitors taken out of
+   the extracted netlist the bench gave 92.5 dB again and the same phase margin (scratch copy of
+   the core loop bench at tt). The total feedback of the stage is not reduced by them.
 
 MIM plates counted twice by the extraction
    Magic extracts the metal4 top plate over the metal3 bottom plate as 84 aF/um2 of wiring
@@ -177,6 +177,13 @@ Summing-node cross-coupling
    other node's top plates, and the extraction gave 95 fF between sp and sn. The middle two rows
    of the map are now swapped, which leaves each half-column with one node, and the trunks are fed
    from buses at both ends of the array. The extracted core now has 13 fF between sp and sn.
+
+Cf trunk nearer the summing-node side route
+   With the north feed, the sp side route ran 2 um from the bfp trunk and farther from the bsp
+   trunk, which put 0.66 fF more on Cf+ than on Cs+ (0.62 fF on the - side). The residue error
+   at tt on the extracted core rose from 0.24 to 0.51 mV (first amplifier layout). The VSS trunks now stand between the
+   side routes and the bottom-plate trunks, the difference is 0.11 fF, and the residue error is
+   0.28 mV at tt with the current amplifier layout.
 
 Core loop bench operating point failed at ss_cold
    With the summing nodes and cmc held only by their 1 GH ties, gmin and source stepping both

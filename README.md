@@ -77,11 +77,13 @@ comparators have decided.
 
 ## Results
 
-All figures below come from the committed schematics (no layout is drawn yet), simulated in
-ngspice by `signoff sim signoff/mazstage.toml BENCH --corner CORNER` on the bench named in the
+All figures below come from the schematics as they stood before the core was drawn, simulated
+in ngspice by `signoff sim signoff/mazstage.toml BENCH --corner CORNER` on the bench named in the
 last column, with `--samples 40` for the mismatch rows. The corners are tt (1.8 V, 27 C), ss_cold
 (1.71 V, -40 C), ss_hot (1.71 V, 95 C) and ff_cold (1.89 V, -40 C), with the passives at their
-matching corner. No figure here comes from an extracted layout or from the real-number model.
+matching corner. No figure in this table comes from an extracted layout or from the real-number
+model. The stage's configuration now simulates the extracted core, and the figures that have been
+run on it are given under Core layout.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -184,20 +186,46 @@ it against `cells/core.spice` with its three subcircuits, extracts its wiring ca
 `benches/core_loop.sp` on the extracted netlist at the four corners. That bench holds the core
 alone in the amplification phase, with the feedback capacitors closed through the stage's switch
 network, the next stage's sampling network as its load and 20 uA of bias current through a
-10 Mohm source resistance, and measures the loop with the stage's Middlebrook probes. The last run printed:
+10 Mohm source resistance, and measures the loop with the stage's Middlebrook probes. The last
+run printed:
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| loop phase margin, extracted (deg) | at least 60 | 71.0 | 79.6 | 76.1 | 66.4 |
-| loop phase margin, schematic (deg) | at least 60 | 79.7 | 91.6 | 84.8 | 75.6 |
-| loop unity-gain frequency, extracted (MHz) | | 78.8 | 88.5 | 63.2 | 102.6 |
-| loop gain at 100 Hz, extracted (dB) | | 79.9 | 81.6 | 80.1 | 79.1 |
+| loop phase margin, extracted (deg) | at least 60 | 73.3 | 81.9 | 78.1 | 68.9 |
+| loop phase margin, schematic (deg) | at least 60 | 80.0 | 91.8 | 85.1 | 75.9 |
+| loop unity-gain frequency, extracted (MHz) | | 79.6 | 89.6 | 63.8 | 103.9 |
+| loop unity-gain frequency, schematic (MHz) | | 88.9 | 101.3 | 70.8 | 117.4 |
+| loop gain at 100 Hz, extracted (dB) | | 75.4 | 76.8 | 75.9 | 74.4 |
+| loop gain at 100 Hz, schematic (dB) | | 92.9 | 96.7 | 90.8 | 93.2 |
 
 The same run found no DRC error in either rule deck, matched 122 devices and 18 ports in LVS, and
-extracted 3863 fF of wiring capacitance. The loop gain at 100 Hz reads about 13 dB below the
-schematic's because the probes leave an internal coupling from the outputs to the summing nodes
-closed (see the design notes). The schematic figures come from `signoff sim signoff/core.toml
-core_loop --schematic` at each corner.
+extracted 3721 fF of wiring capacitance. The extracted loop gain at 100 Hz reads 15 to 20 dB below
+the schematic's because the probes leave an internal coupling from the outputs to the summing
+nodes closed (see the design notes). The schematic figures come from `signoff sim
+signoff/core.toml core_loop --schematic` at each corner. The bench's fixed 20 uA is the bias
+cell's design current, so its ss_cold figures differ from those of the stage's loop bench, where
+the bias cell gives about 15 uA.
+
+The stage's own benches run on the extracted core through `signoff/mazstage.toml`, where the core
+is a leaf cell with its layout. So far they have been run at tt only, by `signoff sim
+signoff/mazstage.toml BENCH --corner tt --samples 0`:
+
+| figure | limit | extracted core | schematic | bench |
+|---|---|---|---|---|
+| residue error (mV) | at most 1.5 | 0.279 | 0.144 | residue |
+| residue error at D = +1 levels (mV) | at most 1.5 | 0.279 | 0.144 | residue |
+| residue error at D = -1 levels (mV) | at most 1.5 | 0.266 | 0.143 | residue |
+| residue held on the next stage (mV) | at most 1.5 | 0.241 | 0.140 | residue |
+| power (mW) | at most 6 | 3.92 | 3.92 | residue |
+| loop phase margin (deg) | at least 60 | 74.3 | 81.3 | loop |
+| CM loop phase margin (deg) | at least 45 | 101.3 | 101.8 | loop |
+| DC loop gain (dB) | at least 80 at ss_hot (stretch) | 75.3 | 91.9 | loop |
+| loop unity-gain frequency (MHz) | | 87.0 | 93.1 | loop |
+
+The schematic column repeats the Results table. The residue bench took about 14 minutes at tt on
+the extracted core, against about 2 minutes on the schematics, because every finger of the
+amplifier is a device of its own there. The other corners, the noise, start-up and mismatch benches
+have not been run on the extracted core yet.
 
 The planted fault `tests/faults/layout_cf_on_cs_bus.patch` moves one Cf+ unit's bottom-plate
 tap onto the Cs+ bus, and LVS fails on it. `tests/test_extracted_core.py` checks that the
