@@ -223,8 +223,9 @@ signoff/mazstage.toml BENCH --corner tt --samples 0`:
 | loop unity-gain frequency (MHz) | | 87.0 | 93.1 | loop |
 
 The schematic column repeats the Results table. The residue bench took about 14 minutes at tt on
-the extracted core, against about 2 minutes on the schematics, because every finger of the
-amplifier is a device of its own there. The other corners, the noise, start-up and mismatch benches
+the extracted core, against about 2 minutes on the schematics. The extracted core holds 468
+transistor instances, one a finger, and 412 wiring capacitors, where the schematic has 63
+transistors. The other corners, the noise, start-up and mismatch benches
 have not been run on the extracted core yet.
 
 The planted fault `tests/faults/layout_cf_on_cs_bus.patch` moves one Cf+ unit's bottom-plate
