@@ -258,10 +258,13 @@ The measurements that the benches make in ngspice's control language sit in `ben
 noise), and each has a known-answer test in `tests/` that runs it on a small circuit with an exact
 answer. `mazstage/residue.py` turns the sampled levels into the residue, gain and offset figures.
 
-CI runs `.ci/run`, which installs numpy, scipy, matplotlib and pytest (and ngspice where it is missing) and then
-runs `make test`. A whole CI run on a fresh clone took 344 s on an 8-core machine: 60 s of
-pytest (mostly two ngspice runs of the direct-mismatch bench) and about 4.7 minutes of `signoff run`,
-which runs the benches side by side. On 2 cores, expect about four times the sign-off part.
+CI runs `.ci/run`, which installs numpy, scipy, matplotlib and pytest (and ngspice, Magic, Netgen
+and KLayout where they are missing) and then runs `make test`. A whole CI run on a fresh clone took
+344 s on an 8-core machine before the core was drawn: 60 s of pytest (mostly two ngspice runs of
+the direct-mismatch bench) and about 4.7 minutes of `signoff run`, which runs the benches side by
+side. On 2 cores, expect about four times the sign-off part. The stage's benches now run on the
+extracted core, where the residue bench alone takes about seven times as long, and no whole CI
+run has been timed since.
 
 ## Pending
 
