@@ -10,15 +10,21 @@ namespace eval amp {
     variable row_x 1.5
     variable row_end 0.0
 
-    # channel order west to east, south pins first and north pins last
+    # channel columns west to east, a dash leaving 1 um free
+    # The outputs stand well apart from the summing nodes, because any coupling between them
+    # closes a loop round the probe of the loop-gain bench and adds to the feedback capacitors.
     variable south_pins {VDD VSS vcm ib p1 p1b p2 p2b sensep sensen}
     variable north_pins {outp sp sn outn}
     variable channel {
         VDD VSS vcm ib p1 p1b p2 p2b sensep sensen
         rtp rbp rtn rbn kl kh cmc vbcm vbld sr srcp srcn zp zn
-        tail vbn xr foldp vbp foldn o1p vcp o1n outp vcn sp sn outn
+        tail vbn xr foldp vbp foldn o1p vcp o1n vcn
+        - outp - - - - - - - - sp sn - - - - - - - - outn
     }
     variable wide_nets {VDD VSS}
+
+    # the outputs cross the summing-node tracks on metal4 over grounded metal3 patches
+    variable bridges {outp {sp sn} outn {sp sn}}
 }
 
 proc amp::grid {value} {
@@ -98,10 +104,10 @@ proc amp::via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-proc amp::add_track {net y width x1 x2} {
+proc amp::add_track {net y width x1 x2 {extend 0}} {
     variable tracks
     variable side
-    lappend tracks [list $net $y $width $x1 $x2 $side]
+    lappend tracks [list $net $y $width $x1 $x2 $side $extend]
 }
 
 # source and drain nets of one unit, sources outside when nf is even
@@ -146,7 +152,7 @@ proc amp::ordered {preferred nets} {
 
 # place one row of units with its tap strip, stubs and tracks
 # A unit is {kind w l nf gate columns}, or {gap width}.
-proc amp::row {y0 type units {bottom_order {}} {top_order {}}} {
+proc amp::row {y0 type units {bottom_order {}} {top_order {}} {extend {}}} {
     variable geometry
     variable track_pitch
     variable track_width
@@ -276,7 +282,7 @@ proc amp::row {y0 type units {bottom_order {}} {top_order {}}} {
                 set x1 [expr {$row_x - 0.3}]
                 set x2 [expr {$x_end + 0.3}]
             }
-            add_track $net $y $track_width $x1 $x2
+            add_track $net $y $track_width $x1 $x2 [expr {$net in $extend}]
         }
     }
     set row_end [expr {max($row_end, $tap_x2 + 0.6)}]
@@ -381,7 +387,11 @@ proc amp::channel_width {} {
     variable wide_nets
     set width 0.0
     foreach net $channel {
-        set width [expr {$width + ($net in $wide_nets ? 2.0 : 0.5) + 0.5}]
+        if {$net eq "-"} {
+            set width [expr {$width + 1.0}]
+        } else {
+            set width [expr {$width + ($net in $wide_nets ? 2.0 : 0.5) + 0.5}]
+        }
     }
     return $width
 }
@@ -395,6 +405,7 @@ proc amp::channel {x height} {
     variable wide_nets
     variable south_pins
     variable north_pins
+    variable bridges
 
     # group the tracks by net
     set by_net [dict create]
@@ -410,13 +421,21 @@ proc amp::channel {x height} {
     # place the columns
     set column_x [dict create]
     foreach net $channel {
+        if {$net eq "-"} {
+            set x [expr {$x + 1.0}]
+            continue
+        }
         set width [expr {$net in $wide_nets ? 2.0 : 0.5}]
         dict set column_x $net [list [expr {$x + $width / 2.0}] $width]
         set x [expr {$x + $width + 0.5}]
     }
+    set channel_end [expr {$x - 0.5}]
     set hop_x [expr {$x + 1.2}]
 
     foreach net $channel {
+        if {$net eq "-"} {
+            continue
+        }
         lassign [dict get $column_x $net] cx cw
         set tracks_of [expr {[dict exists $by_net $net] ? [dict get $by_net $net] : {}}]
         set pinned [expr {$net in $south_pins || $net in $north_pins}]
@@ -433,11 +452,11 @@ proc amp::channel {x height} {
         set low 1e9
         set high -1e9
         foreach track $tracks_of {
-            lassign $track name y width x1 x2 side
+            lassign $track name y width x1 x2 side extend
             set y1 [expr {$y - $width / 2.0}]
             set y2 [expr {$y + $width / 2.0}]
             if {$side eq "west"} {
-                rect metal2 $x1 $y1 [expr {$cx + $cw / 2.0}] $y2
+                rect metal2 $x1 $y1 [expr {$extend ? $channel_end : $cx + $cw / 2.0}] $y2
                 rect via2 [expr {$cx - $cw / 2.0}] $y1 [expr {$cx + $cw / 2.0}] $y2
             } else {
                 rect metal2 [expr {$hop_x - 0.35}] $y1 $x2 $y2
@@ -466,9 +485,47 @@ proc amp::channel {x height} {
             label $net c metal2
             port make
         }
-        rect metal3 [expr {$cx - $cw / 2.0}] $low [expr {$cx + $cw / 2.0}] $high
+        if {[dict exists $bridges $net]} {
+            bridge $net $cx $low $high [dict get $bridges $net] $column_x $by_net
+        } else {
+            rect metal3 [expr {$cx - $cw / 2.0}] $low [expr {$cx + $cw / 2.0}] $high
+        }
     }
     return $column_x
+}
+
+# lift a column to metal4 where it crosses the tracks of the given nets, over a VSS patch
+proc amp::bridge {net cx low high crossed column_x by_net} {
+    set y_low 1e9
+    set y_high -1e9
+    foreach other $crossed {
+        foreach track [dict get $by_net $other] {
+            lassign $track name y width
+            set y_low [expr {min($y_low, $y - $width / 2.0 - 0.5)}]
+            set y_high [expr {max($y_high, $y + $width / 2.0 + 0.5)}]
+        }
+    }
+
+    # the column on metal3 below and above, metal4 between
+    rect metal3 [expr {$cx - 0.25}] $low [expr {$cx + 0.25}] [expr {$y_low - 0.35}]
+    rect metal3 [expr {$cx - 0.25}] [expr {$y_high + 0.35}] [expr {$cx + 0.25}] $high
+    rect via3 [expr {$cx - 0.25}] [expr {$y_low - 0.85}] [expr {$cx + 0.25}] [expr {$y_low - 0.35}]
+    rect via3 [expr {$cx - 0.25}] [expr {$y_high + 0.35}] [expr {$cx + 0.25}] [expr {$y_high + 0.85}]
+    rect metal4 [expr {$cx - 0.25}] [expr {$y_low - 0.85}] [expr {$cx + 0.25}] [expr {$y_high + 0.85}]
+
+    # ground the patch on an extended VSS track
+    rect metal3 [expr {$cx - 0.55}] $y_low [expr {$cx + 0.55}] $y_high
+    set grounded 0
+    foreach track [dict get $by_net VSS] {
+        lassign $track name y width x1 x2 side extend
+        if {$extend && $y > $y_low && $y < $y_high} {
+            rect via2 [expr {$cx - 0.3}] [expr {$y - $width / 2.0}] [expr {$cx + 0.3}] [expr {$y + $width / 2.0}]
+            set grounded 1
+        }
+    }
+    if {!$grounded} {
+        error "the patch under $net meets no extended VSS track"
+    }
 }
 
 proc draw_amp {} {
@@ -552,7 +609,7 @@ proc draw_amp {} {
     set units [list $dummy $dummy]
     lappend units {*}[amp::pattern ABBAABBAABBAABBAABBA [list A $input_p B $input_n]]
     lappend units $dummy $dummy
-    set west_top [amp::row $y n $units {foldn tail foldp} {sp VSS sn}]
+    set west_top [amp::row $y n $units {foldn tail foldp} {sp VSS sn} {sp VSS sn}]
 
     # east stack beyond the channel
     set channel_x [expr {$amp::row_end + 1.0}]

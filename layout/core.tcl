@@ -210,10 +210,10 @@ proc draw_core {} {
     place caparray array $array_x $array_y
 
     # drop the summing nodes from their metal5 buses to the amplifier's pins
-    # The pins sit 1 um apart, so each drop leaves its pin on metal2 and turns away from the
-    # other before it climbs, west for sp and east for sn, clear of the sn crossings on metal4.
-    set stack(sp) [expr {$sp_x - 9.4}]
-    set stack(sn) [expr {$sn_x + 9.4}]
+    # The pins sit 1 um apart, so each drop leaves its pin on metal2 and turns 3 um away from the
+    # other before it climbs, west for sp and east for sn, between the sn crossings on metal4.
+    set stack(sp) [expr {$sp_x - 3.0}]
+    set stack(sn) [expr {$sn_x + 3.0}]
     foreach net {sp sn} bus_y [list $south_inner $south_outer] turn_y {5.0 6.5} {
         set pin_x [expr {$net eq "sp" ? $sp_x : $sn_x}]
         set x $stack($net)
