@@ -159,13 +159,14 @@ Loop bench operating point failed at ss_cold
 Core layout
 -----------
 
-Loop gain reads 17 dB low on the extracted core
-   The loop bench's probes break the loop at the core's output pins, but the extracted amplifier
-   couples each output to the summing nodes by 0.06 to 0.31 fF inside the core. That path is an
-   internal feedback loop which the probes leave closed, and it brought the 100 Hz loop gain
-   from 92.9 to 75.4 dB at tt in the core loop bench. With those four capacitors taken out of
-   the extracted netlist the bench gave 92.5 dB again and the same phase margin (scratch copy of
-   the core loop bench at tt). The total feedback of the stage is not reduced by them.
+Loop gain read 17 dB low on the extracted core
+   The loop bench's probes break the loop at the core's output pins, but an earlier amplifier
+   layout coupled each output to the summing nodes by 0.06 to 0.31 fF inside the core. That path
+   is an internal feedback loop which the probes leave closed, and it brought the 100 Hz loop gain
+   from 92.9 to 75.4 dB at tt in the core loop bench. With those four capacitors taken out of the
+   extracted netlist the bench gave 92.5 dB again and the same phase margin (scratch copy of the
+   core loop bench at tt). The amplifier's output pins now stand 9 um from the summing-node pins,
+   the couplings are 0.02 to 0.045 fF, and the bench reads 92.5 dB at tt.
 
 MIM plates counted twice by the extraction
    Magic extracts the metal4 top plate over the metal3 bottom plate as 84 aF/um2 of wiring
