@@ -165,8 +165,9 @@ Loop gain read 17 dB low on the extracted core
    is an internal feedback loop which the probes leave closed, and it brought the 100 Hz loop gain
    from 92.9 to 75.4 dB at tt in the core loop bench. With those four capacitors taken out of the
    extracted netlist the bench gave 92.5 dB again and the same phase margin (scratch copy of the
-   core loop bench at tt). The amplifier's output pins now stand 9 um from the summing-node pins,
-   the couplings are 0.02 to 0.045 fF, and the bench reads 92.5 dB at tt.
+   core loop bench at tt). The amplifier layout now spaces its output pins 9 um from the
+   summing-node pins and crosses the summing-node tracks over grounded patches. The couplings are
+   0.02 to 0.045 fF, and the bench reads 92.5 dB at tt.
 
 MIM plates counted twice by the extraction
    Magic extracts the metal4 top plate over the metal3 bottom plate as 84 aF/um2 of wiring
