@@ -210,10 +210,10 @@ signoff/mazstage.toml BENCH --corner tt --samples 0`:
 
 | figure | limit | extracted core | schematic | bench |
 |---|---|---|---|---|
-| residue error (mV) | at most 1.5 | 0.279 | 0.144 | residue |
-| residue error at D = +1 levels (mV) | at most 1.5 | 0.279 | 0.144 | residue |
-| residue error at D = -1 levels (mV) | at most 1.5 | 0.266 | 0.143 | residue |
-| residue held on the next stage (mV) | at most 1.5 | 0.241 | 0.140 | residue |
+| residue error (mV) | at most 1.5 | 0.203 | 0.144 | residue |
+| residue error at D = +1 levels (mV) | at most 1.5 | 0.203 | 0.144 | residue |
+| residue error at D = -1 levels (mV) | at most 1.5 | 0.197 | 0.143 | residue |
+| residue held on the next stage (mV) | at most 1.5 | 0.198 | 0.140 | residue |
 | power (mW) | at most 6 | 3.92 | 3.92 | residue |
 | loop phase margin (deg) | at least 60 | 74.1 | 81.3 | loop |
 | CM loop phase margin (deg) | at least 45 | 101.4 | 101.8 | loop |
