@@ -223,8 +223,8 @@ signoff/mazstage.toml BENCH --corner tt --samples 0`:
 The schematic column repeats the Results table. The residue bench took about 14 minutes at tt on
 the extracted core, against about 2 minutes on the schematics. The extracted core holds 468
 transistor instances, one a finger, and 413 wiring capacitors, where the schematic has 63
-transistors. The other corners, the noise, start-up and mismatch benches
-have not been run on the extracted core yet.
+transistors. The other corners of these two benches, and the noise, start-up and mismatch
+benches, have not been run on the extracted core yet.
 
 The planted fault `tests/faults/layout_cf_on_cs_bus.patch` moves one Cf+ unit's bottom-plate
 tap onto the Cs+ bus, and LVS fails on it. `tests/test_extracted_core.py` checks that the
