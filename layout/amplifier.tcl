@@ -8,18 +8,19 @@ namespace eval amp {
     variable track_width 0.4
     variable side west
     variable row_x 1.5
+    variable align_x ""
     variable row_end 0.0
 
     # channel columns west to east, a dash leaving 1 um free
     # The outputs stand well apart from the summing nodes, because any coupling between them
     # closes a loop round the probe of the loop-gain bench and adds to the feedback capacitors.
+    # The columns between them end below the input pair.
     variable south_pins {VDD VSS vcm ib p1 p1b p2 p2b sensep sensen}
     variable north_pins {outp sp sn outn}
     variable channel {
         VDD VSS vcm ib p1 p1b p2 p2b sensep sensen
-        rtp rbp rtn rbn kl kh cmc vbcm vbld sr srcp srcn zp zn
-        tail vbn xr foldp vbp foldn o1p vcp o1n vcn
-        - outp - - - - - - - - sp sn - - - - - - - - outn
+        rtp rbp rtn rbn vbld -
+        outp tail vbn xr foldp vbp foldn - - sp sn - o1p vcp o1n vcn cmc vbcm - outn
     }
     variable wide_nets {VDD VSS}
 
@@ -150,20 +151,41 @@ proc amp::ordered {preferred nets} {
     return $result
 }
 
+# width of a row of units from its first diffusion to its last
+proc amp::units_width {units} {
+    variable geometry
+    set x 0.0
+    foreach unit $units {
+        if {[lindex $unit 0] eq "gap"} {
+            set x [expr {$x + [lindex $unit 1]}]
+            continue
+        }
+        lassign $unit kind w l nf
+        set cell [mos_cell $kind $w $l $nf]
+        lassign [dict get $geometry $cell diffusion] dx1 dy1 dx2 dy2
+        set x [expr {$x + $dx2 - $dx1 + 0.5}]
+    }
+    load amp
+    return [expr {$x - 0.5}]
+}
+
 # place one row of units with its tap strip, stubs and tracks
+# A row starts at row_x, or ends at align_x where that is set.
 # A unit is {kind w l nf gate columns}, or {gap width}.
 proc amp::row {y0 type units {bottom_order {}} {top_order {}} {extend {}}} {
     variable geometry
     variable track_pitch
     variable track_width
     variable row_x
+    variable align_x
     variable row_end
     variable side
     set rail [expr {$type eq "n" ? "VSS" : "VDD"}]
 
     # size the units
+    set start [expr {$align_x eq "" ? $row_x : $align_x - [units_width $units]}]
     set placed {}
-    set x $row_x
+    set x $start
     foreach unit $units {
         if {[lindex $unit 0] eq "gap"} {
             set x [expr {$x + [lindex $unit 1]}]
@@ -222,7 +244,7 @@ proc amp::row {y0 type units {bottom_order {}} {top_order {}} {extend {}}} {
     set row_top [expr {$gate_top + 0.65 + [llength $top] * $track_pitch + 0.5}]
 
     # draw the tap strip and its metal2 strap
-    set tap_x1 [expr {$side eq "west" ? 0.0 : $row_x - 1.5}]
+    set tap_x1 [expr {$start - 1.5}]
     set tap_x2 [expr {$x_end + 0.3}]
     if {$type eq "n"} {
         rect psubdiff [expr {$tap_x1 + 0.3}] [expr {$y0 + 0.25}] $tap_x2 [expr {$y0 + 0.75}]
@@ -279,7 +301,7 @@ proc amp::row {y0 type units {bottom_order {}} {top_order {}} {extend {}}} {
                 set x1 [expr {[tcl::mathfunc::min {*}$reach] - 0.3}]
                 set x2 [expr {[tcl::mathfunc::max {*}$reach] + 0.3}]
             } else {
-                set x1 [expr {$row_x - 0.3}]
+                set x1 [expr {$start - 0.3}]
                 set x2 [expr {$x_end + 0.3}]
             }
             add_track $net $y $track_width $x1 $x2 [expr {$net in $extend}]
@@ -412,10 +434,17 @@ proc amp::channel {x height} {
     foreach track $tracks {
         dict lappend by_net [lindex $track 0] $track
     }
+
+    # keep a net of one track to its own span
     foreach net [dict keys $by_net] {
-        if {[lsearch -exact $channel $net] < 0} {
+        if {$net in $channel} {
+            continue
+        }
+        if {[llength [dict get $by_net $net]] > 1} {
             error "net $net has no channel column"
         }
+        lassign [lindex [dict get $by_net $net] 0] name y width x1 x2
+        rect metal2 $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
     }
 
     # place the columns
@@ -439,15 +468,8 @@ proc amp::channel {x height} {
         lassign [dict get $column_x $net] cx cw
         set tracks_of [expr {[dict exists $by_net $net] ? [dict get $by_net $net] : {}}]
         set pinned [expr {$net in $south_pins || $net in $north_pins}]
-        if {[llength $tracks_of] == 0 && !$pinned} {
-            continue
-        }
-
-        # keep a lone track to its own span
-        if {[llength $tracks_of] == 1 && !$pinned} {
-            lassign [lindex $tracks_of 0] name y width x1 x2
-            rect metal2 $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-            continue
+        if {[llength $tracks_of] < 2 && !$pinned} {
+            error "net $net has a column but not two tracks to join"
         }
         set low 1e9
         set high -1e9
@@ -528,15 +550,29 @@ proc amp::bridge {net cx low high crossed column_x by_net} {
     }
 }
 
+# The cell amp is 220.24 um wide and 137.83 um high, with its lower left corner at (0, 0).
+# Its pins are metal2 pads 1 um deep at the edges, 0.5 um wide (VDD and VSS 2 um), centred at
+#   north: outp 109.33, sp 118.33, sn 119.33, outn 128.33
+#   south: VDD 91.08, VSS 93.58, vcm 95.33, ib 96.33, p1 97.33, p1b 98.33, p2 99.33,
+#          p2b 100.33, sensep 101.33, sensen 102.33
 proc draw_amp {} {
     namespace eval amp {
         set geometry [dict create]
         set tracks {}
         set side west
         set row_x 1.5
+        set align_x ""
         set row_end 0.0
     }
     amp::new_cell amp
+
+    # end the west rows on the widest, the folded-cascode sources
+    set top_p [amp::unit pfet_01v8 5 2 6 vbp foldp VDD]
+    set top_n [amp::unit pfet_01v8 5 2 6 vbp foldn VDD]
+    set sources [list A $top_p B $top_n]
+    set widest [amp::pattern BABAB $sources]
+    lappend widest [amp::unit pfet_01v8 5 2 6 vbp vbp VDD]
+    set amp::align_x [expr {1.5 + [amp::units_width $widest]}]
 
     # CMFB switches, where the clocks enter
     set switches {}
@@ -584,18 +620,17 @@ proc draw_amp {} {
     set y [amp::row $y n $units {srcp xr o1p sr o1n srcn} {o1p vbn xr vcn o1n}]
 
     # folded-cascode sources in four rows around a common centroid
-    set top_p [amp::unit pfet_01v8 5 2 6 vbp foldp VDD]
-    set top_n [amp::unit pfet_01v8 5 2 6 vbp foldn VDD]
-    set sources [list A $top_p B $top_n]
+    # Swap the two drain tracks from row to row, so that both sides see the same wiring.
     set order {foldp VDD xr vbp foldn}
+    set swapped {foldn VDD xr vbp foldp}
     set y [amp::row $y p [amp::pattern ABABA $sources] $order]
     set units [amp::pattern BABAB $sources]
     lappend units [amp::unit pfet_01v8 5 2 6 vbp vbp VDD]
-    set y [amp::row $y p $units $order]
+    set y [amp::row $y p $units $swapped]
     set units [amp::pattern BABAB $sources]
     lappend units [amp::unit pfet_01v8 5 2 6 vbp xr VDD]
     set y [amp::row $y p $units $order]
-    set y [amp::row $y p [amp::pattern ABABA $sources] $order]
+    set y [amp::row $y p [amp::pattern ABABA $sources] $swapped]
 
     # p cascodes
     set cascode_p [amp::unit pfet_01v8_lvt 5 1 2 vcp o1p foldp]
@@ -614,6 +649,7 @@ proc draw_amp {} {
     # east stack beyond the channel
     set channel_x [expr {$amp::row_end + 1.0}]
     set amp::side east
+    set amp::align_x ""
     set amp::row_x [expr {$channel_x + [amp::channel_width] + 3.5}]
     set amp::row_end 0.0
 
