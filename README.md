@@ -153,7 +153,7 @@ cause.
 The core is drawn by `layout/core.tcl`, a Magic script that places the amplifier cell `amp`
 (`layout/amplifier.tcl`, the OTA and its CMFB) and, above it, the flip-around array built from
 the PDK's `cap_mim_m3_1` generator. Every wire is drawn by the script. `make layout` writes
-`build/layout/core.gds`, which is 243.7 x 248.8 um. The array with its buses is 139.1 x 97.0 um.
+`build/layout/core.gds`, which is 224.7 x 248.8 um. The array with its buses is 139.1 x 97.0 um.
 
 The array holds 48 units of 11 x 11 um on a pitch of 14.0 x 12.6 um. The 24 active units form
 a 4 x 6 core inside a complete ring of 24 dummies, whose plates both sit on VSS. The map below is
@@ -191,15 +191,15 @@ run printed:
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| loop phase margin, extracted (deg) | at least 60 | 73.1 | 81.7 | 78.0 | 68.7 |
+| loop phase margin, extracted (deg) | at least 60 | 73.9 | 82.6 | 78.7 | 69.6 |
 | loop phase margin, schematic (deg) | at least 60 | 80.0 | 91.8 | 85.1 | 75.9 |
-| loop unity-gain frequency, extracted (MHz) | | 79.7 | 89.7 | 63.9 | 103.9 |
+| loop unity-gain frequency, extracted (MHz) | | 80.3 | 90.5 | 64.4 | 105.0 |
 | loop unity-gain frequency, schematic (MHz) | | 88.9 | 101.3 | 70.8 | 117.4 |
-| loop gain at 100 Hz, extracted (dB) | | 92.5 | 96.2 | 90.3 | 93.1 |
+| loop gain at 100 Hz, extracted (dB) | | 92.5 | 96.3 | 90.3 | 93.0 |
 | loop gain at 100 Hz, schematic (dB) | | 92.9 | 96.7 | 90.8 | 93.2 |
 
 The same run found no DRC error in either rule deck, matched 122 devices and 18 ports in LVS, and
-extracted 3801 fF of wiring capacitance. The schematic figures come from `signoff sim
+extracted 3469 fF of wiring capacitance. The schematic figures come from `signoff sim
 signoff/core.toml core_loop --schematic` at each corner. The bench's fixed 20 uA is the bias
 cell's design current, so its ss_cold figures differ from those of the stage's loop bench, where
 the bias cell gives about 15 uA.
@@ -222,7 +222,7 @@ signoff/mazstage.toml BENCH --corner tt --samples 0`:
 
 The schematic column repeats the Results table. The residue bench took about 14 minutes at tt on
 the extracted core, against about 2 minutes on the schematics. The extracted core holds 468
-transistor instances, one a finger, and 413 wiring capacitors, where the schematic has 63
+transistor instances, one a finger, and 403 wiring capacitors, where the schematic has 63
 transistors. The other corners of these two benches, and the noise, start-up and mismatch
 benches, have not been run on the extracted core yet.
 
