@@ -185,7 +185,7 @@ Cf trunk nearer the summing-node side route
    trunk, which put 0.66 fF more on Cf+ than on Cs+ (0.62 fF on the - side). The residue error
    at tt on the extracted core rose from 0.24 to 0.51 mV (first amplifier layout). The VSS trunks now stand between the
    side routes and the bottom-plate trunks, the difference is 0.11 fF, and the residue error is
-   0.20 mV at tt with the current amplifier layout.
+   0.19 mV at tt with the current amplifier layout.
 
 Core loop bench operating point failed at ss_cold
    With the summing nodes and cmc held only by their 1 GH ties, gmin and source stepping both

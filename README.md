@@ -210,18 +210,18 @@ signoff/mazstage.toml BENCH --corner tt --samples 0`:
 
 | figure | limit | extracted core | schematic | bench |
 |---|---|---|---|---|
-| residue error (mV) | at most 1.5 | 0.203 | 0.144 | residue |
-| residue error at D = +1 levels (mV) | at most 1.5 | 0.203 | 0.144 | residue |
-| residue error at D = -1 levels (mV) | at most 1.5 | 0.197 | 0.143 | residue |
-| residue held on the next stage (mV) | at most 1.5 | 0.198 | 0.140 | residue |
+| residue error (mV) | at most 1.5 | 0.194 | 0.144 | residue |
+| residue error at D = +1 levels (mV) | at most 1.5 | 0.194 | 0.144 | residue |
+| residue error at D = -1 levels (mV) | at most 1.5 | 0.185 | 0.143 | residue |
+| residue held on the next stage (mV) | at most 1.5 | 0.183 | 0.140 | residue |
 | power (mW) | at most 6 | 3.92 | 3.92 | residue |
 | loop phase margin (deg) | at least 60 | 75.0 | 81.3 | loop |
 | CM loop phase margin (deg) | at least 45 | 102.2 | 101.8 | loop |
 | DC loop gain (dB) | at least 80 at ss_hot (stretch) | 92.3 | 91.9 | loop |
 | loop unity-gain frequency (MHz) | | 87.8 | 93.1 | loop |
 
-The schematic column repeats the Results table. The residue bench took about 14 minutes at tt on
-the extracted core, against about 2 minutes on the schematics. The extracted core holds 468
+The schematic column repeats the Results table. The residue bench took 8 to 14 minutes at tt on
+the extracted core on this shared machine, against about 2 minutes on the schematics. The extracted core holds 468
 transistor instances, one a finger, and 403 wiring capacitors, where the schematic has 63
 transistors. The other corners of these two benches, and the noise, start-up and mismatch
 benches, have not been run on the extracted core yet.
