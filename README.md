@@ -220,10 +220,10 @@ signoff/mazstage.toml BENCH --corner tt --samples 0`:
 | DC loop gain (dB) | at least 80 at ss_hot (stretch) | 92.3 | 91.9 | loop |
 | loop unity-gain frequency (MHz) | | 87.8 | 93.1 | loop |
 
-The schematic column repeats the Results table. The residue bench took 8 to 14 minutes at tt on
-the extracted core on this shared machine, against about 2 minutes on the schematics. The extracted core holds 468
-transistor instances, one a finger, and 403 wiring capacitors, where the schematic has 63
-transistors. The other corners of these two benches, and the noise, start-up and mismatch
+The schematic column repeats the Results table. The residue bench took 8 to 14 minutes at tt
+on the extracted core on this shared machine, against about 2 minutes on the schematics. The
+extracted core holds 468 transistor instances, one a finger, and 403 wiring capacitors, where the
+schematic has 63 transistors. The other corners of these two benches, and the noise, start-up and mismatch
 benches, have not been run on the extracted core yet.
 
 The planted fault `tests/faults/layout_cf_on_cs_bus.patch` moves one Cf+ unit's bottom-plate
