@@ -184,6 +184,9 @@ proc amp::row {y0 type units {bottom_order {}} {top_order {}} {extend {}}} {
 
     # size the units
     set start [expr {$align_x eq "" ? $row_x : $align_x - [units_width $units]}]
+    if {$start < $row_x - 0.001} {
+        error "a row of [units_width $units] um does not fit west of $align_x um"
+    }
     set placed {}
     set x $start
     foreach unit $units {
@@ -550,7 +553,7 @@ proc amp::bridge {net cx low high crossed column_x by_net} {
     }
 }
 
-# The cell amp is 220.24 um wide and 137.83 um high, with its lower left corner at (0, 0).
+# The cell amp is 218.74 um wide and 137.83 um high, with its lower left corner at (0, 0).
 # Its pins are metal2 pads 1 um deep at the edges, 0.5 um wide (VDD and VSS 2 um), centred at
 #   north: outp 109.33, sp 118.33, sn 119.33, outn 128.33
 #   south: VDD 91.08, VSS 93.58, vcm 95.33, ib 96.33, p1 97.33, p1b 98.33, p2 99.33,
@@ -721,8 +724,17 @@ proc draw_amp {} {
 
     # channel and pins
     set height [amp::grid [expr {max($west_top, $east_top) + 1.5}]]
-    set width [amp::grid $amp::row_end]
     set column_x [amp::channel $channel_x $height]
+
+    # report the drawn extent
+    select top cell
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    if {$x1 != 0 || $y1 != 0} {
+        error "amp starts at ($x1, $y1), not at the origin"
+    }
+    set width [expr {$x2 / 200.0}]
+    set height [expr {$y2 / 200.0}]
     puts "amp: $width x $height um"
     foreach net [concat $amp::south_pins $amp::north_pins] {
         puts "amp: pin $net at x = [format %.2f [lindex [dict get $column_x $net] 0]]"
