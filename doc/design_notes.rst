@@ -195,6 +195,41 @@ Loop bench operating point failed at ss_cold
    The whole stage's phi2 state, with floating summing nodes, made the operating point fail. The
    whole stage is switched to its phi1 state for the analyses, and only the held copy is analysed.
 
+Core layout
+-----------
+
+Loop gain read 17 dB low on the extracted core
+   The loop bench's probes break the loop at the core's output pins, but an earlier amplifier
+   layout coupled each output to the summing nodes by 0.06 to 0.31 fF inside the core. That path
+   is an internal feedback loop which the probes leave closed, and it brought the 100 Hz loop gain
+   from 92.9 to 75.4 dB at tt in the core loop bench. With those four capacitors taken out of the
+   extracted netlist the bench gave 92.5 dB again and the same phase margin (scratch copy of the
+   core loop bench at tt). The amplifier layout now spaces its output pins 9 um from the
+   summing-node pins and crosses the summing-node tracks over grounded patches. The couplings are
+   0.02 to 0.045 fF, and the bench reads 92.5 dB at tt.
+
+MIM plates counted twice by the extraction
+   Magic extracts the metal4 top plate over the metal3 bottom plate as 84 aF/um2 of wiring
+   capacitance in parallel with each MIM unit, about 11.5 fF a unit or 4.6 % on top of the
+   model's 2 fF/um2. The share is the same on every unit, so Cs/Cf keeps its ratio.
+
+Summing-node cross-coupling
+   In the first array every column held sp and sn units in turn, so each metal5 trunk crossed the
+   other node's top plates, and the extraction gave 95 fF between sp and sn. The middle two rows
+   of the map are now swapped, which leaves each half-column with one node, and the trunks are fed
+   from buses at both ends of the array. The extracted core now has 13 fF between sp and sn.
+
+Cf trunk nearer the summing-node side route
+   With the north feed, the sp side route ran 2 um from the bfp trunk and farther from the bsp
+   trunk, which put 0.66 fF more on Cf+ than on Cs+ (0.62 fF on the - side). The residue error
+   at tt on the extracted core rose from 0.24 to 0.51 mV (first amplifier layout). The VSS trunks now stand between the
+   side routes and the bottom-plate trunks, the difference is 0.11 fF, and the residue error is
+   0.19 mV at tt with the current amplifier layout.
+
+Core loop bench operating point failed at ss_cold
+   With the summing nodes and cmc held only by their 1 GH ties, gmin and source stepping both
+   stalled at ss_cold. A `.nodeset` at the expected levels lets the operating point converge.
+
 Crossing corners
 ----------------
 

@@ -47,8 +47,8 @@ comparators have decided.
 | `bias` | beta multiplier with a res_high_po resistor and a start-up leg that turns off, two 20 uA sinks |
 | `ota` | folded-cascode first stage on an nfet_01v8_lvt pair with local CM control, common-source second stage, Miller compensation with a nulling resistor, phi1 shorts on both stages |
 | `cmfb` | switched-capacitor CMFB, 50 fF sense and 150 fF refresh capacitors a side |
-| `caparray` | Cs+, Cf+, Cs- and Cf-, each five 10 x 10 um `cap_mim_m3_1` units, and a ring of 22 dummies |
-| `core` | ota, cmfb and caparray, the block to be drawn; its CMFB sense inputs are pins of their own |
+| `caparray` | Cs+, Cf+, Cs- and Cf-, each six 11 x 11 um `cap_mim_m3_1` units, and a ring of 24 dummies |
+| `core` | ota, cmfb and caparray, drawn as one block; its CMFB sense inputs are pins of their own |
 | `switches` | input, summing-node, feedback and reference switches |
 | `bootstrap` | NMOS sampling switch whose gate is held about 0.9 VDD above its input by a 0.42 pF MIM boost capacitor, used for the input and summing-node switches |
 | `tgate`, `tgate_lvt` | CMOS transmission gates sized by parameters |
@@ -78,11 +78,13 @@ comparators have decided.
 
 ## Results
 
-All figures below come from the committed schematics (no layout is drawn yet), simulated in
-ngspice by `signoff sim signoff/mazstage.toml BENCH --corner CORNER` on the bench named in the
+All figures below come from the schematics as they stood before the core was drawn, simulated
+in ngspice by `signoff sim signoff/mazstage.toml BENCH --corner CORNER` on the bench named in the
 last column, with `--samples 40` for the mismatch rows. The corners are tt (1.8 V, 27 C), ss_cold
 (1.71 V, -40 C), ss_hot (1.71 V, 95 C) and ff_cold (1.89 V, -40 C), with the passives at their
-matching corner. No figure here comes from an extracted layout or from the real-number model.
+matching corner. No figure in this table comes from an extracted layout or from the real-number
+model. The stage's configuration now simulates the extracted core, and the figures that have been
+run on it are given under Core layout.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -147,6 +149,92 @@ sigma(eps) = K_pair / sqrt(2 N A) sets the count.
 With the plain `tt` section, which carries no mismatch, the fit stops with an error that names the
 cause.
 
+## Core layout
+
+The core is drawn by `layout/core.tcl`, a Magic script that places the amplifier cell `amp`
+(`layout/amplifier.tcl`, the OTA and its CMFB) and, above it, the flip-around array built from
+the PDK's `cap_mim_m3_1` generator. Every wire is drawn by the script. `make layout` writes
+`build/layout/core.gds`, which is 224.7 x 248.8 um. The array with its buses is 139.1 x 97.0 um.
+
+The array holds 48 units of 11 x 11 um on a pitch of 14.0 x 12.6 um. The 24 active units form
+a 4 x 6 core inside a complete ring of 24 dummies, whose plates both sit on VSS. The map below is
+seen from above with north at the top (A is Cs+, B is Cf+, C is Cs-, D is Cf-, d is a dummy). It
+is point-symmetric about the centre, so each capacitor's centroid is the array's centre, and
+mirroring it east to west swaps every + capacitor with its - partner.
+
+| row | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| 6 | d | d | d | d | d | d | d | d |
+| 5 | d | C | A | D | B | C | A | d |
+| 4 | d | D | B | C | A | D | B | d |
+| 3 | d | B | D | A | C | B | D | d |
+| 2 | d | A | C | B | D | A | C | d |
+| 1 | d | d | d | d | d | d | d | d |
+
+The top plates (the first terminal of each unit in `cells/caparray.spice`) carry the summing
+nodes. Each column holds two units of one node in its south half and two of the other in its
+north half, so each half-column has a metal5 trunk that runs over its own plates and the dummies
+alone. The trunks join buses south and north of the array. The north buses come down the west
+side (sp) and the east side (sn) to the south buses, which drop to the amplifier's sp and sn pins.
+Where a trunk meets the other node's bus it passes under it on metal4. The bottom plates are
+tapped on metal2 buses that run under the units, where the plates themselves screen them from the
+summing nodes. The + buses end in metal3 trunks on the west side and the - buses on the east
+side, so each pair has the same length. The bottom-plate pins bsp, bfp, bsn and bfn are at the top
+ends of those trunks, and the summing-node side routes pass outside them.
+
+`signoff run signoff/core.toml` checks the core with KLayout's and Magic's full DRC rules, matches
+it against `cells/core.spice` with its three subcircuits, extracts its wiring capacitance and runs
+`benches/core_loop.sp` on the extracted netlist at the four corners. That bench holds the core
+alone in the amplification phase, with the feedback capacitors closed through the stage's switch
+network, the next stage's sampling network as its load and 20 uA of bias current through a
+10 Mohm source resistance, and measures the loop with the stage's Middlebrook probes. The last
+run printed:
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| loop phase margin, extracted (deg) | at least 60 | 73.9 | 82.6 | 78.7 | 69.6 |
+| loop phase margin, schematic (deg) | at least 60 | 80.0 | 91.8 | 85.1 | 75.9 |
+| loop unity-gain frequency, extracted (MHz) | | 80.3 | 90.5 | 64.4 | 105.0 |
+| loop unity-gain frequency, schematic (MHz) | | 88.9 | 101.3 | 70.8 | 117.4 |
+| loop gain at 100 Hz, extracted (dB) | | 92.5 | 96.3 | 90.3 | 93.0 |
+| loop gain at 100 Hz, schematic (dB) | | 92.9 | 96.7 | 90.8 | 93.2 |
+
+The same run found no DRC error in either rule deck, matched 122 devices and 18 ports in LVS, and
+extracted 3469 fF of wiring capacitance. The schematic figures come from `signoff sim
+signoff/core.toml core_loop --schematic` at each corner. The bench's fixed 20 uA is the bias
+cell's design current, so its ss_cold figures differ from those of the stage's loop bench, where
+the bias cell gives about 15 uA.
+
+The stage's own benches run on the extracted core through `signoff/mazstage.toml`, where the core
+is a leaf cell with its layout. So far they have been run at tt only, by `signoff sim
+signoff/mazstage.toml BENCH --corner tt --samples 0`:
+
+| figure | limit | extracted core | schematic | bench |
+|---|---|---|---|---|
+| residue error (mV) | at most 1.5 | 0.194 | 0.144 | residue |
+| residue error at D = +1 levels (mV) | at most 1.5 | 0.194 | 0.144 | residue |
+| residue error at D = -1 levels (mV) | at most 1.5 | 0.185 | 0.143 | residue |
+| residue held on the next stage (mV) | at most 1.5 | 0.183 | 0.140 | residue |
+| power (mW) | at most 6 | 3.92 | 3.92 | residue |
+| loop phase margin (deg) | at least 60 | 75.0 | 81.3 | loop |
+| CM loop phase margin (deg) | at least 45 | 102.2 | 101.8 | loop |
+| DC loop gain (dB) | at least 80 at ss_hot (stretch) | 92.3 | 91.9 | loop |
+| loop unity-gain frequency (MHz) | | 87.8 | 93.1 | loop |
+
+The schematic column repeats the Results table. The residue bench took 8 to 14 minutes at tt
+on the extracted core on this shared machine, against about 2 minutes on the schematics. The
+extracted core holds 468 transistor instances, one a finger, and 403 wiring capacitors, where the
+schematic has 63 transistors. The other corners of these two benches, and the noise, start-up and mismatch
+benches, have not been run on the extracted core yet.
+
+The planted fault `tests/faults/layout_cf_on_cs_bus.patch` moves one Cf+ unit's bottom-plate
+tap onto the Cs+ bus, and LVS fails on it. `tests/test_extracted_core.py` checks that the
+extracted netlist keeps all 57 MIM units (48 in the array, 9 in the amplifier) and every
+transistor finger as an instance of its own, with no `m` or `mult` above 1, because a merged
+instance would share one mismatch draw.
+
+![Layout of the core](doc/core_layout.png)
+
 ## Use
 
 You need ngspice, Python 3 with numpy, scipy and matplotlib, pytest, and `signoff`, the project's sign-off
@@ -156,7 +244,10 @@ failing item stands in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make` | runs the residue bench at the typical corner and prints its figures |
-| `make test` | runs what CI runs: the pytest suite, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | runs what CI runs: the core layout and its extraction, the pytest suite, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws the core in Magic and writes `build/layout/core.gds` |
+| `make extract` | extracts the drawn core to `build/extracted/core.spice` and matches it against the schematic |
+| `make layout-plot` | redraws `doc/core_layout.png` from the written GDS |
 | `make sizing` | runs the direct-mismatch bench on the PDK's mismatch models and prints the array sizing |
 | `make sizing-repeat` | repeats the PDK fit over 20 seeds and counts the misses of the three-standard-error tolerance |
 | `make plots` | runs the residue bench at the four corners and redraws `doc/residue_error.png` |
@@ -166,17 +257,19 @@ The measurements that the benches make in ngspice's control language sit in `ben
 noise), and each has a known-answer test in `tests/` that runs it on a small circuit with an exact
 answer. `mazstage/residue.py` turns the sampled levels into the residue, gain and offset figures.
 
-CI runs `.ci/run`, which installs numpy, scipy, matplotlib and pytest (and ngspice where it is missing) and then
-runs `make test`. A whole CI run on a fresh clone took 344 s on an 8-core machine: 60 s of
-pytest (mostly two ngspice runs of the direct-mismatch bench) and about 4.7 minutes of `signoff run`,
-which runs the benches side by side. On 2 cores, expect about four times the sign-off part.
+CI runs `.ci/run`, which installs numpy, scipy, matplotlib and pytest (and ngspice, Magic, Netgen
+and KLayout where they are missing) and then runs `make test`. A whole CI run on a fresh clone took
+344 s on an 8-core machine before the core was drawn: 60 s of pytest (mostly two ngspice runs of
+the direct-mismatch bench) and about 4.7 minutes of `signoff run`, which runs the benches side by
+side. On 2 cores, expect about four times the sign-off part. The stage's benches now run on the
+extracted core, where the residue bench alone takes about seven times as long, and no whole CI
+run has been timed since.
 
 ## Pending
 
 Every row or part that is not met or not built stands in `signoff/pending`, which CI prints.
 Not built yet: the real-number SystemVerilog model with its 10-bit pipeline bench (the DNL and
 model-agreement rows), the SystemVerilog logic with its Icarus bench, reset test and OpenROAD flow
-(the logic and slack rows), the drawn core with DRC, LVS and extracted figures, and three of the
-four planted faults. The input-referred noise stretch row is printed and not met. The list also
+(the logic and slack rows), and two of the four planted faults. The input-referred noise stretch row is printed and not met. The list also
 holds one case found by reading and not yet simulated: a comparator decision that comes later
 than phi2's rise may show the last cycle's D on the selects for about 0.1 ns.
