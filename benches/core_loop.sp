@@ -1,6 +1,7 @@
 MDAC core loop stability in the amplification phase
 .include benches/environment.spice
 .include cells/switches.spice
+.include cells/bootstrap.spice
 .include cells/tgate.spice
 .include cells/tgate_lvt.spice
 .include cells/ladder.spice

@@ -569,13 +569,29 @@ proc draw_amp {} {
     }
     amp::new_cell amp
 
-    # end the west rows on the widest, the folded-cascode sources
     set top_p [amp::unit pfet_01v8 5 2 6 vbp foldp VDD]
     set top_n [amp::unit pfet_01v8 5 2 6 vbp foldn VDD]
     set sources [list A $top_p B $top_n]
     set widest [amp::pattern BABAB $sources]
     lappend widest [amp::unit pfet_01v8 5 2 6 vbp vbp VDD]
-    set amp::align_x [expr {1.5 + [amp::units_width $widest]}]
+    # end the west rows on the widest, the folded-cascode sources or the sinks
+    set fix_p [amp::unit nfet_01v8 4 1 1 vbn srcp VSS]
+    set fix_n [amp::unit nfet_01v8 4 1 1 vbn srcn VSS]
+    set sinks [amp::pattern ABBAABBAAB [list A $fix_p B $fix_n]]
+    lappend sinks {*}[amp::pattern ABCDDCBA [list \
+        A [amp::unit nfet_01v8 5 2 2 o1p srcp VSS] \
+        B [amp::unit nfet_01v8 5 2 2 o1n srcp VSS] \
+        C [amp::unit nfet_01v8 5 2 2 o1p srcn VSS] \
+        D [amp::unit nfet_01v8 5 2 2 o1n srcn VSS]]]
+    set cascode_p [amp::unit nfet_01v8 4 0.5 1 vcn o1p srcp]
+    set cascode_n [amp::unit nfet_01v8 4 0.5 1 vcn o1n srcn]
+    lappend sinks {*}[amp::pattern ABBAABBAAB [list A $cascode_p B $cascode_n]]
+    lappend sinks \
+        [amp::unit nfet_01v8 4 1 1 vbn xr VSS] \
+        [amp::unit nfet_01v8 2 1 1 vbn sr VSS] \
+        [amp::unit nfet_01v8 4.3 2 1 xr sr VSS] \
+        [amp::unit nfet_01v8 2 0.5 1 vcn xr sr]
+    set amp::align_x [expr {1.5 + max([amp::units_width $widest], [amp::units_width $sinks])}]
 
     # CMFB switches, where the clocks enter
     set switches {}
@@ -604,23 +620,7 @@ proc draw_amp {} {
     set y [amp::row $y n $units {tail vbn vbp vcn} {vbn vcn}]
 
     # sinks, sense devices, n cascodes and the replica's n side
-    set fix_p [amp::unit nfet_01v8 4 1 1 vbn srcp VSS]
-    set fix_n [amp::unit nfet_01v8 4 1 1 vbn srcn VSS]
-    set units [amp::pattern ABBAABBAAB [list A $fix_p B $fix_n]]
-    lappend units {*}[amp::pattern ABCDDCBA [list \
-        A [amp::unit nfet_01v8 5 1 1 o1p srcp VSS] \
-        B [amp::unit nfet_01v8 5 1 1 o1n srcp VSS] \
-        C [amp::unit nfet_01v8 5 1 1 o1p srcn VSS] \
-        D [amp::unit nfet_01v8 5 1 1 o1n srcn VSS]]]
-    set cascode_p [amp::unit nfet_01v8 4 0.5 1 vcn o1p srcp]
-    set cascode_n [amp::unit nfet_01v8 4 0.5 1 vcn o1n srcn]
-    lappend units {*}[amp::pattern ABBAABBAAB [list A $cascode_p B $cascode_n]]
-    lappend units \
-        [amp::unit nfet_01v8 4 1 1 vbn xr VSS] \
-        [amp::unit nfet_01v8 2 1 1 vbn sr VSS] \
-        [amp::unit nfet_01v8 2.15 1 1 xr sr VSS] \
-        [amp::unit nfet_01v8 2 0.5 1 vcn xr sr]
-    set y [amp::row $y n $units {srcp xr o1p sr o1n srcn} {o1p vbn xr vcn o1n}]
+    set y [amp::row $y n $sinks {srcp xr o1p sr o1n srcn} {o1p vbn xr vcn o1n}]
 
     # folded-cascode sources in four rows around a common centroid
     # Swap the two drain tracks from row to row, so that both sides see the same wiring.
@@ -715,9 +715,9 @@ proc draw_amp {} {
     set east_top [amp::passive_row [expr {$y + 0.5}] {
         {cap 16 16 zp outp}
         {cap 16 16 zp outp}
-        {res 1.41 2 o1n zp}
+        {res 1.41 4 o1n zp}
         {gap 1.0}
-        {res 1.41 2 o1p zn}
+        {res 1.41 4 o1p zn}
         {cap 16 16 zn outn}
         {cap 16 16 zn outn}
     } {zp o1n outp VSS outn o1p zn}]
