@@ -18,12 +18,13 @@ rinn vinn_source vinn 50
 
 .control
 save v(vdiff) v(voutp) v(voutn) v(d1) v(d0) v(xload.rop) v(xload.ron)
-+ v(xdut.xcore.xota.o1p) v(xdut.xcore.xota.o1n)
++ v(xdut.xcore.xota_o1p) v(xdut.xcore.xota_o1n)
 tran 0.5n 0.75u
 
 * first-stage differential at the end of phi1 of the mid-scale period
-meas tran first_stage_p find v(xdut.xcore.xota.o1p) at=445.5n
-meas tran first_stage_n find v(xdut.xcore.xota.o1n) at=445.5n
+* The core is simulated as its flat extracted netlist, where the OTA's o1p is the net xota_o1p.
+meas tran first_stage_p find v(xdut.xcore.xota_o1p) at=445.5n
+meas tran first_stage_n find v(xdut.xcore.xota_o1n) at=445.5n
 let first_stage_mv = abs(first_stage_p - first_stage_n) * 1e3
 echo "first_stage_mv = $&first_stage_mv"
 
