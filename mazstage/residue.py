@@ -35,17 +35,25 @@ def decision(d1, d0, threshold):
     return codes[bits]
 
 
-def read_samples(path, vdd):
-    """Levels from the table that ngspice's print wrote, one row a level."""
+def read_table(path, columns, parameters=()):
+    """Named scalars and the rows of the table that ngspice's print wrote, checked for the names given."""
     try:
         text = open(path).read()
     except OSError as error:
         raise SampleError(f"{path}: cannot read the samples ({error.strerror})") from None
 
+    values = {}
     header = None
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
+        match = re.fullmatch(r"(?:\w+\.)?(\w+) = (\S+)", line.strip())
+        if match and match.group(1) in parameters:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SampleError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+            continue
         if words[:1] == ["Index"]:
             header = words[1:]
             continue
@@ -54,19 +62,27 @@ def read_samples(path, vdd):
         if header is None:
             raise SampleError(f"{path}:{number}: a row comes before the column names")
         try:
-            values = [float(word) for word in words[1:]]
+            row = [float(word) for word in words[1:]]
         except ValueError:
             raise SampleError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
-        if len(values) != len(header):
-            raise SampleError(f"{path}:{number}: {len(values)} values for {len(header)} columns")
-        rows.append(dict(zip(header, values)))
+        if len(row) != len(header):
+            raise SampleError(f"{path}:{number}: {len(row)} values for {len(header)} columns")
+        rows.append(dict(zip(header, row)))
 
+    missing = [name for name in parameters if name not in values]
+    if missing:
+        raise SampleError(f"{path}: missing parameters {', '.join(missing)}")
     if header is None or not rows:
         raise SampleError(f"{path}: no table of samples")
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in columns if name not in header]
     if missing:
         raise SampleError(f"{path}: missing columns {', '.join(missing)}")
+    return values, rows
 
+
+def read_samples(path, vdd):
+    """Levels from the table that ngspice's print wrote, one row a level."""
+    _, rows = read_table(path, COLUMNS)
     threshold = vdd / 2
     return [Level(row["vin_sample"], row["vres_sample"],
                   decision(row["d1_sample"], row["d0_sample"], threshold), row["held_sample"])

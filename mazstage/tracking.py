@@ -3,13 +3,12 @@
 import argparse
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 
 from scipy.optimize import minimize_scalar
 
-from mazstage.residue import VREF, SampleError, decision
+from mazstage.residue import VREF, SampleError, decision, read_table
 
 PARAMETERS = ("lead", "period", "fin", "amplitude", "phase", "sampling_edge")
 COLUMNS = ("vin_time", "vin_sample", "vres_sample", "d1_sample", "d0_sample")
@@ -43,46 +42,7 @@ class Record:
 
 def read_record(path, vdd):
     """Sine parameters and counted samples from the file that the bench's control block wrote."""
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise SampleError(f"{path}: cannot read the samples ({error.strerror})") from None
-
-    parameters = {}
-    header = None
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        match = re.fullmatch(r"(?:\w+\.)?(\w+) = (\S+)", line.strip())
-        if match and match.group(1) in PARAMETERS:
-            try:
-                parameters[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise SampleError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-            continue
-        if words[:1] == ["Index"]:
-            header = words[1:]
-            continue
-        if not words or not re.fullmatch(r"\d+", words[0]):
-            continue
-        if header is None:
-            raise SampleError(f"{path}:{number}: a row comes before the column names")
-        try:
-            values = [float(word) for word in words[1:]]
-        except ValueError:
-            raise SampleError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
-        if len(values) != len(header):
-            raise SampleError(f"{path}:{number}: {len(values)} values for {len(header)} columns")
-        rows.append(dict(zip(header, values)))
-
-    missing = [name for name in PARAMETERS if name not in parameters]
-    if missing:
-        raise SampleError(f"{path}: missing parameters {', '.join(missing)}")
-    if header is None or not rows:
-        raise SampleError(f"{path}: no table of samples")
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise SampleError(f"{path}: missing columns {', '.join(missing)}")
+    parameters, rows = read_table(path, COLUMNS, PARAMETERS)
     if len(rows) < 8:
         raise SampleError(f"{path}: {len(rows)} samples are too few for a fit")
 
