@@ -6,6 +6,10 @@ MDAC amplification-phase loop stability
 .include benches/held_amplifier.spice
 .include benches/held_amplifier.control
 
+* start the held copy's operating point near its levels
+* Gmin stepping alone did not find it on the extracted core at ff_cold.
+.nodeset v(amp_outp) = 0.9 v(amp_outn) = 0.9 v(amp_sp) = 0.9 v(amp_sn) = 0.9 v(xamp_core.cmc) = 0.6
+
 .control
 save v(amp_outp) v(amp_outn) v(amp_fp) v(amp_fn) v(amp_sp) v(amp_sn) v(xamp_core.cmc) i(vprobe_p) i(vprobe_n)
 
