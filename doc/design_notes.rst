@@ -195,6 +195,12 @@ Loop bench operating point failed at ss_cold
    The whole stage's phi2 state, with floating summing nodes, made the operating point fail. The
    whole stage is switched to its phi1 state for the analyses, and only the held copy is analysed.
 
+Start-up bench lost its load
+   The start-up bench loaded the bias with the OTA cell alone. Once the core became one drawn
+   leaf cell, the OTA was no longer a cell of its own in the stage's configuration, and the bench
+   stopped with an unknown subcircuit (schematic run of the four corners). The bias now feeds the
+   whole core, held in phi1, which is also the load that it has in the stage.
+
 Core layout
 -----------
 
@@ -225,6 +231,17 @@ Cf trunk nearer the summing-node side route
    at tt on the extracted core rose from 0.24 to 0.51 mV (first amplifier layout). The VSS trunks now stand between the
    side routes and the bottom-plate trunks, the difference is 0.11 fF, and the residue error is
    0.19 mV at tt with the current amplifier layout.
+
+Stage loop bench stalled at ff_cold on the extracted core
+   In the CI run the held copy's operating point at ff_cold went from dynamic to true gmin
+   stepping and had not finished after 30 minutes. The loop bench now gives the held copy a
+   `.nodeset` at its expected levels, as the core loop bench does, and the same corner then ran
+   in 3.5 minutes (65.5 deg).
+
+Power-up bench past the run limit
+   On the extracted core the 14 us power-up bench takes about 27 minutes a corner with the machine
+   idle, and every corner of the CI run passed the 30-minute limit. The bench now has a 90-minute
+   limit.
 
 Core loop bench operating point failed at ss_cold
    With the summing nodes and cmc held only by their 1 GH ties, gmin and source stepping both

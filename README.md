@@ -9,7 +9,9 @@ Pelgrom's law from an error budget, with the unit mismatch measured on the PDK's
 models by the direct mismatch method.
 
 Every block is a hand-written SPICE subcircuit in `cells/`, simulated in ngspice on the PDK's
-devices with junction areas and estimated wire loads.
+devices with junction areas and estimated wire loads. The core (the OTA with its common-mode
+feedback and the capacitor array) is drawn in Magic from the PDK's device generators, and every
+bench of the stage simulates its extracted netlist.
 
 ## Block diagram
 
@@ -44,15 +46,15 @@ comparators have decided.
 
 | cell | content |
 |---|---|
-| `bias` | beta multiplier with a res_high_po resistor and a start-up leg that turns off, two 20 uA sinks |
+| `bias` | beta multiplier with a res_high_po resistor and a start-up leg that turns off, one 20 uA sink |
 | `ota` | folded-cascode first stage on an nfet_01v8_lvt pair with local CM control, common-source second stage, Miller compensation with a nulling resistor, phi1 shorts on both stages |
 | `cmfb` | switched-capacitor CMFB, 50 fF sense and 150 fF refresh capacitors a side |
 | `caparray` | Cs+, Cf+, Cs- and Cf-, each six 11 x 11 um `cap_mim_m3_1` units, and a ring of 24 dummies |
 | `core` | ota, cmfb and caparray, drawn as one block; its CMFB sense inputs are pins of their own |
-| `switches` | input, summing-node, feedback and reference switches |
+| `switches` | input and summing-node switches (bootstrapped), feedback and reference switches |
 | `bootstrap` | NMOS sampling switch whose gate is held about 0.9 VDD above its input by a 0.42 pF MIM boost capacitor, used for the input and summing-node switches |
 | `tgate`, `tgate_lvt` | CMOS transmission gates sized by parameters |
-| `comparator` | StrongARM with a signal pair and a threshold pair, SR latch and a decided output |
+| `comparator` | StrongARM with a signal pair and a threshold pair, SR latch and a decided output that rises once the latch agrees with the StrongARM |
 | `ladder` | res_high_po string of about 0.7 Mohm with taps at 1.025 and 0.775 V |
 | `logic` | static gates for the encoder, the gated reference selects and the comparator clock |
 | `clkbuf` | inverter chains for the true and complement phase drives |
@@ -78,50 +80,81 @@ comparators have decided.
 
 ## Results
 
-All figures below come from the schematics as they stood before the core was drawn, simulated
-in ngspice by `signoff sim signoff/mazstage.toml BENCH --corner CORNER` on the bench named in the
-last column, with `--samples 40` for the mismatch rows. The corners are tt (1.8 V, 27 C), ss_cold
-(1.71 V, -40 C), ss_hot (1.71 V, 95 C) and ff_cold (1.89 V, -40 C), with the passives at their
-matching corner. No figure in this table comes from an extracted layout or from the real-number
-model. The stage's configuration now simulates the extracted core, and the figures that have been
-run on it are given under Core layout.
+Each cell of the table gives the figure on the extracted core first and on the schematics second.
+The extracted figures come from the CI run recorded below (`signoff run signoff/mazstage.toml`,
+which simulates every bench on the core's extracted netlist), and the schematic figures from
+`signoff sim signoff/mazstage.toml BENCH --schematic --samples 0` at the four corners on the same
+design. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 95 C) and
+ff_cold (1.89 V, -40 C), with the passives at their matching corner. No figure here comes from the
+real-number model, which is not built yet.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| residue error (mV) | at most 1.5 | 0.144 | 0.139 | 0.130 | 0.168 | residue |
-| residue error at D = +1 levels (mV) | at most 1.5 | 0.144 | 0.139 | 0.130 | 0.168 | residue |
-| residue error at D = -1 levels (mV) | at most 1.5 | 0.143 | 0.139 | 0.130 | 0.168 | residue |
-| residue held on the next stage (mV) | at most 1.5 | 0.140 | 0.256 | 0.123 | 0.183 | residue |
-| power (mW) | at most 6 at tt | 3.92 | 2.10 | 3.55 | 4.31 | residue |
-| loop phase margin (deg) | at least 60 | 81.3 | 86.8 | 85.5 | 77.8 | loop |
-| CM loop phase margin (deg) | at least 45 | 101.8 | 97.3 | 99.4 | 104.1 | loop |
-| DC loop gain (dB) | at least 80 at ss_hot (stretch) | 91.9 | 96.4 | 89.6 | 92.4 | loop |
-| loop unity-gain frequency (MHz) | | 93.1 | 73.7 | 72.9 | 124.8 | loop |
-| bias start-up after the ramp (us) | at most 2 | 0 | 0 | 0 | 0 | startup |
-| bias core current (uA) | | 22.8 | 15.3 | 22.2 | 23.5 | startup |
-| input-referred noise, estimate from .noise (mV) | at most 0.2 (stretch) | 0.243 | 0.213 | 0.280 | 0.212 | noise |
-| comparator decision time (ns) | at most 2 | 0.50 | 0.97 | 0.69 | 0.34 | comparator |
-| logic truth-table failures | 0 | 0 | 0 | 0 | 0 | logic_gates |
+| residue error (mV) | at most 1.5 | 0.181 / 0.140 | 0.114 / 0.079 | 0.165 / 0.121 | 0.201 / 0.164 | residue |
+| residue error at D = +1 levels (mV) | at most 1.5 | 0.181 / 0.140 | 0.114 / 0.073 | 0.165 / 0.116 | 0.201 / 0.164 | residue |
+| residue error at D = -1 levels (mV) | at most 1.5 | 0.171 / 0.138 | 0.101 / 0.079 | 0.149 / 0.121 | 0.193 / 0.163 | residue |
+| residue held on the next stage (mV) | at most 1.5 | 0.157 / 0.136 | 0.220 / 0.200 | 0.146 / 0.131 | 0.165 / 0.137 | residue |
+| late decision after phi2 rises (ns) | at least 1 | 2.20 / 2.20 | 2.38 / 2.38 | 2.42 / 2.42 | 2.03 / 2.03 | residue |
+| stale select time (ns) | 0 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | residue |
+| select margin (ns) | at least 0.1 | 0.21 / 0.21 | 0.28 / 0.28 | 0.27 / 0.27 | 0.17 / 0.17 | residue |
+| power (mW) | at most 6 at tt | 3.02 / 3.03 | 1.60 / 1.59 | 2.74 / 2.74 | 3.29 / 3.32 | residue |
+| tracking error, 4.7 MHz sine (mV) | at most 1.5 | 0.245 / 0.236 | 0.304 / 0.298 | 0.652 / 0.586 | 0.113 / 0.088 | tracking |
+| loop phase margin (deg) | at least 60 | 73.1 / 80.9 | 79.5 / 88.9 | 80.6 / 88.8 | 65.5* / 73.2 | loop |
+| CM loop phase margin (deg) | at least 45 | 103.0 / 102.6 | 96.9 / 97.9 | 99.8 / 99.9 | 105.7* / 104.9 | loop |
+| DC loop gain (dB) | at least 80 at ss_hot (stretch) | 93.2 / 93.5 | 96.8 / 97.3 | 91.1 / 91.6 | 93.7* / 93.9 | loop |
+| loop unity-gain frequency (MHz) |  | 96.6 / 109.5 | 74.4 / 84.1 | 77.3 / 87.2 | 128.1* / 147.7 | loop |
+| bias start-up after the ramp (us) | at most 2 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | startup |
+| bias core current (uA) |  | 22.8 / 22.8 | 15.3 / 15.3 | 22.2 / 22.2 | 23.5 / 23.5 | startup |
+| whole-stage power-up, settled after the ramp (us) | at most 2 | 0.10* / 0.10 | - / 0.10 | - / 0.10 | - / 0.10 | powerup |
+| input-referred noise, estimate (mV) | at most 0.2 (stretch) | 0.164 / 0.159 | 0.093 / 0.090 | 0.145 / 0.140 | 0.173 / 0.171 | noise |
+| comparator decision time (ns) | at most 2 | 0.62 / 0.62 | 1.04 / 1.04 | 0.95 / 0.95 | 0.52 / 0.52 | comparator |
+| logic truth-table failures | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | logic_gates |
+| switch stress, held (mV) | at most 1950 | 1844 / 1844 | 1833 / 1833 | 1809 / 1809 | 1917 / 1917 | bootstrap |
+| switch forward bulk bias (mV) | at most 300 | 141 / 141 | 126 / 126 | 134 / 134 | 165 / 165 | bootstrap |
 
-| mismatch figure, 40 samples at tt | limit | value | bench |
-|---|---|---|---|
-| sigma of stage gain / gain | at most 0.08 % | 0.01247 % | mismatch |
-| sigma of stage gain / gain, capacitor-ratio budget | at most 0.0125 % | 0.01247 % | mismatch |
-| input-referred offset sigma (mV) | at most 2.5 | 1.83 | mismatch |
-| first-stage differential at the end of phi1 (mV) | at most 300 | 0.61 worst | mismatch |
+
+The CI run did not finish two benches. Its loop bench at ff_cold stalled in gmin stepping at the
+held copy's operating point for 30 minutes, and its power-up bench ran past the 30-minute run limit
+at every corner, so both rows failed there and the run ended in SIGNOFF FAIL. The loop bench now
+starts the held copy from a `.nodeset` and the power-up bench may run for 90 minutes. The figures
+marked * come from single runs after that (`signoff sim signoff/mazstage.toml loop --corner
+ff_cold --samples 0` on the fix, and `signoff sim signoff/mazstage.toml powerup --corner tt
+--samples 0`, 27 minutes on the extracted core). The extracted power-up figure at ss_cold, ss_hot
+and ff_cold has not been measured, and no whole CI run has passed since those two changes.
+
+| mismatch figure, 40 samples at tt | limit | extracted | schematic | bench |
+|---|---|---|---|---|
+| sigma of stage gain / gain | at most 0.08 % | 0.0094 % | 0.0109 % | mismatch |
+| sigma of stage gain / gain, capacitor-ratio budget | at most 0.0125 % | 0.0094 % | 0.0109 % | mismatch |
+| input-referred offset sigma (mV) | at most 2.5 | 1.60 | 1.79 | mismatch |
+| first-stage differential at the end of phi1 (mV) | at most 300 | 0.62 worst | 0.70 worst | mismatch |
+
+The schematic mismatch figures come from `signoff sim signoff/mazstage.toml mismatch --corner tt`
+on the stage before the bootstrapped switches were added (the commit that enlarged the OTA's
+sense devices), and were not repeated after that.
 
 ![Residue error against vin at the four corners](doc/residue_error.png)
 
-The plot is drawn by `mazstage/plots.py` (`make plots`) from the residue bench's samples at the
-four corners, on the same schematics as the table. The step of about 0.13 mV at +-0.25 V is the part
-of the error that changes with D. The reference lines carry 1.5 uA of ladder current, which
-accounts for about 0.04 mV of it; the rest is not traced yet.
+The plot is drawn by `mazstage/plots.py` from the residue bench's samples at the four corners of
+the CI run, on the extracted core. `make plots` runs the residue bench again and redraws it.
 
 The residue error is read 0.5 ns before phi2 falls, the mid-scale error is removed, and the largest
-magnitude over 36 levels is taken. The held residue is the charge on the next stage's sampling
-capacitors, read back in the following phi1. The noise figure is an estimate from `.noise`,
+magnitude over 38 levels is taken. The last level is decided after phi2 has risen (rst_n is held
+low until 1.5 ns into that phi2), and the late-decision, stale-select and select-margin figures
+come from it. The held residue is the charge on the next stage's sampling capacitors, read back in
+the following phi1. The tracking bench samples a 0.98 V sine at 15/32 of the sample rate over 32
+periods and compares each residue with 2 vin(t_s) - D Vref at one fitted sampling instant. The
+power-up bench ramps the supply, references and common mode from zero over 10 us with the clocks
+running, and reads the time after the ramp from which the output common mode stays within 20 mV of
+vcm and a known level's residue within 1.5 mV. The noise figure is an estimate from `.noise`,
 because ngspice has no periodic noise analysis and its devices are silent in a transient. The
-noise stretch row is not met at any corner; the OTA's thermal noise above 100 MHz dominates it.
+amplification phase's noise is read across the next stage's sampling capacitors, which includes
+that stage's own switch noise. In the held sampling phase the bootstrapped switches sit at their DC
+gate voltage, not boosted, which changes the sampled noise's bandwidth but not its kT/C.
+
+`make crossing` runs the residue, loop, startup and power-up benches at four crossing corners
+outside CI. Their figures, and the one miss there (the output common mode at ff, 95 C and 1.71 V),
+are in `doc/design_notes.rst`.
 
 ## Capacitor sizing
 
@@ -140,11 +173,16 @@ sigma(eps) = K_pair / sqrt(2 N A) sets the count.
 |---|---|
 | fitted K_pair | 0.6717 +- 0.0197 % um (PDK: sqrt(2) x 0.47 = 0.6647 % um) |
 | K_unit | 0.4749 % um |
-| unit | 10 x 10 um, 5 units for each of Cs+, Cf+, Cs- and Cf- |
-| Cs = Cf | 1.030 pF per side |
-| sigma(eps) | 0.0209 % (budget 0.0222 %) |
-| 3-sigma ratio error at 0.75 V | 0.471 mV |
-| kT/C noise of the sample | 63 uV |
+| unit | 11 x 11 um, 6 units for each of Cs+, Cf+, Cs- and Cf- |
+| Cs = Cf | 1.492 pF per side |
+| sigma(eps) | 0.0174 % (target 0.0181 %, budget 0.0222 %) |
+| 3-sigma ratio error at 0.75 V | 0.391 mV |
+| kT/C noise of the sample | 53 uV |
+
+The target is the budget divided by 1 + 2 / sqrt(78), so that a 40-sample estimate of the gain
+sigma, whose standard error is about 11 %, stays under the budget row two standard errors out.
+The count is rounded up to an even number, so that each capacitor can be placed point-symmetric
+about the array's centre.
 
 With the plain `tt` section, which carries no mismatch, the fit stops with an error that names the
 cause.
@@ -154,7 +192,7 @@ cause.
 The core is drawn by `layout/core.tcl`, a Magic script that places the amplifier cell `amp`
 (`layout/amplifier.tcl`, the OTA and its CMFB) and, above it, the flip-around array built from
 the PDK's `cap_mim_m3_1` generator. Every wire is drawn by the script. `make layout` writes
-`build/layout/core.gds`, which is 224.7 x 248.8 um. The array with its buses is 139.1 x 97.0 um.
+`build/layout/core.gds`, which is 225.9 x 248.8 um. The array with its buses is 139.1 x 97.0 um.
 
 The array holds 48 units of 11 x 11 um on a pitch of 14.0 x 12.6 um. The 24 active units form
 a 4 x 6 core inside a complete ring of 24 dummies, whose plates both sit on VSS. The map below is
@@ -188,44 +226,25 @@ it against `cells/core.spice` with its three subcircuits, extracts its wiring ca
 alone in the amplification phase, with the feedback capacitors closed through the stage's switch
 network, the next stage's sampling network as its load and 20 uA of bias current through a
 10 Mohm source resistance, and measures the loop with the stage's Middlebrook probes. The last
-run printed:
+run (the CI run below) printed:
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| loop phase margin, extracted (deg) | at least 60 | 73.9 | 82.6 | 78.7 | 69.6 |
-| loop phase margin, schematic (deg) | at least 60 | 80.0 | 91.8 | 85.1 | 75.9 |
-| loop unity-gain frequency, extracted (MHz) | | 80.3 | 90.5 | 64.4 | 105.0 |
-| loop unity-gain frequency, schematic (MHz) | | 88.9 | 101.3 | 70.8 | 117.4 |
-| loop gain at 100 Hz, extracted (dB) | | 92.5 | 96.3 | 90.3 | 93.0 |
-| loop gain at 100 Hz, schematic (dB) | | 92.9 | 96.7 | 90.8 | 93.2 |
+| loop phase margin, extracted (deg) | at least 60 | 71.8 | 79.9 | 79.2 | 64.7 |
+| loop phase margin, schematic (deg) | at least 60 | 79.4 | 91.1 | 87.2 | 72.3 |
+| loop unity-gain frequency, extracted (MHz) | | 86.1 | 107.1 | 69.9 | 110.8 |
+| loop unity-gain frequency, schematic (MHz) | | 97.1 | 127.3 | 78.4 | 126.7 |
+| DC loop gain, extracted (dB) | | 93.4 | 96.7 | 91.5 | 93.6 |
+| DC loop gain, schematic (dB) | | 93.7 | 97.2 | 92.0 | 93.7 |
 
 The same run found no DRC error in either rule deck, matched 122 devices and 18 ports in LVS, and
-extracted 3469 fF of wiring capacitance. The schematic figures come from `signoff sim
+reported a core area of 56221 um2. The schematic figures come from `signoff sim
 signoff/core.toml core_loop --schematic` at each corner. The bench's fixed 20 uA is the bias
 cell's design current, so its ss_cold figures differ from those of the stage's loop bench, where
 the bias cell gives about 15 uA.
 
 The stage's own benches run on the extracted core through `signoff/mazstage.toml`, where the core
-is a leaf cell with its layout. So far they have been run at tt only, by `signoff sim
-signoff/mazstage.toml BENCH --corner tt --samples 0`:
-
-| figure | limit | extracted core | schematic | bench |
-|---|---|---|---|---|
-| residue error (mV) | at most 1.5 | 0.194 | 0.144 | residue |
-| residue error at D = +1 levels (mV) | at most 1.5 | 0.194 | 0.144 | residue |
-| residue error at D = -1 levels (mV) | at most 1.5 | 0.185 | 0.143 | residue |
-| residue held on the next stage (mV) | at most 1.5 | 0.183 | 0.140 | residue |
-| power (mW) | at most 6 | 3.92 | 3.92 | residue |
-| loop phase margin (deg) | at least 60 | 75.0 | 81.3 | loop |
-| CM loop phase margin (deg) | at least 45 | 102.2 | 101.8 | loop |
-| DC loop gain (dB) | at least 80 at ss_hot (stretch) | 92.3 | 91.9 | loop |
-| loop unity-gain frequency (MHz) | | 87.8 | 93.1 | loop |
-
-The schematic column repeats the Results table. The residue bench took 8 to 14 minutes at tt
-on the extracted core on this shared machine, against about 2 minutes on the schematics. The
-extracted core holds 468 transistor instances, one a finger, and 403 wiring capacitors, where the
-schematic has 63 transistors. The other corners of these two benches, and the noise, start-up and mismatch
-benches, have not been run on the extracted core yet.
+is a leaf cell with its layout, and their figures are in the Results table.
 
 The planted fault `tests/faults/layout_cf_on_cs_bus.patch` moves one Cf+ unit's bottom-plate
 tap onto the Cs+ bus, and LVS fails on it. `tests/test_extracted_core.py` checks that the
@@ -251,6 +270,7 @@ failing item stands in `signoff/pending`.
 | `make sizing` | runs the direct-mismatch bench on the PDK's mismatch models and prints the array sizing |
 | `make sizing-repeat` | repeats the PDK fit over 20 seeds and counts the misses of the three-standard-error tolerance |
 | `make plots` | runs the residue bench at the four corners and redraws `doc/residue_error.png` |
+| `make crossing` | runs the residue, loop, startup and power-up benches at the four crossing corners of `crossing/crossing.toml` |
 
 The measurements that the benches make in ngspice's control language sit in `benches/*.control`
 (level sampling, supply power, start-up time, loop gains, comparator threshold and decision time,
@@ -258,18 +278,19 @@ noise), and each has a known-answer test in `tests/` that runs it on a small cir
 answer. `mazstage/residue.py` turns the sampled levels into the residue, gain and offset figures.
 
 CI runs `.ci/run`, which installs numpy, scipy, matplotlib and pytest (and ngspice, Magic, Netgen
-and KLayout where they are missing) and then runs `make test`. A whole CI run on a fresh clone took
-344 s on an 8-core machine before the core was drawn: 60 s of pytest (mostly two ngspice runs of
-the direct-mismatch bench) and about 4.7 minutes of `signoff run`, which runs the benches side by
-side. On 2 cores, expect about four times the sign-off part. The stage's benches now run on the
-extracted core, where the residue bench alone takes about seven times as long, and no whole CI
-run has been timed since.
+and KLayout where they are missing) and then runs `make test`. The last whole CI run on a fresh clone, on this 8-core
+machine, took about 59 minutes (DRC, LVS and the core's sign-off in under a minute, pytest 92 s,
+and 56 minutes for `signoff run signoff/mazstage.toml`), and failed as described under Results. The
+stage's benches simulate the extracted core, whose 468 finger-level transistors make the residue
+bench about five times slower than on the schematics, and the 14 us power-up bench is the longest
+run at about 27 minutes a corner. On 2 cores the sign-off part would take several times as long.
 
 ## Pending
 
 Every row or part that is not met or not built stands in `signoff/pending`, which CI prints.
 Not built yet: the real-number SystemVerilog model with its 10-bit pipeline bench (the DNL and
-model-agreement rows), the SystemVerilog logic with its Icarus bench, reset test and OpenROAD flow
-(the logic and slack rows), and two of the four planted faults. The input-referred noise stretch row is printed and not met. The list also
-holds one case found by reading and not yet simulated: a comparator decision that comes later
-than phi2's rise may show the last cycle's D on the selects for about 0.1 ns.
+model-agreement rows and the planted fault that drops a Cf unit), and the SystemVerilog logic with
+its Icarus bench, reset test, OpenROAD flow and planted fault (the logic and slack rows). The list
+also holds the one miss of the crossing runs: at ff, 95 C and 1.71 V the output common mode sits
+27 to 30 mV below vcm, the error of the CMFB's vbcm replica, so the power-up figure reads never
+settled there although the residue is right from the first period.
