@@ -35,7 +35,7 @@ xmnc_n o1n vcn srcn VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 as=5.8 ad=5.8 ps
 * Four times the area of 10/1 um halves that spread at the same current density.
 xmfix_p srcp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 as=5.8 ad=5.8 ps=25.74 pd=25.74  $ 2.5 units, 50 uA
 xmfix_n srcn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 as=5.8 ad=5.8 ps=25.74 pd=25.74  $ matched to xmfix_p
-xmsen_pp srcp o1p VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 as=5.8 ad=5.8 ps=21.16 pd=21.16  $ 25 uA, area for the random first-stage gain, see below
+xmsen_pp srcp o1p VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 as=5.8 ad=5.8 ps=21.16 pd=21.16  $ 25 uA, area against the random first-stage gain
 xmsen_pn srcp o1n VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 as=5.8 ad=5.8 ps=21.16 pd=21.16  $ matched common-mode sense device
 xmsen_np srcn o1p VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 as=5.8 ad=5.8 ps=21.16 pd=21.16  $ matched common-mode sense device
 xmsen_nn srcn o1n VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 as=5.8 ad=5.8 ps=21.16 pd=21.16  $ matched common-mode sense device
