@@ -4,11 +4,18 @@ CONFIG := signoff/mazstage.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: residue test layout extract layout-plot pytest signoff sizing sizing-repeat plots pending crossing clean
+.PHONY: residue model agreement test layout extract layout-plot pytest signoff sizing sizing-repeat plots pending crossing clean
 
 # residue bench at the typical corner
 residue:
 	signoff sim $(CONFIG) residue --corner tt
+
+# stage model's pipeline and its agreement with the transistors at the typical corner
+model:
+	signoff sim $(CONFIG) model --corner tt
+
+agreement:
+	signoff sim $(CONFIG) agreement --corner tt
 
 # what CI runs: layout and extraction, tests and sign-off, then the list of what is not met yet
 test:
@@ -55,15 +62,15 @@ sizing:
 sizing-repeat:
 	$(PYTHON) -m mazstage.pelgrom repeat --seeds 20
 
-# residue error plot of the datasheet, from the residue bench at each corner
+# datasheet plots from the folders of a whole sign-off run of the stage (make signoff)
 CORNERS := tt ss_cold ss_hot ff_cold
+RUN ?= build/signoff/mazstage
+DNL_CORNER ?= tt
 plots:
-	mkdir -p build/plots
-	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) residue --corner $$corner || exit 1; \
-	  cp build/signoff/mazstage.sim.residue/spec/residue/$$corner/residue_samples.txt build/plots/residue_$$corner.txt; \
-	done
-	$(PYTHON) -m mazstage.plots $(foreach corner,$(CORNERS),$(corner)=build/plots/residue_$(corner).txt) --output doc/residue_error.png
+	$(PYTHON) -m mazstage.plots residue $(foreach corner,$(CORNERS),$(corner)=$(RUN)/spec/residue/$(corner)/residue_samples.txt) --netlist "extracted core" --output doc/residue_error.png
+	$(PYTHON) -m mazstage.plots loop $(foreach corner,$(CORNERS),$(corner)=$(RUN)/spec/loop/$(corner)/loop_gain.txt) --netlist "extracted core" --output doc/loop_gain.png
+	$(PYTHON) -m mazstage.plots dnl $(DNL_CORNER)=$(RUN)/spec/model/$(DNL_CORNER)/code_hits.txt --output doc/pipeline_dnl.png
+	$(PYTHON) -m mazstage.plots timing --output doc/timing.png
 
 # crossing corners, outside sign-off: figures go to build/crossing/BENCH/spec/table.md
 CROSSING := ss_cold_high_supply,ff_hot_low_supply,ss_passives_low,ff_passives_high

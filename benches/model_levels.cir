@@ -1,0 +1,31 @@
+stage residue at a list of levels, for the stage model
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cells/switches.spice
+.include @ROOT@/cells/mdac.spice
+.include @ROOT@/benches/environment.spice
+
+* device under test
+xdut VDD 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 rst_n voutp voutn d1 d0 mdac
+
+* one level a period from period 4 on, each stepping in the phi2 before it
+vdiff vdiff 0 pwl(@LEVELS@)
+
+* input through 50 ohm a side
+binp vinp_source 0 v = {vcm} + v(vdiff)/2
+rinp vinp_source vinp 50
+binn vinn_source 0 v = {vcm} - v(vdiff)/2
+rinn vinn_source vinn 50
+
+.control
+save v(vdiff) v(voutp) v(voutn) v(d1) v(d0) v(xload.rop) v(xload.ron)
+tran 0.5n @STOP@
+
+* write the residue waveform for the settling fit
+set wr_singlescale
+wrdata residue_wave.txt v(voutp)-v(voutn)
+
+set levels = @COUNT@
+.endc
+.include @ROOT@/benches/sample_levels.control
+.end

@@ -1,0 +1,119 @@
+// 10-bit pipeline around the stage model
+
+`timescale 1ns/1ps
+
+module pipeline_tb;
+
+  `include "stage_params.svh"
+
+  localparam real VREF = 1.0;
+  localparam real PERIOD_NS = 100.0;
+  localparam integer CODES = 1024;
+  localparam integer BACK_END_STAGES = 7;
+
+  // full scale and a little beyond, 32 hits a code for 1/32 LSB of resolution
+  localparam real RAMP_LOW = -1.02;
+  localparam real RAMP_HIGH = 1.02;
+  localparam integer SAMPLES = 33424;
+
+  logic phi1 = 0, phi1e = 0, phi2 = 0, rst_n = 0;
+  real vin = 0.0;
+  real vres;
+  logic qhi, qhib, qlo, qlob, dhi, dlo;
+  logic cclk, d1, d0, selp, selpb, selz, selzb, seln, selnb;
+  integer hits [0:CODES-1];
+  integer sample, code, file;
+  string path;
+
+  mdac_stage #(
+    .GAIN(STAGE_GAIN), .DAC_GAIN(STAGE_DAC_GAIN), .OFFSET(STAGE_OFFSET), .TAU_NS(STAGE_TAU_NS),
+    .THRESHOLD_HI(STAGE_THRESHOLD_HI), .THRESHOLD_LO(STAGE_THRESHOLD_LO), .VREF(VREF)
+  ) stage (
+    .vin(vin), .phi1(phi1), .phi1e(phi1e), .phi2(phi2), .cclk(cclk),
+    .selp(selp), .selz(selz), .seln(seln),
+    .qhi(qhi), .qhib(qhib), .qlo(qlo), .qlob(qlob), .dhi(dhi), .dlo(dlo), .vres(vres)
+  );
+
+  mdac_logic logic_block (
+    .qhi(qhi), .qhib(qhib), .qlo(qlo), .qlob(qlob), .dhi(dhi), .dlo(dlo),
+    .phi1e(phi1e), .phi2(phi2), .rst_n(rst_n),
+    .cclk(cclk), .d1(d1), .d0(d0), .selp(selp), .selpb(selpb), .selz(selz), .selzb(selzb),
+    .seln(seln), .selnb(selnb)
+  );
+
+  // ideal 1.5-bit stages, each giving its d1 d0 (2 d1 + d0 = D + 1), then a 2-bit flash
+  function automatic logic [2 * BACK_END_STAGES + 1:0] back_end(input real residue);
+    logic [2 * BACK_END_STAGES + 1:0] digits;
+    real level;
+    integer stage_index, d;
+    level = residue;
+    for (stage_index = 0; stage_index < BACK_END_STAGES; stage_index++) begin
+      d = level > VREF / 4 ? 1 : (level < -VREF / 4 ? -1 : 0);
+      digits[2 * stage_index +: 2] = d + 1;
+      level = 2.0 * level - d * VREF;
+    end
+    digits[2 * BACK_END_STAGES +: 2] = level >= VREF / 2 ? 3 : (level >= 0.0 ? 2 : (level >= -VREF / 2 ? 1 : 0));
+    return digits;
+  endfunction
+
+  // overlap and add: the first stage's digit weighs 256, back-end stage i's 2^(7 - i), the flash's 1
+  function automatic integer corrected(input logic [1:0] first, input logic [2 * BACK_END_STAGES + 1:0] digits);
+    integer sum, stage_index;
+    sum = first << 8;
+    for (stage_index = 0; stage_index < BACK_END_STAGES; stage_index++)
+      sum += digits[2 * stage_index +: 2] << (7 - stage_index);
+    sum += digits[2 * BACK_END_STAGES +: 2];
+    return sum < 0 ? 0 : (sum > CODES - 1 ? CODES - 1 : sum);
+  endfunction
+
+  // phases at 10 MS/s: phi1 0 to 46 ns, phi1e 0 to 45 ns, phi2 50 to 96 ns
+  always begin
+    phi1 = 1; phi1e = 1;
+    #45 phi1e = 0;
+    #1 phi1 = 0;
+    #4 phi2 = 1;
+    #46 phi2 = 0;
+    #4;
+  end
+
+  // read the stage's code and the next stage's sample as phi2 falls
+  always @(negedge phi2) begin : read
+    #0.01;
+    if (rst_n && sample >= 0) begin
+      if ((^{d1, d0}) === 1'bx || {d1, d0} == 2'b11) begin
+        $display("error: stage code d1 d0 = %b%b at sample %0d", d1, d0, sample);
+        $fatal(1);
+      end
+      code = corrected({d1, d0}, back_end(vres));
+      hits[code] += 1;
+    end
+  end
+
+  initial begin
+    if (!$value$plusargs("hits=%s", path)) begin
+      $display("error: no +hits=FILE for the code histogram");
+      $fatal(1);
+    end
+    for (code = 0; code < CODES; code++) hits[code] = 0;
+
+    // one period in reset, then the ramp, one level a period, stepping in phi2
+    sample = -1;
+    #98 rst_n = 1;
+    for (sample = 0; sample < SAMPLES; sample++) begin
+      vin = RAMP_LOW + (RAMP_HIGH - RAMP_LOW) * (sample + 0.5) / SAMPLES;
+      #(PERIOD_NS);
+      if (sample % 8192 == 0) $display("sample %0d of %0d", sample, SAMPLES);
+    end
+
+    file = $fopen(path, "w");
+    if (file == 0) begin
+      $display("error: cannot write %s", path);
+      $fatal(1);
+    end
+    for (code = 0; code < CODES; code++) $fdisplay(file, "%0d %0d", code, hits[code]);
+    $fclose(file);
+    $display("samples = %0d", SAMPLES);
+    $finish;
+  end
+
+endmodule

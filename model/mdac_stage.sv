@@ -1,0 +1,85 @@
+// MDAC stage model
+
+`timescale 1ns/1ps
+
+module mdac_stage #(
+  parameter real GAIN = 2.0,           // residue per volt of input, 1 + Cs/Cf less the loop's error
+  parameter real DAC_GAIN = 1.0,       // residue per volt of reference, Cs/Cf less the loop's error
+  parameter real OFFSET = 0.0,         // residue at vin = 0 with D = 0, in volts at the output
+  parameter real TAU_NS = 2.0,         // settling time constant of the amplification phase
+  parameter real THRESHOLD_HI = 0.25,  // input at which the upper comparator flips, in volts
+  parameter real THRESHOLD_LO = -0.25, // input at which the lower comparator flips, in volts
+  parameter real VREF = 1.0,
+  parameter real DECISION_NS = 1.0,
+  parameter real STEP_NS = 0.5
+) (
+  input  real  vin,
+  input  logic phi1,
+  input  logic phi1e,
+  input  logic phi2,
+  input  logic cclk,
+  input  logic selp,
+  input  logic selz,
+  input  logic seln,
+  output logic qhi,
+  output logic qhib,
+  output logic qlo,
+  output logic qlob,
+  output logic dhi,
+  output logic dlo,
+  output real  vres
+);
+
+  real held;
+  real start_ns;
+
+  initial vres = 0.0;
+
+  // sample on Cs and Cf as phi1e opens the top plates
+  always @(negedge phi1e) held = vin;
+
+  // comparators: reset while cclk is low, latch on its rise
+  always @(negedge cclk) begin
+    dhi <= 1'b0;
+    dlo <= 1'b0;
+  end
+
+  always @(posedge cclk) begin : decide
+    real level;
+    level = vin;
+    #(DECISION_NS);
+    if (cclk) begin
+      qhi = level > THRESHOLD_HI;
+      qlo = level > THRESHOLD_LO;
+      qhib = ~qhi;
+      qlob = ~qlo;
+      dhi = 1'b1;
+      dlo = 1'b1;
+    end
+  end
+
+  // residue: G vin - Gd D Vref + Vos, reached as 1 - exp(-t/tau) from the rise of phi2
+  function automatic real target();
+    integer d;
+    d = selp ? 1 : (seln ? -1 : 0);
+    return GAIN * held - DAC_GAIN * d * VREF + OFFSET;
+  endfunction
+
+  function automatic real settled(input real elapsed_ns);
+    return target() * (1.0 - $exp(-elapsed_ns / TAU_NS));
+  endfunction
+
+  always @(posedge phi2) begin
+    start_ns = $realtime;
+    while (phi2) begin
+      vres = settled($realtime - start_ns);
+      #(STEP_NS);
+    end
+  end
+
+  // hold through the gap, then the outputs are shorted in phi1
+  always @(negedge phi2) vres = settled($realtime - start_ns);
+
+  always @(posedge phi1) vres = 0.0;
+
+endmodule

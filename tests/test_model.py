@@ -1,0 +1,214 @@
+"""Stage model: fits, code density, and the model's own benches with known parameters."""
+
+import math
+import shutil
+
+import pytest
+
+from mazstage import model
+
+IDEAL = model.StageParameters(gain=2.0, dac_gain=1.0, offset=0.0, tau_ns=3.0,
+                              threshold_hi=0.25, threshold_lo=-0.25)
+
+
+def ideal_decision(vin):
+    return 1 if vin > 0.25 else (-1 if vin < -0.25 else 0)
+
+
+def stage_levels(gain, dac_gain, offset):
+    levels = []
+    for vin in model.PARAMETER_LEVELS:
+        d = ideal_decision(vin)
+        levels.append((vin, gain * vin - dac_gain * d * model.VREF + offset, d))
+    return levels
+
+
+def needs_icarus():
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
+
+
+# ---- fits -------------------------------------------------------------------------------------
+
+def test_fit_recovers_gain_reference_gain_and_offset():
+    print("fitting a stage with gain 1.998, reference gain 1.003 and 2 mV of offset")
+    gain, dac_gain, offset = model.fit_stage(stage_levels(1.998, 1.003, 2e-3))
+    assert gain == pytest.approx(1.998, abs=1e-9)
+    assert dac_gain == pytest.approx(1.003, abs=1e-9)
+    assert offset == pytest.approx(2e-3, abs=1e-12)
+
+
+def test_fit_catches_a_swapped_decision():
+    levels = [(vin, vres, -d) for vin, vres, d in stage_levels(2.0, 1.0, 0.0)]
+    gain, dac_gain, _ = model.fit_stage(levels)
+    assert gain == pytest.approx(2.0)
+    assert dac_gain == pytest.approx(-1.0)
+
+
+def test_fit_needs_both_outer_decisions():
+    levels = [level for level in stage_levels(2.0, 1.0, 0.0) if level[2] != -1]
+    with pytest.raises(model.ModelError, match="D = -1"):
+        model.fit_stage(levels)
+
+
+def exponential(tau_ns, final, start_ns=50.0, step_ns=0.05, length_ns=46.0):
+    times = [start_ns - 1 + step_ns * index for index in range(int((length_ns + 1) / step_ns))]
+    values = [0.0 if time < start_ns else final * (1 - math.exp(-(time - start_ns) / tau_ns)) for time in times]
+    return times, values
+
+
+def test_settling_tau_of_an_exponential():
+    print("fitting exponentials of 3 ns and 6 ns, rising and falling")
+    for tau, final in ((3.0, 0.4), (6.0, -0.4)):
+        times, values = exponential(tau, final)
+        assert model.settling_tau_ns(times, values, 50.0, final) == pytest.approx(tau, rel=0.01)
+
+
+def test_settling_tau_takes_the_last_exit_of_a_ringing_step():
+    times, values = exponential(3.0, 0.4)
+    ringing = [value + (0.03 * 0.4 if 60 <= time <= 70 else 0.0) for time, value in zip(times, values)]
+    assert model.settling_tau_ns(times, ringing, 50.0, 0.4) > 3.5
+
+
+def test_settling_tau_fails_on_a_step_that_never_settles():
+    times, values = exponential(30.0, 0.4)
+    with pytest.raises(model.ModelError, match="does not settle"):
+        model.settling_tau_ns(times, values, 50.0, 0.4 * 1.5)
+
+
+def test_threshold_is_midway_across_the_flip():
+    steps = [0.240 + 0.001 * index for index in range(21)]
+    decisions = [0.0 if step < 0.2525 else 1.8 for step in steps]
+    assert model.threshold(steps, decisions, 1.8) == pytest.approx(0.2525, abs=1e-9)
+
+
+def test_threshold_fails_on_a_downward_or_double_flip():
+    steps = [0.001 * index for index in range(10)]
+    with pytest.raises(model.ModelError):
+        model.threshold(steps, [1.8] * 5 + [0.0] * 5, 1.8)
+    with pytest.raises(model.ModelError):
+        model.threshold(steps, [0.0, 1.8, 0.0, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8], 1.8)
+
+
+# ---- code density -----------------------------------------------------------------------------
+
+def test_code_density_of_known_histograms():
+    print("code density of a histogram with one wide and one narrow code, in both orders")
+    for wide, narrow in ((300, 700), (700, 300)):
+        hits = [32] * model.CODES
+        hits[wide] = 48
+        hits[narrow] = 16
+        figures = model.code_density(hits)
+        assert figures["dnl_lsb"] == pytest.approx(0.5, abs=1e-9)
+        assert figures["missing_codes"] == 0
+        assert figures["inl_lsb"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_code_density_counts_missing_codes():
+    hits = [32] * model.CODES
+    hits[400] = 0
+    hits[401] = 64
+    figures = model.code_density(hits)
+    assert figures["missing_codes"] == 1
+    assert figures["dnl_lsb"] == pytest.approx(1.0)
+
+
+def test_code_density_refuses_too_few_hits():
+    with pytest.raises(model.ModelError, match="resolve"):
+        model.code_density([10] * model.CODES)
+
+
+def test_read_hits_fails_on_a_garbled_or_short_histogram(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("".join(f"{code} 32\n" for code in range(model.CODES)).replace("17 32", "17 3x2"))
+    with pytest.raises(model.ModelError, match="not a 'code hits' line"):
+        model.read_hits(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text("".join(f"{code} 32\n" for code in range(model.CODES - 1)))
+    with pytest.raises(model.ModelError, match="codes"):
+        model.read_hits(short)
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.read_hits(tmp_path / "missing.txt")
+
+
+# ---- agreement --------------------------------------------------------------------------------
+
+def test_agreement_error_is_the_worst_level_in_either_order():
+    transistor = [(0.1, 0.2001, 0), (0.5, 0.0, 1), (-0.5, -0.0003, -1)]
+    model_levels = [(0.1, 0.2), (0.5, 0.0), (-0.5, 0.0)]
+    assert model.agreement_error_mv(transistor, model_levels) == pytest.approx(0.3)
+    assert model.agreement_error_mv(transistor[::-1], model_levels[::-1]) == pytest.approx(0.3)
+
+
+def test_agreement_fails_on_unlike_levels():
+    with pytest.raises(model.ModelError, match="against the model"):
+        model.agreement_error_mv([(0.1, 0.2, 0)], [(0.2, 0.2)])
+    with pytest.raises(model.ModelError, match="printed 1 levels of 2"):
+        model.read_model_levels("level 0 vin 0.1 vres 0.2\n", 2)
+
+
+def test_staircase_steps_in_phi2_before_each_level():
+    assert model.staircase((-0.15, 0.0)) == "0n 0 270n 0 271n -0.15 370n -0.15 371n 0"
+
+
+# ---- the model's benches in Icarus ------------------------------------------------------------
+
+def model_residues(tmp_path, parameters, levels):
+    needs_icarus()
+    (tmp_path / "stage_params.svh").write_text(parameters.svh("a test"))
+    (tmp_path / "levels.txt").write_text("".join(f"{level!r}\n" for level in levels))
+    output = model.run_icarus(tmp_path, model.AGREEMENT_SOURCES,
+                              [f"+levels={tmp_path / 'levels.txt'}", f"+count={len(levels)}"])
+    return model.read_model_levels(output, len(levels))
+
+
+def test_model_residue_is_twice_vin_less_d_vref(tmp_path):
+    print("running the model at seven levels with ideal parameters")
+    levels = (-0.9, -0.4, -0.1, 0.0, 0.2, 0.3, 0.8)
+    for (vin, vres), level in zip(model_residues(tmp_path, IDEAL, levels), levels):
+        assert vin == pytest.approx(level)
+        assert vres == pytest.approx(2 * level - ideal_decision(level), abs=1e-5)
+
+
+def test_model_residue_carries_gain_reference_gain_and_offset(tmp_path):
+    parameters = model.StageParameters(gain=1.99, dac_gain=1.02, offset=3e-3, tau_ns=3.0,
+                                       threshold_hi=0.25, threshold_lo=-0.25)
+    levels = (-0.7, 0.1, 0.7)
+    for (vin, vres), level in zip(model_residues(tmp_path, parameters, levels), levels):
+        expected = 1.99 * level - 1.02 * ideal_decision(level) + 3e-3
+        assert vres == pytest.approx(expected, abs=1e-5)
+
+
+def test_model_residue_settles_with_tau(tmp_path):
+    slow = model.StageParameters(gain=2.0, dac_gain=1.0, offset=0.0, tau_ns=15.0,
+                                 threshold_hi=0.25, threshold_lo=-0.25)
+    (_, vres), = model_residues(tmp_path, slow, (0.2,))
+    assert vres == pytest.approx(0.4 * (1 - math.exp(-45.5 / 15.0)), abs=2e-4)
+
+
+def test_pipeline_of_an_ideal_stage_has_no_dnl(tmp_path):
+    needs_icarus()
+    print("running the 10-bit pipeline with an ideal first stage")
+    figures = model.pipeline(tmp_path, IDEAL, "a test")
+    assert figures["dnl_lsb"] < 0.05
+    assert figures["missing_codes"] == 0
+
+
+def test_pipeline_dnl_of_a_known_reference_gain_error(tmp_path):
+    # A reference gain of 1.002 steps the code back by 256 x 0.002 = 0.51 LSB at each decision,
+    # so the code there is hit over 1.51 LSB.
+    needs_icarus()
+    print("running the pipeline with a reference gain error of 0.2 %")
+    parameters = model.StageParameters(gain=2.0, dac_gain=1.002, offset=0.0, tau_ns=3.0,
+                                       threshold_hi=0.25, threshold_lo=-0.25)
+    figures = model.pipeline(tmp_path, parameters, "a test")
+    assert figures["dnl_lsb"] == pytest.approx(0.512, abs=0.04)
+
+
+def test_pipeline_fails_on_a_missing_or_garbled_parameter_file(tmp_path):
+    needs_icarus()
+    with pytest.raises(model.ModelError, match="iverilog"):
+        model.run_icarus(tmp_path, model.MODEL_SOURCES, [f"+hits={tmp_path / 'hits.txt'}"])
+    (tmp_path / "stage_params.svh").write_text(IDEAL.svh("a test").replace("2.0;", "two;"))
+    with pytest.raises(model.ModelError, match="iverilog"):
+        model.run_icarus(tmp_path, model.MODEL_SOURCES, [f"+hits={tmp_path / 'hits.txt'}"])
