@@ -4,7 +4,7 @@ CONFIG := signoff/mazstage.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: residue test layout extract layout-plot pytest signoff sizing sizing-repeat plots pending crossing clean
+.PHONY: residue test layout extract layout-plot pytest signoff sizing sizing-repeat plots pending crossing logic clean
 
 # residue bench at the typical corner
 residue:
@@ -64,6 +64,10 @@ plots:
 	  cp build/signoff/mazstage.sim.residue/spec/residue/$$corner/residue_samples.txt build/plots/residue_$$corner.txt; \
 	done
 	$(PYTHON) -m mazstage.plots $(foreach corner,$(CORNERS),$(corner)=build/plots/residue_$(corner).txt) --output doc/residue_error.png
+
+# logic: truth table and reset test of the RTL in Icarus, and the RTL against the transistor logic
+logic:
+	signoff sim $(CONFIG) logic
 
 # crossing corners, outside sign-off: figures go to build/crossing/BENCH/spec/table.md
 CROSSING := ss_cold_high_supply,ff_hot_low_supply,ss_passives_low,ff_passives_high

@@ -1,0 +1,172 @@
+"""Known answers for the logic benches and the transistor comparison."""
+
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from mazstage.logic import (OUTPUTS, RESET_BENCH, RTL, STATE_NS, TRUTH_BENCH, LogicError, digitise, main,
+                            mismatches, pwl, read_reset, read_truth, read_waveforms, simulate_rtl)
+from spice import ROOT
+
+CASES = ROOT / "tests" / "cases"
+VDD = 1.8
+
+
+def patched_rtl(folder, patch):
+    """Copy of the RTL with a patch applied."""
+    (folder / "rtl").mkdir(parents=True)
+    shutil.copy(ROOT / RTL, folder / RTL)
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, check=True, capture_output=True)
+    return folder / RTL
+
+
+def truth(folder, rtl):
+    return read_truth(simulate_rtl(ROOT / TRUTH_BENCH, rtl, folder, "truth"))
+
+
+def reset(folder, rtl):
+    return read_reset(simulate_rtl(ROOT / RESET_BENCH, rtl, folder, "reset"))
+
+
+def test_rtl_meets_the_truth_table(tmp_path):
+    print("RTL through 512 states: no failure, D = +1 and D = -1 selected the right way")
+    vectors, failures = truth(tmp_path, ROOT / RTL)
+    assert failures == 0
+    assert vectors[95] == ("101011011", "110100101")
+    assert vectors[71] == ("010111011", "100010110")
+
+
+def test_swapped_encoder_fails_144_outputs(tmp_path):
+    print("planted fault: up and down swapped, 6 comparator states x 24 outputs")
+    rtl = patched_rtl(tmp_path, ROOT / "tests" / "faults" / "logic_up_down_swapped.patch")
+    vectors, failures = truth(tmp_path, rtl)
+    assert failures == 144
+    assert vectors[95][1] == "100010110"
+    assert reset(tmp_path, rtl) == 0
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    print("RTL reset test: no unknown output")
+    assert reset(tmp_path, ROOT / RTL) == 0
+
+
+def test_d1_out_of_reset_is_unknown_at_every_reset_sample(tmp_path):
+    print("d1 not cleared by rst_n: unknown at all 570 samples in reset, 64 truth-table failures")
+    rtl = patched_rtl(tmp_path, CASES / "logic_d1_without_reset.patch")
+    assert reset(tmp_path, rtl) == 570
+    assert truth(tmp_path, rtl)[1] == 64
+
+
+def test_compile_error_and_missing_tool_fail(tmp_path, monkeypatch):
+    print("broken RTL and a missing Icarus both fail")
+    broken = tmp_path / "broken.sv"
+    broken.write_text((ROOT / RTL).read_text().replace("endmodule", ""))
+    with pytest.raises(LogicError, match="iverilog"):
+        simulate_rtl(ROOT / TRUTH_BENCH, broken, tmp_path, "truth")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(LogicError, match="not installed"):
+        simulate_rtl(ROOT / TRUTH_BENCH, ROOT / RTL, tmp_path, "truth")
+
+
+def truth_text(states=512, failures=0, extra=()):
+    lines = [f"vector {state} {state:09b} 001010101" for state in range(states)]
+    return "\n".join(lines + list(extra) + [f"failures = {failures}"]) + "\n"
+
+
+def test_truth_output_is_read_and_checked():
+    print("truth-table output: counts read, a missing state, a stray line or an unlisted count fail")
+    assert read_truth(truth_text(failures=3, extra=["state 4: 3 wrong outputs"]))[1] == 3
+    with pytest.raises(LogicError, match="511 of 512"):
+        read_truth(truth_text(states=511))
+    with pytest.raises(LogicError, match="not a line"):
+        read_truth(truth_text(extra=["vvp: out of memory"]))
+    with pytest.raises(LogicError, match="lists 0"):
+        read_truth(truth_text(failures=2))
+    with pytest.raises(LogicError, match="no failure count"):
+        read_truth(truth_text().replace("failures = 0", ""))
+    repeated = truth_text().replace("vector 7 000000111", "vector 7 000000110")
+    with pytest.raises(LogicError, match="repeats an input state"):
+        read_truth(repeated)
+
+
+def test_reset_output_is_read_and_checked():
+    print("reset output: two listed unknowns, a stray line or an empty window fail")
+    assert read_reset((CASES / "logic_reset_two_unknown.log").read_text()) == 2
+    with pytest.raises(LogicError, match="not a line"):
+        read_reset((CASES / "logic_reset_garbled.log").read_text())
+    with pytest.raises(LogicError, match="after the first decision"):
+        read_reset((CASES / "logic_reset_no_decision.log").read_text())
+    with pytest.raises(LogicError, match="no unknown count"):
+        read_reset("checked 570 samples in reset\n")
+
+
+def waveforms(levels, supply=VDD):
+    """Piecewise-constant outputs, one row of levels (volts) a state, sampled every 0.5 ns."""
+    time = np.arange(0, len(levels) * STATE_NS + 0.25, 0.5) * 1e-9
+    state = np.minimum((time * 1e9 // STATE_NS).astype(int), len(levels) - 1)
+    table = {"time": time, "vdd_in": np.full(time.size, supply)}
+    for index, name in enumerate(OUTPUTS):
+        table[name] = np.array([levels[s][index] for s in state])
+    return table
+
+
+def test_digitise_reads_each_state_at_its_own_levels():
+    print("two states read as 0, 1 and x by the 20% and 80% thresholds")
+    first = [0.0, 1.8, 0.3, 1.5, 0.35, 1.45, 0.9, 0.0, 1.8]
+    second = [1.8, 0.0, 1.8, 0.0, 1.8, 0.0, 1.8, 0.0, 1.8]
+    assert digitise(waveforms([first, second]), 2) == ["010101x01", "101010101"]
+    assert digitise(waveforms([second, first]), 2) == ["101010101", "010101x01"]
+    assert digitise(waveforms([first], supply=1.2), 1) == ["01x1x1x01"]
+
+
+def test_digitise_fails_on_a_short_run():
+    print("a run that ends before its last state fails")
+    table = waveforms([[0.0] * 9] * 4)
+    table = {name: values[: values.size // 2] for name, values in table.items()}
+    with pytest.raises(LogicError, match="before its last state"):
+        digitise(table, 4)
+
+
+def test_mismatches_count_both_ways_and_swapped_outputs():
+    print("one output high for low, one low for high, a swapped pair and an x")
+    rtl = ["001010101", "110100101", "100010110"]
+    assert mismatches(rtl, rtl) == []
+    assert mismatches(rtl, ["101010101", "100100101", "100010110"]) == [(0, 1), (1, 1)]
+    assert mismatches(rtl, ["001010101", "110100101", "100001110"]) == [(2, 2)]
+    assert mismatches(rtl, ["001010101", "1x0100101", "100010110"]) == [(1, 1)]
+    assert mismatches(["x01010101"], ["x01010101"]) == [(0, 1)]
+    with pytest.raises(LogicError, match="3 RTL states against 2"):
+        mismatches(rtl, rtl[:2])
+
+
+def test_waveform_table_is_read_and_checked(tmp_path):
+    print("wrdata table: a short row, a nan, a missing column and a missing file fail")
+    with pytest.raises(LogicError, match="10 values for 11 columns"):
+        read_waveforms(CASES / "logic_outputs_garbled.txt")
+    good = (CASES / "logic_outputs_garbled.txt").read_text().splitlines()[:2]
+    path = tmp_path / "table.txt"
+    path.write_text("\n".join(good) + "\n")
+    assert read_waveforms(path)["d0"][0] == pytest.approx(1.79996885)
+    path.write_text("\n".join([good[0], good[1].replace("1.79996885e+00", "nan", 1)]) + "\n")
+    with pytest.raises(LogicError, match="not finite"):
+        read_waveforms(path)
+    path.write_text("\n".join([good[0].replace("v(selnb)", "v(other)"), good[1]]) + "\n")
+    with pytest.raises(LogicError, match="missing columns selnb"):
+        read_waveforms(path)
+    with pytest.raises(LogicError, match="cannot read"):
+        read_waveforms(tmp_path / "absent.txt")
+
+
+def test_pwl_places_edges_at_state_starts():
+    print("a level that rises at state 1 and falls at state 3")
+    assert pwl([False, True, True, False]) == "pwl(0n 0 4n 0 4.1n {vdd} 12n {vdd} 12.1n 0)"
+
+
+def test_command_fails_without_the_netlist(tmp_path, monkeypatch, capsys):
+    print("outside signoff the command exits 1 and prints no figure")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert main(["--folder", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out

@@ -156,6 +156,33 @@ gate voltage, not boosted, which changes the sampled noise's bandwidth but not i
 outside CI. Their figures, and the one miss there (the output common mode at ff, 95 C and 1.71 V),
 are in `doc/design_notes.rst`.
 
+## Logic
+
+`rtl/mdac_logic.sv` is the stage logic in SystemVerilog, with the function and ports of the
+transistor logic in `cells/logic.spice`. The command bench `logic` (`make logic`) checks it three
+ways. `benches/logic_truth_tb.sv` drives all 512 input states through it in Icarus, including the
+384 states in which a comparator's complement outputs are not complementary, and counts the
+outputs that differ from the equations of `benches/logic_gates.sp`. `benches/logic_reset_tb.sv`
+runs the phases at 10 MS/s with rst_n low and the comparator outputs and decided flags unknown,
+first from power-up and then from a running stage, and counts every output that is X or Z at
+1 ns intervals in reset and for more than three periods after the comparators' first decision.
+The window from the release to that decision is not checked, because d1 and d0 then follow the
+comparators' unknown state. Finally `mazstage/logic.py` drives the transistor logic at tt in one
+ngspice run through the same 512 states, with the loads and source resistance of
+`benches/logic_gates.sp`, reads each output 3.5 ns into its state (1 above 80% of the supply, 0
+below 20%, otherwise unknown) and counts the outputs that differ from the RTL.
+
+| figure | limit | result |
+|---|---|---|
+| truth-table failures of the RTL | 0 | 0 |
+| unknown outputs in the reset test | 0 | 0 |
+| outputs that differ between the RTL and the transistors | 0 | 0 |
+
+The figures come from `signoff sim signoff/mazstage.toml logic`, which takes about 35 s. The
+planted fault `tests/faults/logic_up_down_swapped.patch` swaps the encoder's up and down. On a
+patched copy the same command printed 144 truth-table failures and 144 outputs that differ from
+the transistors, with no unknown output.
+
 ## Capacitor sizing
 
 The unit mismatch of `cap_mim_m3_1` is measured on the PDK's mismatch models by the direct
@@ -271,6 +298,7 @@ failing item stands in `signoff/pending`.
 | `make sizing-repeat` | repeats the PDK fit over 20 seeds and counts the misses of the three-standard-error tolerance |
 | `make plots` | runs the residue bench at the four corners and redraws `doc/residue_error.png` |
 | `make crossing` | runs the residue, loop, startup and power-up benches at the four crossing corners of `crossing/crossing.toml` |
+| `make logic` | runs the logic's truth table and reset test in Icarus and compares the RTL with the transistor logic |
 
 The measurements that the benches make in ngspice's control language sit in `benches/*.control`
 (level sampling, supply power, start-up time, loop gains, comparator threshold and decision time,
@@ -289,8 +317,8 @@ run at about 27 minutes a corner. On 2 cores the sign-off part would take severa
 
 Every row or part that is not met or not built stands in `signoff/pending`, which CI prints.
 Not built yet: the real-number SystemVerilog model with its 10-bit pipeline bench (the DNL and
-model-agreement rows and the planted fault that drops a Cf unit), and the SystemVerilog logic with
-its Icarus bench, reset test, OpenROAD flow and planted fault (the logic and slack rows). The list
+model-agreement rows and the planted fault that drops a Cf unit), and the logic's OpenROAD flow
+(the slack and routing rows). The list
 also holds the one miss of the crossing runs: at ff, 95 C and 1.71 V the output common mode sits
 27 to 30 mV below vcm, the error of the CMFB's vbcm replica, so the power-up figure reads never
 settled there although the residue is right from the first period.
