@@ -4,7 +4,7 @@ CONFIG := signoff/mazstage.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: residue model agreement test layout extract layout-plot pytest signoff sizing sizing-repeat plots pending crossing clean
+.PHONY: residue model agreement logic test layout extract layout-plot pytest signoff sizing sizing-repeat plots pending crossing clean
 
 # residue bench at the typical corner
 residue:
@@ -71,6 +71,10 @@ plots:
 	$(PYTHON) -m mazstage.plots loop $(foreach corner,$(CORNERS),$(corner)=$(RUN)/spec/loop/$(corner)/loop_gain.txt) --netlist "extracted core" --output doc/loop_gain.png
 	$(PYTHON) -m mazstage.plots dnl $(DNL_CORNER)=$(RUN)/spec/model/$(DNL_CORNER)/code_hits.txt --output doc/pipeline_dnl.png
 	$(PYTHON) -m mazstage.plots timing --output doc/timing.png
+
+# logic: truth table and reset test of the RTL in Icarus, and the RTL against the transistor logic
+logic:
+	signoff sim $(CONFIG) logic
 
 # crossing corners, outside sign-off: figures go to build/crossing/BENCH/spec/table.md
 CROSSING := ss_cold_high_supply,ff_hot_low_supply,ss_passives_low,ff_passives_high
