@@ -247,6 +247,30 @@ Core loop bench operating point failed at ss_cold
    With the summing nodes and cmc held only by their 1 GH ties, gmin and source stepping both
    stalled at ss_cold. A `.nodeset` at the expected levels lets the operating point converge.
 
+Stage model
+-----------
+
+Model read one step late
+   The agreement bench read the model's residue at the instant of the model's own 0.5 ns update,
+   and Icarus ran the read first, so a 15 ns time constant gave 0.3801 V where 0.3807 V was due
+   (``tests/test_model.py``). The bench now reads 1 ps after the instant that the transistor bench
+   reads.
+
+Unknown check on a concatenation
+   In Icarus 13, ``$isunknown({d1, d0})`` returned 1 with both bits known, and the pipeline bench
+   stopped on its first code. The bench now tests the reduction ``^{d1, d0}`` against ``x``.
+
+Back-end digits as a packed vector
+   Icarus does not take unpacked arrays as subroutine ports, so the ideal back end returns its
+   seven stage digits and the flash code as one packed vector of 2-bit fields.
+
+Dropped Cf unit outside the simulated netlist
+   Once the core is drawn, every stage bench and the model's block simulations run on its
+   extraction, so a planted fault that changes ``cells/caparray.spice`` alone changes nothing that
+   is simulated. The fault now turns the sixth Cf+ unit into a dummy in both the schematic and the
+   layout script, and its build redraws the core, so the core still matches and the extraction
+   carries five Cf+ units.
+
 Crossing corners
 ----------------
 

@@ -77,7 +77,8 @@ the item stands in ``signoff/pending``.
      - The RTL logic had a register and reset that the transistor logic lacked.
      - moderate
      - One function and port list for both, rst_n included, with a comparison test.
-     - not run yet: the RTL is not built, listed in ``signoff/pending``
+     - logic bench: truth table and reset test of ``rtl/mdac_logic.sv`` in Icarus, and the RTL
+       against the transistor logic on the same 512 states (row ``logic_match``)
    * - R11
      - 74 dB of OTA gain misses the 80 dB loop-gain stretch row.
      - moderate
@@ -237,3 +238,51 @@ inputs of its own. The cases below changed the design or its benches.
      - ``make crossing`` runs the residue, loop, startup and power-up benches there. The figures
        are in the design notes.
      - ``make crossing``, outside CI
+
+Review of the model and the logic
+---------------------------------
+
+The model, its benches and the logic were reviewed against the drawn core and the transistor
+logic before they were wired into sign-off. The cases below changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - A planted fault that drops a Cf unit from ``cells/caparray.spice`` alone never reaches a
+       simulation once the core is drawn, because every stage bench and the model's block
+       simulations run on the core's extraction.
+     - moderate
+     - The fault turns one Cf+ unit into a dummy in both the schematic and the layout script, and
+       its build redraws the core, so the core still matches and its extraction has five Cf+
+       units.
+     - planted fault ``cf_unit_dropped`` on the ``dnl`` row at every corner
+   * - M2
+     - The model's 1 - exp(-t/tau) from a time constant fitted to the settling tail leaves an
+       error of about 1e-11 after 45.5 ns, so it cannot carry the transistors' settling and
+       finite-gain error at the read instant.
+     - moderate
+     - Gain, reference gain and offset are fitted to residues read at that same instant (0.5 ns
+       before phi2 falls), so the error at the read instant is in the gains. tau is kept for the
+       waveform and for a stage that settles slowly.
+     - ``agreement`` row at tt over 32 levels
+   * - M3
+     - The comparators flip at +-242.5 mV at tt, not +-250 mV. An agreement level within a few mV
+       of a threshold could take another D in the model and differ by 1 V.
+     - moderate
+     - The thresholds are measured in the model's block simulations with the ladder, and the 32
+       agreement levels stay at least 23 mV from them.
+     - ``agreement`` row; ``model`` bench prints both thresholds at every corner
+   * - M4
+     - In the RTL and in the transistor logic, q and qb of both comparators high with both decided
+       flags high would assert selp and seln together and join vrefp to vrefn.
+     - minor
+     - None needed: the comparator's SR latch is made of NOR gates, whose outputs are never both
+       high, and its decided flag needs the latch to agree with the StrongARM outputs.
+     - read from ``cells/comparator.spice``; not simulated
