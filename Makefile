@@ -4,7 +4,7 @@ CONFIG := signoff/mazstage.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: residue test layout extract layout-plot pytest signoff sizing sizing-repeat plots pending crossing clean
+.PHONY: residue test layout extract layout-plot pytest signoff sizing sizing-repeat plots pending crossing flow clean
 
 # residue bench at the typical corner
 residue:
@@ -71,6 +71,10 @@ crossing:
 	for bench in residue loop startup powerup; do \
 	  signoff sim crossing/crossing.toml $$bench --corner $(CROSSING) --samples 0 --out build/crossing/$$bench || exit 1; \
 	done
+
+# stage logic through the OpenROAD flow, timed at the slow and fast libraries
+flow:
+	signoff sim $(CONFIG) flow
 
 clean:
 	rm -rf build
