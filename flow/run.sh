@@ -20,9 +20,9 @@ if ! "${flow[@]}" > "$work/flow.log" 2>&1; then
 fi
 echo "flow: routed in $(( $(date +%s) - start )) s"
 
-# Time the routed block with one corner loaded at a time
+# Time the routed block with one library loaded at a time
 reports=()
-for corner in slow fast; do
+for corner in slow slow_hot fast; do
   variable=${corner^^}_LIB_FILES
   lib=$("${flow[@]}" -s "print-$variable" | sed -n "s/^$variable: //p")
   echo "flow: timing the $corner corner on $(basename "$lib")"
