@@ -1,5 +1,7 @@
 """Flow report parser tests."""
 
+import os
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -67,3 +69,13 @@ def test_main_fails_without_figures(capsys, corners):
     assert status == 1
     assert "setup_slack_ns" not in output.out
     assert "violations" not in output.out
+
+
+def test_run_script_fails_without_the_flow(tmp_path):
+    environment = dict(os.environ, FLOW_HOME=str(tmp_path / "noflow"), SIGNOFF_DIR=str(tmp_path / "run"))
+    (tmp_path / "noflow").mkdir()
+    result = subprocess.run([str(Path(__file__).parents[1] / "flow" / "run.sh")], env=environment,
+                            capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode != 0
+    assert "setup_slack_ns" not in result.stdout

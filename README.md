@@ -254,10 +254,40 @@ instance would share one mismatch draw.
 
 ![Layout of the core](doc/core_layout.png)
 
+## Stage logic through the OpenROAD flow
+
+The stage logic in `rtl/mdac_logic.sv` is taken through the stock OpenROAD flow for sky130hd by
+`flow/run.sh`, which the `flow` bench of `signoff/mazstage.toml` runs. The script runs the flow on
+`flow/config.mk` and `flow/constraint.sdc` in a fresh folder, then times the routed netlist with
+its extracted parasitics in OpenSTA, one cell library loaded at a time, and prints the worst setup
+and hold slack over the libraries and the detailed router's last violation count.
+
+The constraints follow the transistor logic that this block mirrors. Every output must settle
+within 1 ns of its inputs (`set_max_delay 1.0`, with `set_min_delay 0` for hold), on a virtual
+clock at the 10 MS/s period. Each select drives 100 fF, cclk 100 fF (two comparator clocks) and
+d1 and d0 10 fF, and the inputs switch in 0.1 ns. Cell and wire delays are derated by 5 % both
+ways.
+
+| library | use | setup slack (ns) | hold slack (ns) |
+|---|---|---|---|
+| ss, -40 C, 1.60 V | flow's slow corner, timed | -0.039 | 0.273 |
+| ss, 100 C, 1.60 V | timed | -0.063 | 0.250 |
+| ff, -40 C, 1.95 V | flow's fast corner, timed | 0.620 | 0.117 |
+
+The figures come from `make flow` (`signoff sim signoff/mazstage.toml flow`), which took about
+90 s and left no violation after detailed routing. The kit has no slow library between 1.60 V and
+1.76 V, so the two 1.60 V libraries, 110 mV below the stage's lowest supply, stand for the slow
+end of the range, and at 1.60 V the logic misses the 1 ns limit by 63 ps. The same netlist timed
+with the ss, -40 C, 1.76 V library has 0.202 ns of setup slack, a figure outside sign-off.
+
+The flow maps to NAND gates and inverters alone and leaves the ports unbuffered. With the flow's
+default mapping and port buffers the setup slack at ss, 100 C and 1.60 V was -0.69 ns.
+`tests/test_flow_report.py` checks the parser of the timing reports and the routing log.
+
 ## Use
 
-You need ngspice, Python 3 with numpy, scipy and matplotlib, pytest, and `signoff`, the project's sign-off
-tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
+You need ngspice, Python 3 with numpy, scipy and matplotlib, pytest, `signoff`, the project's sign-off
+tool, and OpenROAD-flow-scripts under `$FLOW_HOME` for the logic. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failing item stands in `signoff/pending`.
 
 | command | what it does |
@@ -271,6 +301,7 @@ failing item stands in `signoff/pending`.
 | `make sizing-repeat` | repeats the PDK fit over 20 seeds and counts the misses of the three-standard-error tolerance |
 | `make plots` | runs the residue bench at the four corners and redraws `doc/residue_error.png` |
 | `make crossing` | runs the residue, loop, startup and power-up benches at the four crossing corners of `crossing/crossing.toml` |
+| `make flow` | takes the stage logic through the OpenROAD flow and prints its slack and routing violations |
 
 The measurements that the benches make in ngspice's control language sit in `benches/*.control`
 (level sampling, supply power, start-up time, loop gains, comparator threshold and decision time,
@@ -289,8 +320,9 @@ run at about 27 minutes a corner. On 2 cores the sign-off part would take severa
 
 Every row or part that is not met or not built stands in `signoff/pending`, which CI prints.
 Not built yet: the real-number SystemVerilog model with its 10-bit pipeline bench (the DNL and
-model-agreement rows and the planted fault that drops a Cf unit), and the SystemVerilog logic with
-its Icarus bench, reset test, OpenROAD flow and planted fault (the logic and slack rows). The list
+model-agreement rows and the planted fault that drops a Cf unit), and the SystemVerilog logic's
+Icarus bench, reset test and planted fault (the logic rows). The routed logic misses the setup
+slack row at the 1.60 V slow libraries, and that row is listed too. The list
 also holds the one miss of the crossing runs: at ff, 95 C and 1.71 V the output common mode sits
 27 to 30 mV below vcm, the error of the CMFB's vbcm replica, so the power-up figure reads never
 settled there although the residue is right from the first period.
