@@ -15,7 +15,7 @@ set_min_delay 0 -from [all_inputs] -to [all_outputs]
 # Drive from the comparators and clock buffers
 set_input_transition 0.1 [all_inputs]
 
-# Loads of the transistor switches
+# Output loads
 # Each select drives about 100 fF of switch gates, cclk two comparator clocks of 50 fF each.
 set_load 0.1 [get_ports {selp selpb selz selzb seln selnb}]
 set_load 0.1 [get_ports cclk]

@@ -25,10 +25,12 @@ reports=()
 for corner in slow slow_hot fast; do
   variable=${corner^^}_LIB_FILES
   lib=$("${flow[@]}" -s "print-$variable" | sed -n "s/^$variable: //p")
+  [[ -f $lib ]] || { echo "flow: no library in $variable"; exit 1; }
   echo "flow: timing the $corner corner on $(basename "$lib")"
   CORNER_LIB=$lib RESULTS_DIR=$results SDC_FILE=$root/flow/constraint.sdc \
     sta -no_init -no_splash -exit "$root/flow/sta.tcl" > "$work/sta_$corner.rpt" 2>&1
   reports+=("$corner=$work/sta_$corner.rpt")
 done
 
+# Print the worst slack over the libraries and the routing violations
 python3 -m mazstage.flow_report --route "$work/logs/sky130hd/mdac_logic/base/5_2_route.log" "${reports[@]}"
