@@ -271,6 +271,21 @@ Dropped Cf unit outside the simulated netlist
    layout script, and its build redraws the core, so the core still matches and the extraction
    carries five Cf+ units.
 
+Logic flow
+----------
+
+Setup slack at the 1.60 V slow libraries
+   The constraints hold every path of the logic to 1 ns, the select target of the stage, with a
+   5 % derate. The kit's slow sky130hd libraries are at 1.60 V, 110 mV below the stage's lowest
+   supply, and the next one up is at 1.76 V. With the stock flow settings the routed logic missed
+   by 0.69 ns at ss, 100 C, 1.60 V. Mapping to NAND gates and inverters only, leaving the ports
+   unbuffered and a smaller core brought it to -0.063 ns there and -0.039 ns at ss, -40 C,
+   1.60 V (``make flow``). Lower ABC targets, area mapping, a placement density of 0.8 and a
+   larger setup margin gave -0.01 to -0.28 ns on one slow library or the other. The worst path
+   runs from phi2 through a 4-input NAND, an inverter, a 3-input NAND and a 12x buffer into the
+   100 fF of selpb. The same netlist timed at ss, -40 C, 1.76 V had +0.202 ns (a check outside
+   sign-off). The row stays listed with its best figure.
+
 Crossing corners
 ----------------
 

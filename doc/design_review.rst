@@ -242,8 +242,8 @@ inputs of its own. The cases below changed the design or its benches.
 Review of the model and the logic
 ---------------------------------
 
-The model, its benches and the logic were reviewed against the drawn core and the transistor
-logic before they were wired into sign-off. The cases below changed the plan.
+The model, its benches, the logic and its flow were reviewed against the drawn core and the
+transistor logic before they were wired into sign-off. The cases below changed the plan.
 
 .. list-table::
    :header-rows: 1
@@ -286,3 +286,12 @@ logic before they were wired into sign-off. The cases below changed the plan.
      - None needed: the comparator's SR latch is made of NOR gates, whose outputs are never both
        high, and its decided flag needs the latch to agree with the StrongARM outputs.
      - read from ``cells/comparator.spice``; not simulated
+   * - M5
+     - The logic has no register, so the flow's clock gives it no timing target, and a flow that
+       times only the clock period would pass a select path of any length.
+     - moderate
+     - A virtual clock at the sample period, and every input-to-output path held to 1 ns (the
+       select target) with a 5 % derate and the loads of the switch gates, timed at the slow and
+       fast libraries one at a time.
+     - ``flow`` bench, rows ``setup_slack``, ``hold_slack`` and ``route_violations``; the setup
+       slack at the 1.60 V slow libraries is listed in ``signoff/pending``

@@ -1,0 +1,379 @@
+mazstage datasheet
+==================
+
+mazstage is the first stage of a 10-bit pipelined ADC on SKY130. It is a fully differential
+1.5-bit multiplying DAC (MDAC) that samples a +-1 V differential input at 10 MS/s, resolves a
+three-level decision D with two StrongARM comparators, and amplifies the residue 2 vin - D Vref
+by two with a two-stage OTA in a flip-around array of ``cap_mim_m3_1`` capacitors. The array is
+sized by Pelgrom's law from an error budget. The OTA, its common-mode feedback and the array form
+the core, which is drawn in Magic, and every stage figure below is simulated on the core's
+extracted netlist unless it says otherwise.
+
+Block diagram
+-------------
+
+::
+
+                vinp vinn                      vrefp vrefn
+                  |    |                          |    |
+         +--------+----+--------+            +----+----+----+
+         | input switches (p1)  |            |    ladder    |
+         +----------+-----------+            +------+-------+
+                    |                               | thresholds +-Vref/4
+     vcm --(p1e)--+ | bottom plates                 v
+                  | v                        +---------------+
+     +------------+------------------+       | comparator x2 |<-- cclk
+     | core                          |       +-------+-------+
+     |  caparray Cs+ Cf+ Cs- Cf-     |               | q, decided
+     |      | summing nodes          |       +-------v-------+
+     |      v                        |       |     logic     |--> d1 d0
+     |     ota ----+---> voutp voutn |       +-------+-------+
+     |      ^      |                 |   selp selz seln (phi2, decided)
+     |     cmfb <--+                 |               |
+     +------^------------------------+     reference switches: Cs bottom
+            | ib                           plates to vrefp, vcm or vrefn
+          bias            clkbuf: phi1 phi1e phi2 -> p1 p1e p2 and complements
+
+While phi1 is high the bottom plates of Cs and Cf track the input through bootstrapped NMOS
+switches and the summing nodes are held at vcm. The summing-node switches open as phi1e falls,
+1 ns before phi1, so their charge injection does not depend on the signal, and the comparators
+latch on the same edge. While phi2 is high, Cf closes the loop from each output and Cs is switched
+to vrefp, vcm or vrefn once both comparators have decided. The residue is valid at the end of phi2
+and is held on the next stage's sampling capacitors as phi2 falls.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.71 to 1.89 V
+   * - vinp, vinn
+     - input
+     - differential input, each side 0.9 +- 0.5 V
+   * - vrefp, vrefn, vcm
+     - input
+     - references 1.4 V and 0.4 V, common mode 0.9 V
+   * - phi1, phi1e, phi2
+     - input
+     - sample, early sample and amplify phases
+   * - rst_n
+     - input
+     - active low, holds the comparators in reset and forces D = 0
+   * - voutp, voutn
+     - output
+     - residue, valid from the end of phi2 until phi1 rises
+   * - d1, d0
+     - output
+     - decision code, read at the falling edge of phi2
+
+.. list-table::
+   :header-rows: 1
+
+   * - D
+     - d1 d0
+     - Cs+ bottom plate in phi2
+     - Cs- bottom plate in phi2
+   * - -1
+     - 00
+     - vrefn
+     - vrefp
+   * - 0
+     - 01 (also while rst_n is low)
+     - vcm
+     - vcm
+   * - +1
+     - 10
+     - vrefp
+     - vrefn
+
+The digital correction adds the codes of successive stages with an overlap of one bit. With
+b = 2 d1 + d0 (0, 1 or 2) for each of eight 1.5-bit stages and a 2-bit flash code f at the end,
+the output code is the sum of b_i 2^(9 - i) over the stages plus f, limited to 0 to 1023.
+
+Timing
+------
+
+.. image:: timing.png
+   :alt: phi1, phi1e, phi2 and rst_n over the first two periods
+
+The period is 100 ns at 10 MS/s. The timing diagram is drawn by ``python3 -m mazstage.plots
+timing``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge or interval
+     - time in the period
+   * - phi1 and phi1e rise
+     - 0 ns
+   * - phi1e falls, comparators latch, summing nodes open
+     - 45 ns
+   * - phi1 falls, input switches open
+     - 46 ns
+   * - phi2 rises
+     - 50 ns (4 ns after phi1 falls)
+   * - phi2 falls, next stage samples, d1 d0 are read
+     - 96 ns (4 ns before phi1 rises)
+   * - rst_n released
+     - 98 ns of the first period, between phi2 falling and phi1 rising
+
+Each phase is driven with 0.1 ns edges through 100 ohm in the testbenches. A reference select is
+asserted only while phi2 is high and both comparators have decided in the same period, so a
+comparator that decides after phi2 has risen delays the select and never passes on the last
+period's D.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - supply
+     - temperature
+     - resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - -40 C
+     - high
+   * - ss_hot
+     - ss
+     - 1.71 V
+     - 95 C
+     - high
+   * - ff_cold
+     - ff
+     - 1.89 V
+     - -40 C
+     - low
+
+The references reach the stage through 25 ohm lines, the input through 50 ohm a side and the
+supply through 0.5 ohm. The output drives a copy of the next stage's sampling network (half-size
+capacitors and its two comparators).
+
+Performance
+-----------
+
+Every row of the specification and every row that the design adds is given at each corner where it
+is judged. A cell gives the figure on the extracted core, then on the schematics, and for the
+model's rows the figure of the real-number model. The extracted figures of the transistor benches
+come from @CI_RUN@. The schematic figures come from ``signoff sim signoff/mazstage.toml BENCH
+--schematic --samples 0`` on the same circuits. The model figures come from @MODEL_RUN@.
+
+@PERFORMANCE_TABLE@
+
+The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis
+and its devices are silent in a transient. It adds the sampled kT/C noise of phi1 and the
+amplification phase's noise read across the next stage's sampling capacitors.
+
+Mismatch, 40 samples at tt with fixed seeds:
+
+@MISMATCH_TABLE@
+
+.. image:: residue_error.png
+   :alt: residue error against vin at the four corners
+
+The residue error is read 0.5 ns before phi2 falls at 38 levels over +-1 V, less the error at
+mid-scale, against 2 vin - D Vref with the stage's own D. The plot is drawn by ``make plots``
+from the residue bench's samples of @CI_RUN@.
+
+.. image:: loop_gain.png
+   :alt: loop gain and phase of the amplification phase at the four corners
+
+The loop is broken at both outputs by Middlebrook's double injection, with the switches held in
+the amplification phase and the operating point taken from a transient to the end of phi2. The
+plot is drawn from the loop bench's curves of @CI_RUN@.
+
+Power and area
+--------------
+
+The stage draws @POWER_TT@ mW at tt (10 MS/s, 1.8 V, 27 C), measured from the supply over the
+residue bench, against a limit of 6 mW. The drawn core is 225.9 x 248.8 um (56221 um2). The
+bias, comparators, ladder, logic, clock buffers and switches are not drawn.
+
+Capacitor sizing
+----------------
+
+The unit mismatch of ``cap_mim_m3_1`` is measured on the PDK's mismatch models by the direct
+mismatch method of "Matching Properties of Femtofarad and Sub-Femtofarad MOM Capacitors" (IEEE
+Transactions on Circuits and Systems I, 2016, Sections II and III), and fitted to Pelgrom's law on
+the actual capacitor area (Section IV-D). Each matched pair is switched in alone and its charge is
+read. The readings are averaged and corrected for the instrument noise, and sigma(dC/C) = K_pair /
+sqrt(A) is fitted over three unit sizes. The budget allows sigma(eps) = 0.0222 % for a 0.5 mV
+3-sigma ratio share at 0.75 V, and sigma(eps) = K_pair / sqrt(2 N A) sets the unit count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - fitted K_pair
+     - 0.6717 +- 0.0197 % um (PDK: sqrt(2) x 0.47 = 0.6647 % um)
+   * - unit
+     - 11 x 11 um, 6 units for each of Cs+, Cf+, Cs- and Cf-
+   * - Cs = Cf
+     - 1.492 pF per side
+   * - sigma(eps)
+     - 0.0174 % (target 0.0181 %, budget 0.0222 %)
+   * - 3-sigma ratio error at 0.75 V
+     - 0.391 mV
+   * - kT/C noise of the sample
+     - 53 uV
+
+The figures were printed by ``python3 -m mazstage.pelgrom run --section tt_mm --seed 1``. The
+target is the budget divided by 1 + 2 / sqrt(78), so that a 40-sample estimate of the gain sigma
+stays under the budget two standard errors out. With the plain ``tt`` section, which carries no
+mismatch, the fit stops with an error that names the cause.
+
+Stage model
+-----------
+
+``model/mdac_stage.sv`` is a real-number SystemVerilog model of the stage. It samples vin as phi1e
+falls, decides D with two comparators at their measured thresholds, and drives the residue
+G vin - Gd D Vref + Vos toward its value as 1 - exp(-t/tau) from the rise of phi2, held until phi1
+rises. G is 1 + Cs/Cf and Gd is Cs/Cf, each with the loop's error. The logic around it is
+``rtl/mdac_logic.sv``.
+
+The command bench ``model`` takes the parameters from block simulations at the same corner, on
+the extracted core. The whole stage is simulated at seven levels (-0.6 to +0.6 V). G and Vos are
+fitted to the four D = 0 levels, Gd to the two outer ones, and tau is the time from 10 % to 1 % of
+the residue's step in phi2, over ln 10, at the levels that step by 0.2 V or more. The thresholds
+come from the two comparators with the ladder on 1 mV staircases. The bench then runs the 10-bit
+pipeline in Icarus (``benches/pipeline_tb.sv``): the modelled first stage and its logic, an ideal
+back end of seven 1.5-bit stages and a 2-bit flash, and the digital correction. A ramp of 33424
+samples from -1.02 to +1.02 V gives 32 hits a code, and the DNL and INL come from the code
+density with the two end codes left out.
+
+@MODEL_TABLE@
+
+.. image:: pipeline_dnl.png
+   :alt: DNL of the 10-bit pipeline with the stage model
+
+The plot is drawn by ``make plots`` from the model bench's code histogram at @DNL_CORNER@, the
+corner of the largest DNL.
+
+The ``agreement`` bench repeats the block simulations at tt, simulates the stage on transistors
+at 32 levels evenly spread over the input range, runs the model at the same levels
+(``benches/agreement_tb.sv``), and gives the largest difference of the residues.
+
+Logic
+-----
+
+``rtl/mdac_logic.sv`` has the function and ports of the transistor logic in ``cells/logic.spice``.
+The command bench ``logic`` checks it three ways in one run at tt. ``benches/logic_truth_tb.sv``
+drives all 512 input states through it in Icarus, including the 384 states in which a comparator's
+complement outputs are not complementary, and counts the outputs that differ from the truth table
+of ``benches/logic_gates.sp``. ``benches/logic_reset_tb.sv`` runs the phases with rst_n low and the
+comparator outputs and decided flags unknown, from power-up and from a running stage, and counts
+every output that is X or Z in reset and for more than three periods after the comparators' first
+decision. The window from the release to that decision is not checked, because d1 and d0 then
+follow the comparators' unknown state. ``mazstage/logic.py`` drives the transistor logic in one
+ngspice run through the same 512 states and counts the outputs that differ from the RTL.
+
+@FLOW_TEXT@
+
+Layout
+------
+
+.. image:: core_layout.png
+   :alt: layout of the core
+
+The core is drawn by ``layout/core.tcl``, a Magic script that places the amplifier (the OTA and
+its CMFB, ``layout/amplifier.tcl``) and above it the flip-around array from the PDK's
+``cap_mim_m3_1`` generator. The array holds 48 units of 11 x 11 um on a pitch of 14.0 x 12.6 um.
+The 24 active units form a 4 x 6 core inside a complete ring of 24 dummies, whose plates both sit
+on VSS. The map below is seen from above with north at the top (A is Cs+, B is Cf+, C is Cs-, D is
+Cf-, d is a dummy). It is point-symmetric about the centre, so each capacitor's centroid is the
+array's centre.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - 6
+     - d
+     - d
+     - d
+     - d
+     - d
+     - d
+     - d
+     - d
+   * - 5
+     - d
+     - C
+     - A
+     - D
+     - B
+     - C
+     - A
+     - d
+   * - 4
+     - d
+     - D
+     - B
+     - C
+     - A
+     - D
+     - B
+     - d
+   * - 3
+     - d
+     - B
+     - D
+     - A
+     - C
+     - B
+     - D
+     - d
+   * - 2
+     - d
+     - A
+     - C
+     - B
+     - D
+     - A
+     - C
+     - d
+   * - 1
+     - d
+     - d
+     - d
+     - d
+     - d
+     - d
+     - d
+     - d
+
+``signoff run signoff/core.toml`` checks the core with KLayout's and Magic's full DRC rules,
+matches it against ``cells/core.spice`` with its three subcircuits, and runs ``benches/core_loop.sp``
+on the extracted netlist at the four corners (loop phase margin @CORE_PM@ deg at tt, ss_cold,
+ss_hot and ff_cold, at least 60) in @CI_RUN@. Magic counts the metal4 top plate over the metal3
+bottom plate of each MIM unit as wiring capacitance, about 4.6 % on every unit alike, so Cs/Cf
+keeps its ratio.
+
+Unmet figures
+-------------
+
+@UNMET_TEXT@
