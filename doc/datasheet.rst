@@ -169,11 +169,274 @@ Performance
 
 Every row of the specification and every row that the design adds is given at each corner where it
 is judged. A cell gives the figure on the extracted core, then on the schematics, and for the
-model's rows the figure of the real-number model. The extracted figures of the transistor benches
-come from @CI_RUN@. The schematic figures come from ``signoff sim signoff/mazstage.toml BENCH
---schematic --samples 0`` on the same circuits. The model figures come from @MODEL_RUN@.
+model's rows the figure of the real-number model with its parameters from the extracted core,
+then with its parameters from the schematics. The extracted figures of the transistor benches come
+from the CI run on a fresh clone of commit be3f26a (``bash .ci/run``, whose stage sign-off ended SIGNOFF OPEN with only the listed rows open). The schematic figures come from ``signoff sim signoff/mazstage.toml BENCH
+--schematic --samples 0`` on the same circuits. The model, agreement, logic and flow figures come
+from ``signoff sim signoff/mazstage.toml BENCH --samples 0`` (with ``--schematic`` for the second
+model figure) at each corner on commit 65fdb7f and, for the flow, on commit 3262f9c. The circuits
+have not changed between those commits.
 
-@PERFORMANCE_TABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 14 10 10 10 10 8
+
+   * - row
+     - figure
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - bench
+   * - ``function_tt``, ``function``, ``residue_error``
+     - residue error (mV)
+     - at most 1.95, and 1.5
+     - 0.181 / 0.140
+     - 0.114 / 0.079
+     - 0.165 / 0.121
+     - 0.201 / 0.164
+     - residue
+   * - ``residue_error_pos``
+     - residue error at D = +1 levels (mV)
+     - at most 1.5
+     - 0.181 / 0.140
+     - 0.114 / 0.073
+     - 0.165 / 0.116
+     - 0.201 / 0.164
+     - residue
+   * - ``residue_error_neg``
+     - residue error at D = -1 levels (mV)
+     - at most 1.5
+     - 0.171 / 0.138
+     - 0.101 / 0.079
+     - 0.149 / 0.121
+     - 0.193 / 0.163
+     - residue
+   * - ``held_residue``
+     - residue held on the next stage (mV)
+     - at most 1.5
+     - 0.157 / 0.136
+     - 0.220 / 0.200
+     - 0.146 / 0.131
+     - 0.165 / 0.137
+     - residue
+   * - ``late_decision``
+     - late decision after phi2 rises (ns)
+     - at least 1
+     - 2.20 / 2.20
+     - 2.38 / 2.38
+     - 2.42 / 2.42
+     - 2.03 / 2.03
+     - residue
+   * - ``stale_select``
+     - stale select time (ns)
+     - at most 0
+     - 0.00 / 0.00
+     - 0.00 / 0.00
+     - 0.00 / 0.00
+     - 0.00 / 0.00
+     - residue
+   * - ``select_margin``
+     - select margin (ns)
+     - at least 0.1
+     - 0.21 / 0.21
+     - 0.28 / 0.28
+     - 0.27 / 0.27
+     - 0.17 / 0.17
+     - residue
+   * - ``power``
+     - power at 10 MS/s (mW)
+     - at most 6 at tt
+     - 3.02 / 3.03
+     - 1.60 / 1.59
+     - 2.74 / 2.74
+     - 3.29 / 3.32
+     - residue
+   * - ``tracking``
+     - tracking error, 4.7 MHz sine (mV)
+     - at most 1.5
+     - 0.245 / 0.236
+     - 0.304 / 0.298
+     - 0.652 / 0.586
+     - 0.113 / 0.088
+     - tracking
+   * - ``phase_margin``
+     - loop phase margin (deg)
+     - at least 60
+     - 73.1 / 80.9
+     - 79.5 / 88.9
+     - 80.6 / 88.8
+     - 65.5 / 73.2
+     - loop
+   * - ``cm_phase_margin``
+     - CM loop phase margin (deg)
+     - at least 45
+     - 103.0 / 102.6
+     - 96.9 / 97.9
+     - 99.8 / 99.9
+     - 105.7 / 104.9
+     - loop
+   * - ``loop_gain``
+     - DC loop gain (dB)
+     - at least 80 at ss_hot (stretch)
+     - 93.2 / 93.5
+     - 96.8 / 97.3
+     - 91.1 / 91.6
+     - 93.7 / 93.9
+     - loop
+   * - 
+     - loop unity-gain frequency (MHz)
+     - 
+     - 96.6 / 109.5
+     - 74.4 / 84.1
+     - 77.3 / 87.2
+     - 128.1 / 147.7
+     - loop
+   * - ``startup``
+     - bias start-up after the ramp (us)
+     - at most 2
+     - 0.0 / 0.0
+     - 0.0 / 0.0
+     - 0.0 / 0.0
+     - 0.0 / 0.0
+     - startup
+   * - 
+     - bias core current (uA)
+     - 
+     - 22.8 / 22.8
+     - 15.3 / 15.3
+     - 22.2 / 22.2
+     - 23.5 / 23.5
+     - startup
+   * - ``powerup``
+     - whole-stage power-up, settled after the ramp (us)
+     - at most 2
+     - 0.10 / 0.10
+     - 0.10 / 0.10
+     - 0.10 / 0.10
+     - 0.10 / 0.10
+     - powerup
+   * - ``noise``
+     - input-referred noise, estimate (mV)
+     - at most 0.2 (stretch)
+     - 0.164 / 0.159
+     - 0.093 / 0.090
+     - 0.145 / 0.140
+     - 0.173 / 0.171
+     - noise
+   * - ``comparator_decision``
+     - comparator decision time (ns)
+     - at most 2
+     - 0.62 / 0.62
+     - 1.04 / 1.04
+     - 0.95 / 0.95
+     - 0.52 / 0.52
+     - comparator
+   * - ``logic_gates``
+     - transistor logic truth-table failures
+     - 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - logic_gates
+   * - ``switch_stress``
+     - switch stress, held (mV)
+     - at most 1950
+     - 1844 / 1844
+     - 1833 / 1833
+     - 1809 / 1809
+     - 1917 / 1917
+     - bootstrap
+   * - ``switch_forward_bulk``
+     - switch forward bulk bias (mV)
+     - at most 300
+     - 141 / 141
+     - 126 / 126
+     - 134 / 134
+     - 165 / 165
+     - bootstrap
+   * - ``dnl``
+     - DNL of the 10-bit pipeline, model (LSB)
+     - at most 0.5
+     - 0.062 / 0.031
+     - 0.031 / 0.000
+     - 0.031 / 0.031
+     - 0.062 / 0.031
+     - model
+   * - 
+     - INL of the 10-bit pipeline, model (LSB)
+     - 
+     - 0.031 / 0.031
+     - 0.022 / 0.000
+     - 0.031 / 0.031
+     - 0.043 / 0.031
+     - model
+   * - 
+     - missing codes, model
+     - 
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - model
+   * - ``model_agreement``
+     - model residue against the transistors, 32 levels (mV)
+     - at most 0.4 at tt
+     - 0.0085 / 0.017
+     - 
+     - 
+     - 
+     - agreement
+   * - ``logic_bench``
+     - RTL truth-table failures
+     - 0 at tt
+     - 0
+     - 
+     - 
+     - 
+     - logic
+   * - ``reset_test``
+     - unknown outputs after reset
+     - 0 at tt
+     - 0
+     - 
+     - 
+     - 
+     - logic
+   * - ``logic_match``
+     - RTL outputs that differ from the transistor logic
+     - 0 at tt
+     - 0
+     - 
+     - 
+     - 
+     - logic
+   * - ``setup_slack``
+     - worst setup slack of the routed logic (ns)
+     - at least 0
+     - -0.063 (unmet)
+     - 
+     - 
+     - 
+     - flow
+   * - ``hold_slack``
+     - worst hold slack of the routed logic (ns)
+     - at least 0
+     - 0.117
+     - 
+     - 
+     - 
+     - flow
+   * - ``route_violations``
+     - violations after detailed routing
+     - 0
+     - 0
+     - 
+     - 
+     - 
+     - flow
 
 The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis
 and its devices are silent in a transient. It adds the sampled kT/C noise of phi1 and the
@@ -181,26 +444,52 @@ amplification phase's noise read across the next stage's sampling capacitors.
 
 Mismatch, 40 samples at tt with fixed seeds:
 
-@MISMATCH_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - extracted
+     - schematic
+   * - ``gain_sigma``, ``gain_sigma_budget``
+     - sigma of stage gain / gain
+     - at most 0.08 %, and 0.0125 %
+     - 0.0094 %
+     - 0.0109 %
+   * - ``offset_sigma``
+     - input-referred offset sigma (mV)
+     - at most 2.5
+     - 1.60
+     - 1.79
+   * - ``first_stage_range``
+     - first-stage differential at the end of phi1, worst sample (mV)
+     - at most 300
+     - 0.62
+     - 0.70
+
+The schematic mismatch figures come from ``signoff sim signoff/mazstage.toml mismatch --corner tt``
+on the stage before the bootstrapped switches were added, and were not repeated after that.
 
 .. image:: residue_error.png
    :alt: residue error against vin at the four corners
 
 The residue error is read 0.5 ns before phi2 falls at 38 levels over +-1 V, less the error at
 mid-scale, against 2 vin - D Vref with the stage's own D. The plot is drawn by ``make plots``
-from the residue bench's samples of @CI_RUN@.
+from the residue bench's samples of the same CI run.
 
 .. image:: loop_gain.png
    :alt: loop gain and phase of the amplification phase at the four corners
 
 The loop is broken at both outputs by Middlebrook's double injection, with the switches held in
 the amplification phase and the operating point taken from a transient to the end of phi2. The
-plot is drawn from the loop bench's curves of @CI_RUN@.
+plot is drawn from the loop bench's curves of ``signoff sim signoff/mazstage.toml loop --corner
+tt,ss_cold,ss_hot,ff_cold --samples 0`` on commit 1d9e3a5, whose figures equal those of the CI run.
 
 Power and area
 --------------
 
-The stage draws @POWER_TT@ mW at tt (10 MS/s, 1.8 V, 27 C), measured from the supply over the
+The stage draws 3.02 mW at tt (10 MS/s, 1.8 V, 27 C), measured from the supply over the
 residue bench, against a limit of 6 mW. The drawn core is 225.9 x 248.8 um (56221 um2). The
 bias, comparators, ladder, logic, clock buffers and switches are not drawn.
 
@@ -257,13 +546,61 @@ back end of seven 1.5-bit stages and a 2-bit flash, and the digital correction. 
 samples from -1.02 to +1.02 V gives 32 hits a code, and the DNL and INL come from the code
 density with the two end codes left out.
 
-@MODEL_TABLE@
+The parameters that the model bench measured on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - G
+     - 1.99984
+     - 2.00015
+     - 1.99986
+     - 1.99985
+   * - Gd
+     - 0.99979
+     - 1.00000
+     - 0.99982
+     - 0.99978
+   * - Vos (mV, at the output)
+     - 0.019
+     - 0.018
+     - 0.014
+     - 0.027
+   * - tau (ns)
+     - 1.96
+     - 2.12
+     - 2.36
+     - 1.86
+   * - upper threshold (mV)
+     - 242.5
+     - 243.5
+     - 244.5
+     - 238.5
+   * - lower threshold (mV)
+     - -242.5
+     - -243.5
+     - -244.5
+     - -238.5
+
+The DNL resolution of the code density is 1/32 LSB, so the DNL figures of 0.031 and 0.062 LSB are
+one and two hits in 32, and 0 means that every inner code had exactly 32 hits. G exceeds Gd by
+slightly more than one, because Gd is referred to the nominal 1 V reference and the ladder's
+current drops about 0.1 mV of it in the reference lines.
+
+The planted fault ``tests/faults/cf_unit_dropped.patch`` turns the sixth Cf+ unit into a dummy in
+the schematic and the layout. On a patched copy at tt the model bench measured G = 2.0965 and
+Gd = 1.0954, a DNL of 0.94 LSB and an INL of 17.4 LSB.
 
 .. image:: pipeline_dnl.png
    :alt: DNL of the 10-bit pipeline with the stage model
 
-The plot is drawn by ``make plots`` from the model bench's code histogram at @DNL_CORNER@, the
-corner of the largest DNL.
+The plot is drawn by ``make plots`` from the model bench's code histogram at tt, one of the two
+corners of the largest DNL.
 
 The ``agreement`` bench repeats the block simulations at tt, simulates the stage on transistors
 at 32 levels evenly spread over the input range, runs the model at the same levels
@@ -283,7 +620,33 @@ decision. The window from the release to that decision is not checked, because d
 follow the comparators' unknown state. ``mazstage/logic.py`` drives the transistor logic in one
 ngspice run through the same 512 states and counts the outputs that differ from the RTL.
 
-@FLOW_TEXT@
+``flow/run.sh`` takes the RTL through the PDK's stock OpenROAD flow on sky130hd (``flow/config.mk``,
+``flow/constraint.sdc``) with the flow's slow and fast corners at ss, -40 C, 1.60 V and ff,
+-40 C, 1.95 V. The block has no register, so the constraints put a virtual clock at the sample
+period and hold every input-to-output path to 1 ns, the stage's select target, with the switch
+gates' 100 fF on each select and on cclk and a 5 % derate. OpenSTA then times the routed netlist
+with its parasitics at each slow library (-40 C and 100 C) and the fast one, one at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - setup slack (ns)
+     - hold slack (ns)
+   * - ss, -40 C, 1.60 V
+     - -0.039
+     - 0.273
+   * - ss, 100 C, 1.60 V
+     - -0.063
+     - 0.250
+   * - ff, -40 C, 1.95 V
+     - 0.620
+     - 0.117
+
+The detailed router left no violation. The setup slack is unmet at both slow libraries. They lie
+110 mV below the stage's lowest supply, and the PDK has none between 1.60 and 1.76 V. The worst
+path runs from phi2 through a 4-input NAND, an inverter, a 3-input NAND and a 12x buffer into
+selpb.
 
 Layout
 ------
@@ -368,12 +731,22 @@ array's centre.
 
 ``signoff run signoff/core.toml`` checks the core with KLayout's and Magic's full DRC rules,
 matches it against ``cells/core.spice`` with its three subcircuits, and runs ``benches/core_loop.sp``
-on the extracted netlist at the four corners (loop phase margin @CORE_PM@ deg at tt, ss_cold,
-ss_hot and ff_cold, at least 60) in @CI_RUN@. Magic counts the metal4 top plate over the metal3
-bottom plate of each MIM unit as wiring capacitance, about 4.6 % on every unit alike, so Cs/Cf
-keeps its ratio.
+on the extracted netlist at the four corners. In the same CI run it ended SIGNOFF PASS, with a
+loop phase margin of 71.9, 79.9, 79.2 and 64.7 deg at tt, ss_cold, ss_hot and ff_cold (at least
+60). Magic counts the metal4 top plate over the metal3 bottom plate of each MIM unit as wiring
+capacitance, about 4.6 % on every unit alike, so Cs/Cf keeps its ratio.
 
 Unmet figures
 -------------
 
-@UNMET_TEXT@
+Two figures are unmet, and both stand in ``signoff/pending``.
+
+The routed logic's setup slack is -0.063 ns at ss, 100 C, 1.60 V (see Logic). The stage itself
+uses the transistor logic in ``cells/logic.spice``, whose selects are timed at every corner by the
+residue bench.
+
+At ff, 95 C and 1.71 V, a crossing of the specification's ranges that ``make crossing`` runs
+outside sign-off, the output common mode sits 27 to 30 mV below vcm, the error of the CMFB's vbcm
+replica. The power-up figure then reads never settled (4.0 us against at most 2), although the
+residue of the known level is within 0.1 mV from the first period after the ramp. The other
+crossing figures are in ``doc/design_notes.rst``.
