@@ -41,6 +41,43 @@ latch on the same edge. While phi2 is high, Cf closes the loop from each output 
 to vrefp, vcm or vrefn once both comparators have decided. The residue is valid at the end of phi2
 and is held on the next stage's sampling capacitors as phi2 falls.
 
+Blocks
+------
+
+Each block is a SPICE subcircuit in ``cells/``, in the file of its name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - content
+   * - ``bias``
+     - beta multiplier with a res_high_po resistor and a start-up leg that turns off, one 20 uA sink
+   * - ``ota``
+     - folded-cascode first stage on an nfet_01v8_lvt pair with local CM control, common-source second stage, Miller compensation with a nulling resistor, phi1 shorts on both stages
+   * - ``cmfb``
+     - switched-capacitor CMFB, 50 fF sense and 150 fF refresh capacitors a side
+   * - ``caparray``
+     - Cs+, Cf+, Cs- and Cf-, each six 11 x 11 um ``cap_mim_m3_1`` units, and a ring of 24 dummies
+   * - ``core``
+     - ota, cmfb and caparray, drawn as one block; its CMFB sense inputs are pins of their own
+   * - ``switches``
+     - input and summing-node switches (bootstrapped), feedback and reference switches
+   * - ``bootstrap``
+     - NMOS sampling switch whose gate is held about 0.9 VDD above its input by a 0.42 pF MIM boost capacitor, used for the input and summing-node switches
+   * - ``tgate``, ``tgate_lvt``
+     - CMOS transmission gates sized by parameters
+   * - ``comparator``
+     - StrongARM with a signal pair and a threshold pair, SR latch and a decided output that rises once the latch agrees with the StrongARM
+   * - ``ladder``
+     - res_high_po string of about 0.7 Mohm with taps at 1.025 and 0.775 V
+   * - ``logic``
+     - static gates for the encoder, the gated reference selects and the comparator clock
+   * - ``clkbuf``
+     - inverter chains for the true and complement phase drives
+   * - ``mdac``
+     - the whole stage
+
 Pins
 ----
 
@@ -734,7 +771,11 @@ matches it against ``cells/core.spice`` with its three subcircuits, and runs ``b
 on the extracted netlist at the four corners. In the same CI run it ended SIGNOFF PASS, with a
 loop phase margin of 71.9, 79.9, 79.2 and 64.7 deg at tt, ss_cold, ss_hot and ff_cold (at least
 60). Magic counts the metal4 top plate over the metal3 bottom plate of each MIM unit as wiring
-capacitance, about 4.6 % on every unit alike, so Cs/Cf keeps its ratio.
+capacitance, about 4.6 % on every unit alike, so Cs/Cf keeps its ratio. The planted fault
+``tests/faults/layout_cf_on_cs_bus.patch`` moves one Cf+ unit's bottom-plate tap onto the Cs+ bus,
+and LVS fails on it. ``tests/test_extracted_core.py`` checks that the extracted netlist keeps all
+57 MIM units and every transistor finger as an instance of its own, because a merged instance
+would share one mismatch draw.
 
 Unmet figures
 -------------
