@@ -5,8 +5,8 @@
 module pipeline_tb;
 
   `include "stage_params.svh"
+  `include "stage_harness.svh"
 
-  localparam real VREF = 1.0;
   localparam real PERIOD_NS = 100.0;
   localparam integer CODES = 1024;
   localparam integer BACK_END_STAGES = 7;
@@ -16,30 +16,9 @@ module pipeline_tb;
   localparam real RAMP_HIGH = 1.02;
   localparam integer SAMPLES = 33424;
 
-  logic phi1 = 0, phi1e = 0, phi2 = 0, rst_n = 0;
-  real vin = 0.0;
-  real vres;
-  logic qhi, qhib, qlo, qlob, dhi, dlo;
-  logic cclk, d1, d0, selp, selpb, selz, selzb, seln, selnb;
   integer hits [0:CODES-1];
   integer sample, code, file;
   string path;
-
-  mdac_stage #(
-    .GAIN(STAGE_GAIN), .DAC_GAIN(STAGE_DAC_GAIN), .OFFSET(STAGE_OFFSET), .TAU_NS(STAGE_TAU_NS),
-    .THRESHOLD_HI(STAGE_THRESHOLD_HI), .THRESHOLD_LO(STAGE_THRESHOLD_LO), .VREF(VREF)
-  ) stage (
-    .vin(vin), .phi1(phi1), .phi1e(phi1e), .phi2(phi2), .cclk(cclk),
-    .selp(selp), .selz(selz), .seln(seln),
-    .qhi(qhi), .qhib(qhib), .qlo(qlo), .qlob(qlob), .dhi(dhi), .dlo(dlo), .vres(vres)
-  );
-
-  mdac_logic logic_block (
-    .qhi(qhi), .qhib(qhib), .qlo(qlo), .qlob(qlob), .dhi(dhi), .dlo(dlo),
-    .phi1e(phi1e), .phi2(phi2), .rst_n(rst_n),
-    .cclk(cclk), .d1(d1), .d0(d0), .selp(selp), .selpb(selpb), .selz(selz), .selzb(selzb),
-    .seln(seln), .selnb(selnb)
-  );
 
   // ideal 1.5-bit stages, each giving its d1 d0 (2 d1 + d0 = D + 1), then a 2-bit flash
   function automatic logic [2 * BACK_END_STAGES + 1:0] back_end(input real residue);
@@ -65,16 +44,6 @@ module pipeline_tb;
     sum += digits[2 * BACK_END_STAGES +: 2];
     return sum < 0 ? 0 : (sum > CODES - 1 ? CODES - 1 : sum);
   endfunction
-
-  // phases at 10 MS/s: phi1 0 to 46 ns, phi1e 0 to 45 ns, phi2 50 to 96 ns
-  always begin
-    phi1 = 1; phi1e = 1;
-    #45 phi1e = 0;
-    #1 phi1 = 0;
-    #4 phi2 = 1;
-    #46 phi2 = 0;
-    #4;
-  end
 
   // read the stage's code and the next stage's sample as phi2 falls
   always @(negedge phi2) begin : read

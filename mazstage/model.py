@@ -321,7 +321,8 @@ def block_parameters(directory, vdd):
 def run_icarus(directory, sources, arguments):
     """Compiles the bench with the parameter file in directory and runs it; fails on any error."""
     binary = directory / "bench.vvp"
-    compile_command = ["iverilog", "-g2012", "-I", str(directory), "-o", str(binary)]
+    compile_command = ["iverilog", "-g2012", "-I", str(directory), "-I", str(ROOT / "benches"),
+                       "-o", str(binary)]
     compile_command += [str(ROOT / source) for source in sources]
     print("compiling " + " ".join(sources), flush=True)
     result = subprocess.run(compile_command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
