@@ -207,12 +207,11 @@ Performance
 Every row of the specification and every row that the design adds is given at each corner where it
 is judged. A cell gives the figure on the extracted core, then on the schematics, and for the
 model's rows the figure of the real-number model with its parameters from the extracted core,
-then with its parameters from the schematics. The extracted figures of the transistor benches come
-from the CI run on a fresh clone of commit be3f26a (``bash .ci/run``, whose stage sign-off ended SIGNOFF OPEN with only the listed rows open). The schematic figures come from ``signoff sim signoff/mazstage.toml BENCH
---schematic --samples 0`` on the same circuits. The model, agreement, logic and flow figures come
-from ``signoff sim signoff/mazstage.toml BENCH --samples 0`` (with ``--schematic`` for the second
-model figure) at each corner on commit 65fdb7f and, for the flow, on commit 3262f9c. The circuits
-have not changed between those commits.
+then with its parameters from the schematics. The extracted figures and the model's first figures
+come from the CI run on a fresh clone of commit e0042f4 (``bash .ci/run``, 5087 s), whose stage
+sign-off ended SIGNOFF OPEN with only the setup slack open and whose core sign-off ended SIGNOFF
+PASS. The schematic figures come from ``signoff sim signoff/mazstage.toml BENCH --schematic
+--samples 0`` at each corner on the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -520,8 +519,7 @@ from the residue bench's samples of the same CI run.
 
 The loop is broken at both outputs by Middlebrook's double injection, with the switches held in
 the amplification phase and the operating point taken from a transient to the end of phi2. The
-plot is drawn from the loop bench's curves of ``signoff sim signoff/mazstage.toml loop --corner
-tt,ss_cold,ss_hot,ff_cold --samples 0`` on commit 1d9e3a5, whose figures equal those of the CI run.
+plot is drawn by ``make plots`` from the loop bench's curves of the same CI run.
 
 Power and area
 --------------
@@ -575,8 +573,8 @@ rises. G is 1 + Cs/Cf and Gd is Cs/Cf, each with the loop's error. The logic aro
 
 The command bench ``model`` takes the parameters from block simulations at the same corner, on
 the extracted core. The whole stage is simulated at seven levels (-0.6 to +0.6 V). G and Vos are
-fitted to the four D = 0 levels, Gd to the two outer ones, and tau is the time from 10 % to 1 % of
-the residue's step in phi2, over ln 10, at the levels that step by 0.2 V or more. The thresholds
+fitted to the five D = 0 levels, Gd to the two outer ones, and tau is the time from 10 % to 1 % of
+the residue's step in phi2, over ln 10, the slowest of the levels that step by 0.2 V or more. The thresholds
 come from the two comparators with the ladder on 1 mV staircases. The bench then runs the 10-bit
 pipeline in Icarus (``benches/pipeline_tb.sv``): the modelled first stage and its logic, an ideal
 back end of seven 1.5-bit stages and a 2-bit flash, and the digital correction. A ramp of 33424
@@ -630,14 +628,15 @@ slightly more than one, because Gd is referred to the nominal 1 V reference and 
 current drops about 0.1 mV of it in the reference lines.
 
 The planted fault ``tests/faults/cf_unit_dropped.patch`` turns the sixth Cf+ unit into a dummy in
-the schematic and the layout. On a patched copy at tt the model bench measured G = 2.0965 and
-Gd = 1.0954, a DNL of 0.94 LSB and an INL of 17.4 LSB.
+the schematic and the layout. In the same CI run the DNL row failed on it at every corner (0.938 to
+0.939 LSB). A single run of the model bench on a patched copy at tt measured G = 2.0965 and
+Gd = 1.0954, and an INL of 17.4 LSB.
 
 .. image:: pipeline_dnl.png
    :alt: DNL of the 10-bit pipeline with the stage model
 
-The plot is drawn by ``make plots`` from the model bench's code histogram at tt, one of the two
-corners of the largest DNL.
+The plot is drawn by ``make plots`` from the model bench's code histogram at tt in the same CI
+run, one of the two corners of the largest DNL.
 
 The ``agreement`` bench repeats the block simulations at tt, simulates the stage on transistors
 at 32 levels evenly spread over the input range, runs the model at the same levels

@@ -281,7 +281,8 @@ Setup slack at the 1.60 V slow libraries
    by 0.69 ns at ss, 100 C, 1.60 V. Mapping to NAND gates and inverters only, leaving the ports
    unbuffered and a smaller core brought it to -0.063 ns there and -0.039 ns at ss, -40 C,
    1.60 V (``make flow``). Lower ABC targets, area mapping, a placement density of 0.8 and a
-   larger setup margin gave -0.01 to -0.28 ns on one slow library or the other. The worst path
+   larger setup margin gave -0.01 to -0.28 ns on one slow library or the other, and mapping for a
+100 fF load in ABC (``ABC_LOAD_IN_FF``) gave -0.41 ns. The worst path
    runs from phi2 through a 4-input NAND, an inverter, a 3-input NAND and a 12x buffer into the
    100 fF of selpb. The same netlist timed at ss, -40 C, 1.76 V had +0.202 ns (a check outside
    sign-off). The row stays listed with its best figure.

@@ -265,7 +265,7 @@ transistor logic before they were wired into sign-off. The cases below changed t
      - planted fault ``cf_unit_dropped`` on the ``dnl`` row at every corner
    * - M2
      - The model's 1 - exp(-t/tau) from a time constant fitted to the settling tail leaves an
-       error of about 1e-11 after 45.5 ns, so it cannot carry the transistors' settling and
+       error below 1e-9 after 45.5 ns, so it cannot carry the transistors' settling and
        finite-gain error at the read instant.
      - moderate
      - Gain, reference gain and offset are fitted to residues read at that same instant (0.5 ns

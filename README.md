@@ -24,45 +24,56 @@ model, the logic and the layout.
 
 The table gives every row of the specification and every row that the design adds, at each corner
 where it is judged. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V,
-95 C) and ff_cold (1.89 V, -40 C). The transistor figures are on the extracted core and come from
-the CI run on a fresh clone of commit be3f26a, whose stage sign-off ended SIGNOFF OPEN with only the
-listed rows open. The model, agreement, logic and flow figures come from `signoff sim
-signoff/mazstage.toml BENCH --samples 0` on commits 65fdb7f and 3262f9c, on the same circuits. The
-DNL is the real-number model's, with its parameters from the extracted core at each corner. The
-datasheet gives the schematic figures beside these.
+95 C) and ff_cold (1.89 V, -40 C). Each cell gives the figure on the extracted core first and on
+the schematics second. For the DNL and the agreement it gives the real-number model's figure with
+its parameters from the extracted core first and from the schematics second. The
+extracted and model figures come from the CI run recorded under CI, on a fresh clone. The
+schematic figures come from `signoff sim signoff/mazstage.toml BENCH --schematic --samples 0` at
+each corner on the same circuits, and the schematic mismatch figures from `signoff sim
+signoff/mazstage.toml mismatch --corner tt` on the stage before its bootstrapped switches were
+added, not repeated since.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|---|
-| `function_tt`, `function`, `residue_error` | residue error (mV) | at most 1.95, and 1.5 | 0.181 | 0.114 | 0.165 | 0.201 | residue |
-| `residue_error_pos` | residue error at D = +1 levels (mV) | at most 1.5 | 0.181 | 0.114 | 0.165 | 0.201 | residue |
-| `residue_error_neg` | residue error at D = -1 levels (mV) | at most 1.5 | 0.171 | 0.101 | 0.149 | 0.193 | residue |
-| `held_residue` | residue held on the next stage (mV) | at most 1.5 | 0.157 | 0.220 | 0.146 | 0.165 | residue |
-| `late_decision` | late decision after phi2 rises (ns) | at least 1 | 2.20 | 2.38 | 2.42 | 2.03 | residue |
-| `stale_select` | stale select time (ns) | at most 0 | 0.00 | 0.00 | 0.00 | 0.00 | residue |
-| `select_margin` | select margin (ns) | at least 0.1 | 0.21 | 0.28 | 0.27 | 0.17 | residue |
-| `power` | power at 10 MS/s (mW) | at most 6 at tt | 3.02 | 1.60 | 2.74 | 3.29 | residue |
-| `tracking` | tracking error, 4.7 MHz sine (mV) | at most 1.5 | 0.245 | 0.304 | 0.652 | 0.113 | tracking |
-| `gain_sigma`, `gain_sigma_budget` | sigma of stage gain / gain, 40 samples | at most 0.08 %, and 0.0125 % | 0.0094 % | | | | mismatch |
-| `offset_sigma` | input-referred offset sigma, 40 samples (mV) | at most 2.5 | 1.60 | | | | mismatch |
-| `first_stage_range` | first-stage differential at the end of phi1, worst of 40 samples (mV) | at most 300 | 0.62 | | | | mismatch |
-| `phase_margin` | loop phase margin (deg) | at least 60 | 73.1 | 79.5 | 80.6 | 65.5 | loop |
-| `cm_phase_margin` | CM loop phase margin (deg) | at least 45 | 103.0 | 96.9 | 99.8 | 105.7 | loop |
-| `loop_gain` | DC loop gain (dB) | at least 80 at ss_hot (stretch) | 93.2 | 96.8 | 91.1 | 93.7 | loop |
-| `startup` | bias start-up after the ramp (us) | at most 2 | 0.0 | 0.0 | 0.0 | 0.0 | startup |
-| `powerup` | whole-stage power-up, settled after the ramp (us) | at most 2 | 0.10 | 0.10 | 0.10 | 0.10 | powerup |
-| `noise` | input-referred noise, estimate (mV) | at most 0.2 (stretch) | 0.164 | 0.093 | 0.145 | 0.173 | noise |
-| `comparator_decision` | comparator decision time (ns) | at most 2 | 0.62 | 1.04 | 0.95 | 0.52 | comparator |
-| `logic_gates` | transistor logic truth-table failures | 0 | 0 | 0 | 0 | 0 | logic_gates |
-| `switch_stress` | switch stress, held (mV) | at most 1950 | 1844 | 1833 | 1809 | 1917 | bootstrap |
-| `switch_forward_bulk` | switch forward bulk bias (mV) | at most 300 | 141 | 126 | 134 | 165 | bootstrap |
-| `dnl` | DNL of the 10-bit pipeline, model (LSB) | at most 0.5 | 0.062 | 0.031 | 0.031 | 0.062 | model |
-| `model_agreement` | model residue against the transistors, 32 levels (mV) | at most 0.4 at tt | 0.0085 | | | | agreement |
-| `logic_bench` | RTL truth-table failures | 0 at tt | 0 | | | | logic |
-| `reset_test` | unknown outputs after reset | 0 at tt | 0 | | | | logic |
-| `logic_match` | RTL outputs that differ from the transistor logic | 0 at tt | 0 | | | | logic |
-| `setup_slack` | worst setup slack of the routed logic, slow and fast libraries (ns) | at least 0 | -0.063 (unmet) | | | | flow |
-| `hold_slack` | worst hold slack of the routed logic (ns) | at least 0 | 0.117 | | | | flow |
-| `route_violations` | violations after detailed routing | 0 | 0 | | | | flow |
+| `function_tt`, `function`, `residue_error` | residue error (mV) | at most 1.95, and 1.5 | 0.181 / 0.140 | 0.114 / 0.079 | 0.165 / 0.121 | 0.201 / 0.164 | residue |
+| `residue_error_pos` | residue error at D = +1 levels (mV) | at most 1.5 | 0.181 / 0.140 | 0.114 / 0.073 | 0.165 / 0.116 | 0.201 / 0.164 | residue |
+| `residue_error_neg` | residue error at D = -1 levels (mV) | at most 1.5 | 0.171 / 0.138 | 0.101 / 0.079 | 0.149 / 0.121 | 0.193 / 0.163 | residue |
+| `held_residue` | residue held on the next stage (mV) | at most 1.5 | 0.157 / 0.136 | 0.220 / 0.200 | 0.146 / 0.131 | 0.165 / 0.137 | residue |
+| `late_decision` | late decision after phi2 rises (ns) | at least 1 | 2.20 / 2.20 | 2.38 / 2.38 | 2.42 / 2.42 | 2.03 / 2.03 | residue |
+| `stale_select` | stale select time (ns) | at most 0 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | residue |
+| `select_margin` | select margin (ns) | at least 0.1 | 0.21 / 0.21 | 0.28 / 0.28 | 0.27 / 0.27 | 0.17 / 0.17 | residue |
+| `power` | power at 10 MS/s (mW) | at most 6 at tt | 3.02 / 3.03 | 1.60 / 1.59 | 2.74 / 2.74 | 3.29 / 3.32 | residue |
+| `tracking` | tracking error, 4.7 MHz sine (mV) | at most 1.5 | 0.245 / 0.236 | 0.304 / 0.298 | 0.652 / 0.586 | 0.113 / 0.088 | tracking |
+| `gain_sigma`, `gain_sigma_budget` | sigma of stage gain / gain, 40 samples | at most 0.08 %, and 0.0125 % | 0.0094 % / 0.0109 % | | | | mismatch |
+| `offset_sigma` | input-referred offset sigma, 40 samples (mV) | at most 2.5 | 1.60 / 1.79 | | | | mismatch |
+| `first_stage_range` | first-stage differential at the end of phi1, worst of 40 samples (mV) | at most 300 | 0.62 / 0.70 | | | | mismatch |
+| `phase_margin` | loop phase margin (deg) | at least 60 | 73.1 / 80.9 | 79.5 / 88.9 | 80.6 / 88.8 | 65.5 / 73.2 | loop |
+| `cm_phase_margin` | CM loop phase margin (deg) | at least 45 | 103.0 / 102.6 | 96.9 / 97.9 | 99.8 / 99.9 | 105.7 / 104.9 | loop |
+| `loop_gain` | DC loop gain (dB) | at least 80 at ss_hot (stretch) | 93.2 / 93.5 | 96.8 / 97.3 | 91.1 / 91.6 | 93.7 / 93.9 | loop |
+| `startup` | bias start-up after the ramp (us) | at most 2 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | startup |
+| `powerup` | whole-stage power-up, settled after the ramp (us) | at most 2 | 0.10 / 0.10 | 0.10 / 0.10 | 0.10 / 0.10 | 0.10 / 0.10 | powerup |
+| `noise` | input-referred noise, estimate (mV) | at most 0.2 (stretch) | 0.164 / 0.159 | 0.093 / 0.090 | 0.145 / 0.140 | 0.173 / 0.171 | noise |
+| `comparator_decision` | comparator decision time (ns) | at most 2 | 0.62 / 0.62 | 1.04 / 1.04 | 0.95 / 0.95 | 0.52 / 0.52 | comparator |
+| `logic_gates` | transistor logic truth-table failures | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | logic_gates |
+| `switch_stress` | switch stress, held (mV) | at most 1950 | 1844 / 1844 | 1833 / 1833 | 1809 / 1809 | 1917 / 1917 | bootstrap |
+| `switch_forward_bulk` | switch forward bulk bias (mV) | at most 300 | 141 / 141 | 126 / 126 | 134 / 134 | 165 / 165 | bootstrap |
+| `dnl` | DNL of the 10-bit pipeline, model (LSB) | at most 0.5 | 0.062 / 0.031 | 0.031 / 0.000 | 0.031 / 0.031 | 0.062 / 0.031 | model |
+| `model_agreement` | model residue against the transistors, 32 levels (mV) | at most 0.4 at tt | 0.0085 / 0.017 |  |  |  | agreement |
+| `logic_bench` | RTL truth-table failures | 0 at tt | 0 |  |  |  | logic |
+| `reset_test` | unknown outputs after reset | 0 at tt | 0 |  |  |  | logic |
+| `logic_match` | RTL outputs that differ from the transistor logic | 0 at tt | 0 |  |  |  | logic |
+| `setup_slack` | worst setup slack of the routed logic (ns) | at least 0 | -0.063 (unmet) |  |  |  | flow |
+| `hold_slack` | worst hold slack of the routed logic (ns) | at least 0 | 0.117 |  |  |  | flow |
+| `route_violations` | violations after detailed routing | 0 | 0 |  |  |  | flow |
+
+The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and
+its devices are silent in a transient. The DNL resolution is 1/32 LSB. The datasheet gives the
+figures that no row judges (loop unity-gain frequency, bias current, INL, the model's parameters)
+and the unmet setup slack's reasons.
+
+![Residue error against vin at the four corners](doc/residue_error.png)
+
+![Layout of the core](doc/core_layout.png)
 
 ## Use
 
@@ -97,15 +108,20 @@ plan in `doc/design_review.rst`.
 
 CI runs `.ci/run`, which installs numpy, scipy, matplotlib and pytest (and ngspice, Magic, Netgen,
 KLayout and Icarus Verilog where they are missing), checks for OpenROAD-flow-scripts, and then runs
-`make test`. The last whole CI run on a fresh clone, of commit be3f26a before the model, the logic benches and
-the flow were added, took 4578 s on this 8-core machine while other simulations shared it.
+`make test`. The last whole CI run on a fresh clone with an empty HOME, of commit e0042f4 on this
+8-core machine (with two 90-second flow runs beside it), took 5087 s: pytest (142 tests) 109 s, the core's sign-off about 2 minutes, and
+`signoff run signoff/mazstage.toml` 4440 s for the rows and 505 s for the three planted faults. It
+ended SIGNOFF PASS on the core and SIGNOFF OPEN on the stage, with only the setup slack open. That
+is well over the 30 minutes that CI aims at. The stage's benches simulate the extracted core,
+whose 468 finger-level transistors make the residue bench about five times slower than on the
+schematics, and the 14 us power-up bench alone takes 27 to 40 minutes a corner.
 
 ## Pending
 
 Every row or part that is not met stands in `signoff/pending`, which CI prints. Two rows stand
 there. The routed logic's setup slack is -0.063 ns at the PDK's slow library (ss, 100 C, 1.60 V,
 with the 5 % derate), against the constraints' 1 ns from every input to every output. The PDK has
-no slow library between 1.60 and 1.76 V, and the stage's lowest supply is 1.71 V. Three recorded
+no slow library between 1.60 and 1.76 V, and the stage's lowest supply is 1.71 V. The recorded
 attempts are in `doc/design_notes.rst`. The other row is the one miss of the crossing runs: at ff,
 95 C and 1.71 V the output common mode sits 27 to 30 mV below vcm, the error of the CMFB's vbcm
 replica, so the power-up figure reads never settled there although the residue is right from the
