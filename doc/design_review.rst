@@ -242,8 +242,8 @@ inputs of its own. The cases below changed the design or its benches.
 Review of the model and the logic
 ---------------------------------
 
-The model, its benches, the logic and its flow were reviewed against the drawn core and the
-transistor logic before they were wired into sign-off. The cases below changed the plan.
+The cases below were found while the model, its benches, the logic and its flow were built on the
+drawn core and beside the transistor logic, and each changed the plan.
 
 .. list-table::
    :header-rows: 1
