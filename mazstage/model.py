@@ -16,6 +16,9 @@ VREF = 1.0
 PERIOD_NS = 100.0
 CODES = 1024
 
+# the first level is sampled in period 3, as benches/sample_levels.control reads it
+FIRST_PERIOD = 3
+
 # stage levels for gain, offset, reference gain and settling
 PARAMETER_LEVELS = (-0.6, -0.2, -0.1, 0.0, 0.1, 0.2, 0.6)
 
@@ -181,12 +184,12 @@ def code_density(hits):
 
 # ---- runs -------------------------------------------------------------------------------------
 
-def staircase(levels, first_period=3, step_at_ns=71.0, edge_ns=1.0):
-    """PWL points for one level a period from first_period on, each stepping in the phi2 before it."""
+def staircase(levels, step_at_ns=71.0, edge_ns=1.0):
+    """PWL points for one level a period from FIRST_PERIOD on, each stepping in the phi2 before it."""
     points = [(0.0, 0.0)]
     value = 0.0
     for index, level in enumerate(levels):
-        at = (first_period + index - 1) * PERIOD_NS + step_at_ns - edge_ns
+        at = (FIRST_PERIOD + index - 1) * PERIOD_NS + step_at_ns - edge_ns
         points += [(at, value), (at + edge_ns, level)]
         value = level
     return " ".join(f"{time:g}n {volts:.6g}" for time, volts in points)
@@ -242,7 +245,7 @@ def simulation_files():
 def stage_levels(directory, name, levels, vdd):
     """Residue of the stage on transistors at each level, and its waveform."""
     header, netlist = simulation_files()
-    stop_ns = (len(levels) + 3) * PERIOD_NS + 50
+    stop_ns = (len(levels) + FIRST_PERIOD) * PERIOD_NS + 50
     deck = fill("benches/model_levels.cir", HEADER=header, NETLIST=netlist, ROOT=ROOT,
                 LEVELS=staircase(levels), STOP=f"{stop_ns:g}n", COUNT=len(levels))
     run_ngspice(directory, name, deck)
@@ -283,7 +286,7 @@ def stage_tau_ns(directory, samples):
     for index, (_, vres, _) in enumerate(samples):
         if abs(vres) < 0.2:
             continue
-        start = (index + 3) * PERIOD_NS + 50
+        start = (index + FIRST_PERIOD) * PERIOD_NS + 50
         window = [(time, value) for time, value in zip(times, values) if start - 1 <= time <= start + 45.5]
         taus.append(settling_tau_ns([time for time, _ in window], [value for _, value in window], start, vres))
     if not taus:
@@ -369,8 +372,8 @@ def agreement_error_mv(transistor, model):
     return worst
 
 
-def agreement(directory, parameters, origin):
-    transistor = stage_levels(directory, "agreement", AGREEMENT_LEVELS, vdd_from_environment())
+def agreement(directory, parameters, origin, vdd):
+    transistor = stage_levels(directory, "agreement", AGREEMENT_LEVELS, vdd)
     (directory / "stage_params.svh").write_text(parameters.svh(origin))
     (directory / "agreement_levels.txt").write_text("".join(f"{level!r}\n" for level in AGREEMENT_LEVELS))
     output = run_icarus(directory, AGREEMENT_SOURCES,
@@ -402,7 +405,7 @@ def main(argv=None):
         if arguments.mode == "pipeline":
             figures = pipeline(directory, parameters, origin)
         else:
-            figures = {"error_mv": agreement(directory, parameters, origin)}
+            figures = {"error_mv": agreement(directory, parameters, origin, vdd)}
     except (ModelError, SampleError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
