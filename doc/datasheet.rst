@@ -661,7 +661,8 @@ ngspice run through the same 512 states and counts the outputs that differ from 
 -40 C, 1.95 V. The block has no register, so the constraints put a virtual clock at the sample
 period and hold every input-to-output path to 1 ns, the stage's select target, with the switch
 gates' 100 fF on each select and on cclk and a 5 % derate. OpenSTA then times the routed netlist
-with its parasitics at each slow library (-40 C and 100 C) and the fast one, one at a time.
+with its parasitics at each slow library (-40 C and 100 C) and the fast one, one at a time. The
+figures below were printed by the flow bench of the CI run named under Performance.
 
 .. list-table::
    :header-rows: 1
