@@ -452,7 +452,7 @@ PASS. The schematic figures come from ``signoff sim signoff/mazstage.toml BENCH 
    * - ``setup_slack``
      - worst setup slack of the routed logic (ns)
      - at least 0
-     - -0.063 (unmet)
+     - 0.098
      - 
      - 
      - 
@@ -460,7 +460,7 @@ PASS. The schematic figures come from ``signoff sim signoff/mazstage.toml BENCH 
    * - ``hold_slack``
      - worst hold slack of the routed logic (ns)
      - at least 0
-     - 0.117
+     - 0.033
      - 
      - 
      - 
@@ -646,6 +646,8 @@ Logic
 -----
 
 ``rtl/mdac_logic.sv`` has the function and ports of the transistor logic in ``cells/logic.spice``.
+Each select and each complement is a module of its own (``mdac_select`` and ``mdac_zero_select``),
+kept through synthesis, so that each output is a separate cone of gates ending in its own driver.
 The command bench ``logic`` checks it three ways in one run at tt. ``benches/logic_truth_tb.sv``
 drives all 512 input states through it in Icarus, including the 384 states in which a comparator's
 complement outputs are not complementary, and counts the outputs that differ from the truth table
@@ -662,7 +664,9 @@ ngspice run through the same 512 states and counts the outputs that differ from 
 period and hold every input-to-output path to 1 ns, the stage's select target, with the switch
 gates' 100 fF on each select and on cclk and a 5 % derate. OpenSTA then times the routed netlist
 with its parasitics at each slow library (-40 C and 100 C) and the fast one, one at a time. The
-figures below were printed by the flow bench of the CI run named under Performance.
+flow maps to NAND gates of two and three inputs and inverters, and ABC sizes each cone for an 8x
+buffer's drive and a 60 fF load. The figures below were printed by
+``signoff sim signoff/mazstage.toml logic flow`` on this design.
 
 .. list-table::
    :header-rows: 1
@@ -671,19 +675,19 @@ figures below were printed by the flow bench of the CI run named under Performan
      - setup slack (ns)
      - hold slack (ns)
    * - ss, -40 C, 1.60 V
-     - -0.039
-     - 0.273
+     - 0.098
+     - 0.086
    * - ss, 100 C, 1.60 V
-     - -0.063
-     - 0.250
+     - 0.105
+     - 0.093
    * - ff, -40 C, 1.95 V
-     - 0.620
-     - 0.117
+     - 0.664
+     - 0.033
 
-The detailed router left no violation. The setup slack is unmet at both slow libraries. They lie
-110 mV below the stage's lowest supply, and the PDK has none between 1.60 and 1.76 V. The worst
-path runs from phi2 through a 4-input NAND, an inverter, a 3-input NAND and a 12x buffer into
-selpb.
+The detailed router left no violation. The slow libraries lie 110 mV below the stage's lowest
+supply (the PDK has none between 1.60 and 1.76 V), so the setup slack there is a conservative
+bound. The worst path runs from qhib through four NAND gates and a 12x buffer into selzb (0.90 ns
+with the derate).
 
 Layout
 ------
@@ -780,11 +784,7 @@ would share one mismatch draw.
 Unmet figures
 -------------
 
-Two figures are unmet, and both stand in ``signoff/pending``.
-
-The routed logic's setup slack is -0.063 ns at ss, 100 C, 1.60 V (see Logic). The stage itself
-uses the transistor logic in ``cells/logic.spice``, whose selects are timed at every corner by the
-residue bench.
+One figure is unmet, and it stands in ``signoff/pending``.
 
 At ff, 95 C and 1.71 V, a crossing of the specification's ranges that ``make crossing`` runs
 outside sign-off, the output common mode sits 27 to 30 mV below vcm, the error of the CMFB's vbcm

@@ -282,10 +282,27 @@ Setup slack at the 1.60 V slow libraries
    unbuffered and a smaller core brought it to -0.063 ns there and -0.039 ns at ss, -40 C,
    1.60 V (``make flow``). Lower ABC targets, area mapping, a placement density of 0.8 and a
    larger setup margin gave -0.01 to -0.28 ns on one slow library or the other, and mapping for a
-100 fF load in ABC (``ABC_LOAD_IN_FF``) gave -0.41 ns. The worst path
-   runs from phi2 through a 4-input NAND, an inverter, a 3-input NAND and a 12x buffer into the
-   100 fF of selpb. The same netlist timed at ss, -40 C, 1.76 V had +0.202 ns (a check outside
-   sign-off). The row stays listed with its best figure.
+   100 fF load in ABC gave -0.41 ns. The worst path ran from phi2 through a 4-input NAND, an
+   inverter, a 3-input NAND and a 12x buffer into the 100 fF of selpb.
+
+   Cause: synthesis shares one cone of gates between each select and its complement, so one of
+   the pair is a buffered copy of the other and reaches its 100 fF through two more stages. The
+   resizer in the flow sizes and buffers gates but does not restructure them; its logs show it
+   stopping after a few resizes with the violation left. OpenSTA on scratch gate netlists (not
+   kept in the project) at both slow libraries, without wires, put a select and its complement,
+   each from its own NAND cone ending in a driver of its own, at 0.77 to 0.89 ns.
+
+   Fix: ``rtl/mdac_logic.sv`` builds each select and each complement as its own module, kept
+   through synthesis (``keep_hierarchy``), so that ABC maps six separate cones. The flow maps
+   without 4-input NANDs, and ABC sizes its cones for the comparators' and clock buffers' drive (a
+   8x buffer) and a 60 fF load instead of the platform's 1x buffer and 5 fF. The same settings
+   on the shared-cone RTL gave -0.18 ns. A sweep of the ABC load on this RTL, the other settings
+   as committed (``flow/run.sh`` on copies with the load changed), gave a worst setup slack over
+   the two slow libraries of -0.106 ns at 5 fF, -0.041 at 20, -0.038 at 30, +0.077 at 40,
+   +0.097 at 50, +0.0975 at 60, +0.110 at 70, +0.035 at 80 and -0.0005 ns at 100 fF. At 60 fF, ``signoff sim signoff/mazstage.toml logic flow`` printed a
+   setup slack of +0.0975 ns (ss, -40 C, 1.60 V; +0.1045 ns at 100 C), a hold slack of +0.0328 ns
+   at ff and no routing violation; the worst path now runs from qhib through four NAND gates and
+   a 12x buffer into selzb. The row is met; the budget and the derate are unchanged.
 
 Crossing corners
 ----------------

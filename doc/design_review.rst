@@ -293,5 +293,5 @@ drawn core and beside the transistor logic, and each changed the plan.
      - A virtual clock at the sample period, and every input-to-output path held to 1 ns (the
        select target) with a 5 % derate and the loads of the switch gates, timed at the slow and
        fast libraries one at a time.
-     - ``flow`` bench, rows ``setup_slack``, ``hold_slack`` and ``route_violations``; the setup
-       slack at the 1.60 V slow libraries is listed in ``signoff/pending``
+     - ``flow`` bench, rows ``setup_slack``, ``hold_slack`` and ``route_violations``, met at the
+       1.60 V slow libraries once each select and complement became a cone of its own

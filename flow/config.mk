@@ -29,11 +29,24 @@ export CORE_AREA = 5 5 51 51
 
 # Map to NAND gates and inverters
 # At 1.60 V the series PMOS of NOR, AOI and OAI gates, the second stage of AND, OR and AND-OR gates
-# and the inner inverter of a gate with an inverted input each made a slower step than a NAND gate.
+# and the inner inverter of a gate with an inverted input each made a slower step than a NAND gate,
+# and so did the four series NMOS of a 4-input NAND: routed with the shared-cone logic at ss,
+# 100 C, a 4x 4-input NAND took 0.26 ns into 10 fF where a 4x 3-input NAND took 0.25 ns into 29 fF.
 export DONT_USE_CELLS += $(CELL)and* $(CELL)or* $(CELL)nor* $(CELL)nand*b_* \
-  $(CELL)a*o_* $(CELL)o*a_* $(CELL)a*oi_* $(CELL)o*ai_* $(CELL)mux* $(CELL)xor* $(CELL)xnor* $(CELL)maj*
+  $(CELL)nand4* $(CELL)a*o_* $(CELL)o*a_* $(CELL)a*oi_* $(CELL)o*ai_* $(CELL)mux* $(CELL)xor* \
+  $(CELL)xnor* $(CELL)maj*
+
+# Map each select's cone for its load
+# The kit's platform assumes a 1x buffer driving 5 fF. The comparators and clock buffers drive the
+# inputs with 0.1 ns edges, and each select drives 100 fF through the driver that the resizer adds.
+# A sweep of the ABC load (design notes) gave a worst setup slack of -0.106 ns at the platform's
+# 5 fF, -0.04 ns at 20 and 30 fF, +0.077 to +0.110 ns from 40 to 70 fF and less again above, down
+# to -0.0005 ns at 100 fF; 60 fF is inside that plateau. The platform sets both after this file
+# is read, hence override.
+override ABC_DRIVER_CELL = $(CELL)buf_8
+override ABC_LOAD_IN_FF = 60
 
 # Leave the ports to the resizer
-# The comparators and clock buffers drive the inputs well, and an input buffer costs a quarter of the
-# budget at the slow corner.
+# The comparators and clock buffers drive the inputs well, and an input buffer costs a quarter of
+# the budget at the slow corner.
 export DONT_BUFFER_PORTS = 1

@@ -21,27 +21,79 @@ module mdac_logic (
   output logic selnb
 );
 
-  logic plus, minus, zero, decided;
+  logic up_hi, up_lo, down_hi, down_lo;
 
-  // decode the comparator pair
-  assign plus = qhi & qlo;
-  assign minus = qhib & qlob;
-  assign zero = ~plus & ~minus;
-  assign decided = dhi & dlo;
+  // decode the comparator pair: both high is D = +1, both low is D = -1
+  assign up_hi = qhi;
+  assign up_lo = qlo;
+  assign down_hi = qhib;
+  assign down_lo = qlob;
 
   // comparators latch while phi1e is low, and stay in reset with rst_n
   assign cclk = rst_n & ~phi1e;
 
   // output code, D = 0 in reset
-  assign d1 = rst_n & plus;
-  assign d0 = ~rst_n | zero;
+  assign d1 = rst_n & up_hi & up_lo;
+  assign d0 = ~rst_n | (~(up_hi & up_lo) & ~(down_hi & down_lo));
 
   // reference selects, only in phi2 and only once both comparators have decided
-  assign selp = phi2 & decided & rst_n & plus;
-  assign seln = phi2 & decided & rst_n & minus;
-  assign selz = phi2 & (~rst_n | (decided & zero));
-  assign selpb = ~selp;
-  assign selnb = ~seln;
-  assign selzb = ~selz;
+  // Each select and each complement is its own cone of gates ending in its own driver, so that
+  // neither waits on a buffer of the other before its 100 fF of switch gates.
+  mdac_select #(.INVERT(1'b0)) u_selp (
+    .phi2, .rst_n, .dhi, .dlo, .qa(up_hi), .qb(up_lo), .sel(selp)
+  );
+  mdac_select #(.INVERT(1'b1)) u_selpb (
+    .phi2, .rst_n, .dhi, .dlo, .qa(up_hi), .qb(up_lo), .sel(selpb)
+  );
+  mdac_select #(.INVERT(1'b0)) u_seln (
+    .phi2, .rst_n, .dhi, .dlo, .qa(down_hi), .qb(down_lo), .sel(seln)
+  );
+  mdac_select #(.INVERT(1'b1)) u_selnb (
+    .phi2, .rst_n, .dhi, .dlo, .qa(down_hi), .qb(down_lo), .sel(selnb)
+  );
+  mdac_zero_select #(.INVERT(1'b0)) u_selz (
+    .phi2, .rst_n, .dhi, .dlo, .up_hi, .up_lo, .down_hi, .down_lo, .sel(selz)
+  );
+  mdac_zero_select #(.INVERT(1'b1)) u_selzb (
+    .phi2, .rst_n, .dhi, .dlo, .up_hi, .up_lo, .down_hi, .down_lo, .sel(selzb)
+  );
+
+endmodule
+
+// select a reference when both comparators decided on the pair in phi2, out of reset
+(* keep_hierarchy *)
+module mdac_select #(
+  parameter bit INVERT = 1'b0
+) (
+  input  logic phi2,
+  input  logic rst_n,
+  input  logic dhi,
+  input  logic dlo,
+  input  logic qa,
+  input  logic qb,
+  output logic sel
+);
+
+  assign sel = INVERT ^ (phi2 & dhi & dlo & rst_n & qa & qb);
+
+endmodule
+
+// select vcm in phi2 during reset, or when both comparators decided on neither pair
+(* keep_hierarchy *)
+module mdac_zero_select #(
+  parameter bit INVERT = 1'b0
+) (
+  input  logic phi2,
+  input  logic rst_n,
+  input  logic dhi,
+  input  logic dlo,
+  input  logic up_hi,
+  input  logic up_lo,
+  input  logic down_hi,
+  input  logic down_lo,
+  output logic sel
+);
+
+  assign sel = INVERT ^ (phi2 & (~rst_n | (dhi & dlo & ~(up_hi & up_lo) & ~(down_hi & down_lo))));
 
 endmodule

@@ -62,14 +62,14 @@ added, not repeated since.
 | `logic_bench` | RTL truth-table failures | 0 at tt | 0 |  |  |  | logic |
 | `reset_test` | unknown outputs after reset | 0 at tt | 0 |  |  |  | logic |
 | `logic_match` | RTL outputs that differ from the transistor logic | 0 at tt | 0 |  |  |  | logic |
-| `setup_slack` | worst setup slack of the routed logic (ns) | at least 0 | -0.063 (unmet) |  |  |  | flow |
-| `hold_slack` | worst hold slack of the routed logic (ns) | at least 0 | 0.117 |  |  |  | flow |
+| `setup_slack` | worst setup slack of the routed logic (ns) | at least 0 | 0.098 |  |  |  | flow |
+| `hold_slack` | worst hold slack of the routed logic (ns) | at least 0 | 0.033 |  |  |  | flow |
 | `route_violations` | violations after detailed routing | 0 | 0 |  |  |  | flow |
 
 The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and
 its devices are silent in a transient. The DNL resolution is 1/32 LSB. The datasheet gives the
 figures that no row judges (loop unity-gain frequency, bias current, INL, the model's parameters)
-and the unmet setup slack's reasons.
+and the slack of the routed logic at each library.
 
 ![Residue error against vin at the four corners](doc/residue_error.png)
 
@@ -118,11 +118,7 @@ schematics, and the 14 us power-up bench alone takes 27 to 40 minutes a corner.
 
 ## Pending
 
-Every row or part that is not met stands in `signoff/pending`, which CI prints. Two rows stand
-there. The routed logic's setup slack is -0.063 ns at the PDK's slow library (ss, 100 C, 1.60 V,
-with the 5 % derate), against the constraints' 1 ns from every input to every output. The PDK has
-no slow library between 1.60 and 1.76 V, and the stage's lowest supply is 1.71 V. The recorded
-attempts are in `doc/design_notes.rst`. The other row is the one miss of the crossing runs: at ff,
-95 C and 1.71 V the output common mode sits 27 to 30 mV below vcm, the error of the CMFB's vbcm
-replica, so the power-up figure reads never settled there although the residue is right from the
-first period.
+Every row or part that is not met stands in `signoff/pending`, which CI prints. One row stands
+there, the one miss of the crossing runs: at ff, 95 C and 1.71 V the output common mode sits 27 to
+30 mV below vcm, the error of the CMFB's vbcm replica, so the power-up figure reads never settled
+there although the residue is right from the first period.
