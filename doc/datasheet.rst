@@ -208,9 +208,8 @@ Every row of the specification and every row that the design adds is given at ea
 is judged. A cell gives the figure on the extracted core, then on the schematics, and for the
 model's rows the figure of the real-number model with its parameters from the extracted core,
 then with its parameters from the schematics. The extracted figures and the model's first figures
-come from the CI run on a fresh clone of commit e0042f4 (``bash .ci/run``, 5087 s), whose stage
-sign-off ended SIGNOFF OPEN with only the setup slack open and whose core sign-off ended SIGNOFF
-PASS. The schematic figures come from ``signoff sim signoff/mazstage.toml BENCH --schematic
+come from the CI run on a fresh clone of commit 1ea537c (``bash .ci/run``, 4602 s), whose stage
+and core sign-offs both ended SIGNOFF PASS. The schematic figures come from ``signoff sim signoff/mazstage.toml BENCH --schematic
 --samples 0`` at each corner on the same circuits.
 
 .. list-table::
@@ -665,8 +664,8 @@ period and hold every input-to-output path to 1 ns, the stage's select target, w
 gates' 100 fF on each select and on cclk and a 5 % derate. OpenSTA then times the routed netlist
 with its parasitics at each slow library (-40 C and 100 C) and the fast one, one at a time. The
 flow maps to NAND gates of two and three inputs and inverters, and ABC sizes each cone for an 8x
-buffer's drive and a 60 fF load. The figures below were printed by
-``signoff sim signoff/mazstage.toml logic flow`` on this design.
+buffer's drive and a 60 fF load. The figures below were printed by the flow bench of the CI run
+named under Performance.
 
 .. list-table::
    :header-rows: 1

@@ -301,8 +301,9 @@ Setup slack at the 1.60 V slow libraries
    the two slow libraries of -0.106 ns at 5 fF, -0.041 at 20, -0.038 at 30, +0.077 at 40,
    +0.097 at 50, +0.0975 at 60, +0.110 at 70, +0.035 at 80 and -0.0005 ns at 100 fF. At 60 fF, ``signoff sim signoff/mazstage.toml logic flow`` printed a
    setup slack of +0.0975 ns (ss, -40 C, 1.60 V; +0.1045 ns at 100 C), a hold slack of +0.0328 ns
-   at ff and no routing violation; the worst path now runs from qhib through four NAND gates and
-   a 12x buffer into selzb. The row is met; the budget and the derate are unchanged.
+   at ff and no routing violation, and the CI run of commit 1ea537c printed the same figures. The
+   worst path now runs from qhib through four NAND gates and a 12x buffer into selzb. The row is
+   met, and the budget and the derate are unchanged.
 
 Crossing corners
 ----------------

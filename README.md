@@ -108,13 +108,13 @@ plan in `doc/design_review.rst`.
 
 CI runs `.ci/run`, which installs numpy, scipy, matplotlib and pytest (and ngspice, Magic, Netgen,
 KLayout and Icarus Verilog where they are missing), checks for OpenROAD-flow-scripts, and then runs
-`make test`. The last whole CI run on a fresh clone with an empty HOME, of commit e0042f4 on this
-8-core machine (with two 90-second flow runs beside it), took 5087 s: pytest (142 tests) 109 s, the core's sign-off about 2 minutes, and
-`signoff run signoff/mazstage.toml` 4440 s for the rows and 505 s for the three planted faults. It
-ended SIGNOFF PASS on the core and SIGNOFF OPEN on the stage, with only the setup slack open. That
-is well over the 30 minutes that CI aims at. The stage's benches simulate the extracted core,
-whose 468 finger-level transistors make the residue bench about five times slower than on the
-schematics, and the 14 us power-up bench alone takes 27 to 40 minutes a corner.
+`make test`. The last whole CI run on a fresh clone with an empty HOME, of commit 1ea537c on this
+8-core machine, took 4602 s: pytest (142 tests) 109 s, the core's checks 54 s, and `signoff run
+signoff/mazstage.toml` 3843 s for the rows and 606 s for the three planted faults. It ended
+SIGNOFF PASS on the core and on the stage. The run is well over the 30 minutes that CI aims at.
+The stage's benches simulate the extracted core, whose 468 finger-level transistors make the
+residue bench about five times slower than on the schematics, and the 14 us power-up bench alone
+took 34 to 39 minutes a corner in that run.
 
 ## Pending
 
