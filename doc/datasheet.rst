@@ -209,8 +209,8 @@ is judged. A cell gives the figure on the extracted core, then on the schematics
 model's rows the figure of the real-number model with its parameters from the extracted core,
 then with its parameters from the schematics. The extracted figures and the model's first figures
 come from the CI run on a fresh clone of commit 1ea537c (``bash .ci/run``, 4602 s), whose stage
-and core sign-offs both ended SIGNOFF PASS. The schematic figures come from ``signoff sim signoff/mazstage.toml BENCH --schematic
---samples 0`` at each corner on the same circuits.
+and core sign-offs both ended SIGNOFF PASS. The schematic figures come from ``signoff sim
+signoff/mazstage.toml BENCH --schematic --samples 0`` at each corner on the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -664,8 +664,9 @@ period and hold every input-to-output path to 1 ns, the stage's select target, w
 gates' 100 fF on each select and on cclk and a 5 % derate. OpenSTA then times the routed netlist
 with its parasitics at each slow library (-40 C and 100 C) and the fast one, one at a time. The
 flow maps to NAND gates of two and three inputs and inverters, and ABC sizes each cone for an 8x
-buffer's drive and a 60 fF load. The figures below were printed by the flow bench of the CI run
-named under Performance.
+buffer's drive and a 60 fF load. The resizer then adds a 12x buffer before each complement
+(selpb, selnb and selzb). The figures below were printed by the flow bench of the CI run named
+under Performance.
 
 .. list-table::
    :header-rows: 1
