@@ -3,52 +3,74 @@
 CONFIG := signoff/mazstage.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
+SHELL := /bin/bash
 
 .PHONY: residue model agreement logic flow test layout extract layout-plot pytest signoff sizing sizing-repeat plots pending crossing clean
 
 # residue bench at the typical corner
-residue:
+residue: $(MERGED)
 	signoff sim $(CONFIG) residue --corner tt
 
 # stage model's pipeline and its agreement with the transistors at the typical corner
-model:
+model: $(MERGED)
 	signoff sim $(CONFIG) model --corner tt
 
-agreement:
+agreement: $(MERGED)
 	signoff sim $(CONFIG) agreement --corner tt
 
 # what CI runs: layout and extraction, tests and sign-off, then the list of what is not met yet
 test:
 	@status=0; \
-	$(MAKE) --no-print-directory layout || status=1; \
-	$(MAKE) --no-print-directory extract || status=1; \
-	$(MAKE) --no-print-directory pytest || status=1; \
-	$(MAKE) --no-print-directory signoff || status=1; \
+	for part in layout extract pytest signoff; do \
+	  TIMEFORMAT="time of $$part: %R s wall, %U s user, %S s system"; \
+	  time $(MAKE) --no-print-directory $$part || status=1; \
+	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
-# core layout from its Magic script, then its extracted netlist
+# core layout from its Magic scripts, then Magic's extraction and its merged copy
+# The file targets let every bench target draw and extract what it simulates; the phony ones redo it.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout:
-	rm -f build/layout/core.gds
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null
-	test -s build/layout/core.gds
+GDS := build/layout/core.gds
+EXTRACTED := build/extracted/core.spice
+MERGED := build/extracted/core_merged.spice
+CORE_SCHEMATICS := cells/core.spice cells/ota.spice cells/cmfb.spice cells/caparray.spice
 
-extract:
-	rm -f build/extracted/core.spice
+$(GDS): layout/core.tcl layout/amplifier.tcl
+	rm -f $(GDS)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null
+	test -s $(GDS)
+
+# signoff/core.toml keeps Magic's finger-level netlist for the core's own rows
+$(EXTRACTED): $(GDS) $(CORE_SCHEMATICS)
+	rm -f $(EXTRACTED)
 	signoff extract signoff/core.toml core
 
-layout-plot:
-	$(PYTHON_EXE) layout/plot_core.py build/layout/core.gds --output doc/core_layout.png
+# the stage's benches simulate one device for each group of parallel fingers
+$(MERGED): $(EXTRACTED) mazstage/merge_extracted.py
+	rm -f $(MERGED)
+	$(PYTHON) -m mazstage.merge_extracted $(EXTRACTED) $(MERGED)
 
-pytest:
+layout:
+	rm -f $(GDS)
+	$(MAKE) --no-print-directory $(GDS)
+
+extract:
+	rm -f $(EXTRACTED) $(MERGED)
+	$(MAKE) --no-print-directory $(MERGED)
+
+layout-plot: $(GDS)
+	$(PYTHON_EXE) layout/plot_core.py $(GDS) --output doc/core_layout.png
+
+pytest: $(MERGED)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(MERGED)
 	@status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  TIMEFORMAT="time of signoff run $$config: %R s wall, %U s user, %S s system"; \
+	  time signoff run $$config || status=1; \
 	done; \
 	exit $$status
 
@@ -63,7 +85,7 @@ sizing-repeat:
 	$(PYTHON) -m mazstage.pelgrom repeat --seeds 20
 
 # datasheet plots from the folders of a whole sign-off run of the stage (make signoff)
-CORNERS := tt ss_cold ss_hot ff_cold
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 RUN ?= build/signoff/mazstage
 DNL_CORNER ?= tt
 plots:
@@ -77,8 +99,8 @@ logic:
 	signoff sim $(CONFIG) logic
 
 # crossing corners, outside sign-off: figures go to build/crossing/BENCH/spec/table.md
-CROSSING := ss_cold_high_supply,ff_hot_low_supply,ss_passives_low,ff_passives_high
-crossing:
+CROSSING := ss_cold_high_supply,ss_passives_low,ff_passives_high
+crossing: $(MERGED)
 	for bench in residue loop startup powerup; do \
 	  signoff sim crossing/crossing.toml $$bench --corner $(CROSSING) --samples 0 --out build/crossing/$$bench || exit 1; \
 	done

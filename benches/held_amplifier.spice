@@ -44,7 +44,7 @@ xamp_bias amp_vdd 0 amp_ib1 bias
 * core, copy of xcore with p1 low and p2 high
 * The sense inputs sit on the load side of the probes, so one probe a side breaks both loops.
 xamp_core amp_vdd 0 amp_sp amp_sn amp_bsp amp_bfp amp_bsn amp_bfn amp_outp amp_outn amp_fp amp_fn
-+ amp_vcm amp_ib1 amp_low amp_high amp_high amp_low core
++ amp_vcm amp_ib1 amp_low amp_high amp_high amp_low amp_vbcm amp_vbfb core
 
 * switch network in phi2 with D = 0: feedback switches and Cs to vcm on, the rest off
 xamp_switches amp_vdd 0 amp_vinp amp_vinn amp_vrefp amp_vrefn amp_vcm amp_sp amp_sn amp_bsp amp_bfp amp_bsn amp_bfn amp_fp amp_fn
@@ -61,6 +61,10 @@ vprobe_p amp_fp amp_outp dc 0 ac 0
 vprobe_n amp_fn amp_outn dc 0 ac 0
 iprobe_p 0 amp_outp dc 0 ac 0
 iprobe_n 0 amp_outn dc 0 ac 0
+
+* vbcm follower probe
+* Its input vbfb is a gate and draws no current, so the voltage injection alone gives the loop gain.
+vprobe_vbcm amp_vbfb amp_vbcm dc 0 ac 0
 
 * operating-point ties
 * The summing nodes and cmc see only capacitors, gates and off switches in this phase. Each is

@@ -11,7 +11,7 @@ MDAC amplification-phase loop stability
 .nodeset v(amp_outp) = 0.9 v(amp_outn) = 0.9 v(amp_sp) = 0.9 v(amp_sn) = 0.9 v(xamp_core.cmc) = 0.6
 
 .control
-save v(amp_outp) v(amp_outn) v(amp_fp) v(amp_fn) v(amp_sp) v(amp_sn) v(xamp_core.cmc) i(vprobe_p) i(vprobe_n)
+save v(amp_outp) v(amp_outn) v(amp_fp) v(amp_fn) v(amp_sp) v(amp_sn) v(xamp_core.cmc) i(vprobe_p) i(vprobe_n) v(amp_vbcm) v(amp_vbfb)
 
 * operating point of the held circuit
 op
@@ -27,4 +27,5 @@ echo "op_out_diff_v = $&op_out_diff_v"
 echo "op_cmc_v = $&op_cmc_v"
 .endc
 .include benches/loop_measure.control
+.include benches/vbcm_loop_measure.control
 .end

@@ -16,10 +16,12 @@ rinp vinp_source vinp 50
 binn vinn_source 0 v = {vcm} - v(vdiff)/2
 rinn vinn_source vinn 50
 
+* sparse solver, transient only
+.option klu
 .control
-save v(vdiff) v(voutp) v(voutn) v(d1) v(d0) v(xload.rop) v(xload.ron)
+save v(vdiff) v(voutp) v(voutn) v(d1) v(d0) v(xload.rop) v(xload.ron) v(vcm)
 + v(xdut.xcore.xota_o1p) v(xdut.xcore.xota_o1n)
-tran 0.5n 0.75u
+tran 0.5n 0.75u 0 2n
 
 * first-stage differential at the end of phi1 of the mid-scale period
 * The core is simulated as its flat extracted netlist, where the OTA's o1p is the net xota_o1p.

@@ -15,6 +15,8 @@ rinp vinp_source vinp 50
 binn vinn_source 0 v = v(vcm_line) * (1 - v(vdiff) / (2 * {vcm}))
 rinn vinn_source vinn 50
 
+* sparse solver, transient only
+.option klu
 .control
 save v(vdiff) v(voutp) v(voutn) v(d1) v(d0)
 
@@ -29,7 +31,7 @@ alter @vsupply[pwl] = [ 0 0 10u $&vdd_level ]
 alter @vrefp_source[pwl] = [ 0 0 10u $&vrefp_level ]
 alter @vrefn_source[pwl] = [ 0 0 10u $&vrefn_level ]
 alter @vcm_source[pwl] = [ 0 0 10u $&vcm_level ]
-tran 0.5n 14u
+tran 0.5n 14u 0 2n
 
 set periods = 140
 .endc

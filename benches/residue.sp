@@ -58,15 +58,17 @@ rinp vinp_source vinp 50
 binn vinn_source 0 v = {vcm} - v(vdiff)/2
 rinn vinn_source vinn 50
 
+* sparse solver, transient only
+.option klu
 .control
-save v(vdiff) v(voutp) v(voutn) v(d1) v(d0) v(vdd_source) i(vsupply)
+save v(vdiff) v(voutp) v(voutn) v(d1) v(d0) v(vdd_source) i(vsupply) v(vcm)
 + v(xload.rop) v(xload.ron) v(phi2) v(xdut.dhi) v(xdut.dlo) v(xdut.seln)
 + v(xdut.xlogic.minusr) v(xdut.xlogic.decided)
 
 * hold rst_n low from the last level's phi1 to 1.5 ns after its phi2 rises, so the comparators latch late
 let vdd_level = @vsupply[dc]
 alter @vrst_source[pwl] = [ 0 0 98n 0 98.1n $&vdd_level 4.010u $&vdd_level 4.0101u 0 4.0515u 0 4.0516u $&vdd_level ]
-tran 0.5n 4.15u
+tran 0.5n 4.15u 0 2n
 
 * power over the 36 level periods
 set power_from = 0.3u

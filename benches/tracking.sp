@@ -30,10 +30,12 @@ rinp vinp_source vinp 50
 binn vinn_source 0 v = {vcm} - v(vdiff)/2
 rinn vinn_source vinn 50
 
+* sparse solver, transient only
+.option klu
 .control
 save v(vdiff) v(voutp) v(voutn) v(d1) v(d0) v(phi1e) v(phi2)
 let stop = (lead + count) * period + 1e-9
-tran 0.5n $&stop
+tran 0.5n $&stop 0 2n
 .endc
 .include benches/tracking_samples.control
 .end

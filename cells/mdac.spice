@@ -8,7 +8,7 @@ xclk VDD VSS phi1 phi1e phi2 p1 p1b p1e p1eb p2 p2b clkbuf
 xbias VDD VSS ib1 bias
 
 * amplifier, CMFB and capacitors
-xcore VDD VSS sp sn bsp bfp bsn bfn voutp voutn voutp voutn vcm ib1 p1 p1b p2 p2b core
+xcore VDD VSS sp sn bsp bfp bsn bfn voutp voutn voutp voutn vcm ib1 p1 p1b p2 p2b vbcm vbcm core
 
 * switches: input sampling, summing nodes, feedback and reference selection
 xswitches VDD VSS vinp vinn vrefp vrefn vcm sp sn bsp bfp bsn bfn voutp voutn

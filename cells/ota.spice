@@ -1,5 +1,5 @@
 * Fully differential two-stage OTA
-.subckt ota VDD VSS inp inn outp outn cmc vbcm ib sh shb
+.subckt ota VDD VSS inp inn outp outn cmc vbcm vbfb ib sh shb
 
 * bias input and mirrors
 xmpi ib ib VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ low threshold keeps ib within 1.1 V of VDD at ss_cold
@@ -35,10 +35,10 @@ xmnc_n o1n vcn srcn VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 as=5.8 ad=5.8 ps
 * Four times the area of 10/1 um halves that spread at the same current density.
 xmfix_p srcp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 as=5.8 ad=5.8 ps=25.74 pd=25.74  $ 2.5 units, 50 uA
 xmfix_n srcn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 as=5.8 ad=5.8 ps=25.74 pd=25.74  $ matched to xmfix_p
-xmsen_pp srcp o1p VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 as=5.8 ad=5.8 ps=21.16 pd=21.16  $ 25 uA, area against the random first-stage gain
-xmsen_pn srcp o1n VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 as=5.8 ad=5.8 ps=21.16 pd=21.16  $ matched common-mode sense device
-xmsen_np srcn o1p VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 as=5.8 ad=5.8 ps=21.16 pd=21.16  $ matched common-mode sense device
-xmsen_nn srcn o1n VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 as=5.8 ad=5.8 ps=21.16 pd=21.16  $ matched common-mode sense device
+xmsen_pp srcp o1p VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5 as=5.8 ad=5.8 ps=25.74 pd=25.74  $ 25 uA, area against the random first-stage gain, 4 um fingers for a whole-finger replica
+xmsen_pn srcp o1n VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5 as=5.8 ad=5.8 ps=25.74 pd=25.74  $ matched common-mode sense device
+xmsen_np srcn o1p VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5 as=5.8 ad=5.8 ps=25.74 pd=25.74  $ matched common-mode sense device
+xmsen_nn srcn o1n VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5 as=5.8 ad=5.8 ps=25.74 pd=25.74  $ matched common-mode sense device
 
 * second stage
 * Each load is split: a long low-threshold quarter held by the replica level vbld, and a short part on cmc.
@@ -65,21 +65,31 @@ xmsh1p o1p shb o1n VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 as=2.32 ad=2.
 xmsh2n outp sh outn VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 as=4.64 ad=4.64 ps=17.16 pd=17.16  $ low threshold, 0.15 kohm at mid-rail and ss_cold
 xmsh2p outp shb outn VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=6 as=6.96 ad=6.96 ps=25.74 pd=25.74  $ low threshold conducts at mid-rail
 
-* common-mode level replica
-* A tenth of one folded-cascode half sets xr to the first-stage common mode. Two 1/32 copies of the
-* output driver turn that into the gate voltages of the two load parts: vbld for the fixed part and
-* vbcm, the level at which cmc puts the output common mode at vcm. xmrsen is trimmed for a narrow finger.
-xmrtop xr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=2 nf=6 as=8.7 ad=8.7 ps=31.74 pd=31.74  $ tenth of xmtop_p, 20 uA
-xmrtail xr vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ twentieth of the tail, one input device's share
-xmrcas xr vcn sr VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ tenth of xmnc_p
-xmrfix sr vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ tenth of xmfix_p
-xmrsen sr xr VSS VSS sky130_fd_pr__nfet_01v8 w=4.3 l=2 nf=1 as=1.247 ad=1.247 ps=9.18 pd=9.18  $ tenth of the sense pair, widened for the narrow-finger threshold
+* load level replica
+* A fifth of one folded-cascode half, in whole fingers of the OTA's own, sets xr to the first-stage
+* common mode, and a 1/32 copy of the output driver turns that into vbld, the gate voltage of the
+* fixed load part. Its error moves only the share of the load current that cmc must carry, not the
+* output common mode.
+xmrtop xr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=2 nf=12 as=17.4 ad=17.4 ps=63.48 pd=63.48  $ fifth of xmtop_p, 40 uA
+xmrtail xr vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 as=2.32 ad=2.32 ps=8.58 pd=8.58  $ tenth of the tail, one input device's share
+xmrcas xr vcn sr VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ fifth of xmnc_p, one finger
+xmrfix sr vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ fifth of xmfix_p, one finger
+xmrsen sr xr VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 as=2.32 ad=2.32 ps=8.58 pd=8.58  $ fifth of the sense pair on one sink, two fingers
 xmrdrv vbld xr VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58  $ 1/32 of xmdrv_p
 xmrld vbld vbld VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 as=2.9 ad=2.9 ps=10.58 pd=10.58  $ 1/8 of xmld_p for the whole replica current
-xmrdrc vbcm xr VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=0.5 nf=1 as=1.537 ad=1.537 ps=11.18 pd=11.18  $ 1/32 of xmdrv_p, widened for its low drain voltage
-xmrcm vbcm vbcm VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58  $ 1/24 of xmcm_p for the whole replica current
+
+* vbcm follower
+* vbcm is the level that the refresh capacitors put under each sense capacitor. Held at cmc, it
+* leaves each sense capacitor at vcm minus cmc, so the output common mode settles at vcm whatever
+* gate voltage the loads need, and only this amplifier's offset reaches it. vbfb is its inverting
+* input, joined to vbcm one level up so that a loop bench can break the loop there.
+xmbt btail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58  $ one finger of xmpb, 3.3 uA
+xmbp bd cmc btail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 as=5.8 ad=5.8 ps=21.16 pd=21.16  $ 40 um2 for 2.4 mV pair offset sigma, low threshold for cmc near 0.5 V at ss_cold
+xmbn vbcm vbfb btail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 as=5.8 ad=5.8 ps=21.16 pd=21.16  $ matched to xmbp
+xmbd bd bd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ diode near cmc, so the pair sits balanced, 16 um2 for 1.2 mV
+xmbm vbcm bd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ matched to xmbd
 
 * vbcm reservoir
-* The refresh capacitors draw on vbcm every phi1, and the replica diode alone is a weak source.
-xcbcm vbcm VDD sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 0.25 pF, near the two refresh capacitors
+* The refresh capacitors draw on vbcm every phi1. The reservoir also sets the follower's dominant pole.
+xcbcm vbcm VDD sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 0.25 pF, 88 deg phase margin at 14 MHz unity gain
 .ends ota

@@ -15,9 +15,10 @@ Regular PMOS too slow to turn on
 
 Common-mode error of 70 mV from the vbcm replica
    The replica's sense device was 1 um wide against 5 um fingers in the OTA, and its narrow-width
-   threshold shift pulled vbcm low. The finger counts now match and the replica sense device is
-   2.15 um wide, which leaves about 9 mV of error across the corners (OTA scratch bench, no
-   mismatch).
+   threshold shift pulled vbcm low. The finger counts were matched and the replica sense device
+   widened to 4.3 um, which left about 9 mV of error across the corners (OTA scratch bench, no
+   mismatch). The replica no longer sets vbcm (see "Output common mode below vcm at ff, 95 C and
+   1.71 V").
 
 DC loop gain 11 dB below A0
    Below the dominant pole the input pair's gate-drain capacitance is multiplied by the gain to
@@ -62,12 +63,13 @@ Gain spread from the first stage's local common-mode sense
 
 Short low-threshold PMOS as the cmc device
    At l = 0.35 um the low-threshold PMOS has about 0.5 /V of gds/Id, which would have cut the
-   output resistance and A0. The cmc device is a regular pfet_01v8 at l = 0.5 um, with a replica of
-   its own for vbcm so that the refresh level is the one that device needs.
+   output resistance and A0. The cmc device is a regular pfet_01v8 at l = 0.5 um. The refresh
+   level vbcm was first taken from a replica of that device, and is now held at cmc by a follower.
 
 Replica driver read 4 to 7 % low
-   The driver copy in the vbcm branch has its drain at vbcm (0.42 to 0.63 V) instead of about
-   0.9 V. It is widened to 5.3 um, which balances the spread across the corners.
+   The driver copy in the vbcm branch had its drain at vbcm (0.42 to 0.63 V) instead of about
+   0.9 V. It was widened to 5.3 um, which balanced the spread across the corners. The branch was
+   later replaced by the vbcm follower.
 
 Slow CM start-up with a 1:2 refresh ratio
    Each phi2 left two thirds of the stored error. The sense capacitors are now 50 fF and the
@@ -78,6 +80,62 @@ Weak phi1 reset
    stage's remaining gain, they made a 35 ns pole. The output still read -0.12 V differential at
    the end of phi1 (ss_hot). Low-threshold shorts of about 0.3 kohm (first stage) and 0.15 kohm
    (outputs) bring it within 0.1 mV.
+
+Output common mode below vcm at ff, 95 C and 1.71 V
+   In steady state each sense capacitor holds the charge that each refresh capacitor brings,
+   vcm - vbcm, so the output common mode settles at vcm + (cmc - vbcm), where cmc is the gate
+   voltage that the cmc loads need. vbcm came from an open-loop replica whose driver and load
+   copies worked at drain voltages near 0.5 V where the outputs sit at 0.9 V, and its error
+   reached the output one to one: 27 to 30 mV below vcm at ff, 95 C and 1.71 V, where the
+   power-up row never settled (``make crossing``, before this change). From the replica's areas,
+   mismatch alone would have added about 8 mV sigma.
+
+   vbcm is now driven from cmc by a unity-gain follower (lvt PMOS pair 20/2 um, NMOS mirror
+   4/4 um, 3.3 uA from vbp, the 0.25 pF vbcm reservoir as its dominant pole). With vbcm equal to
+   cmc at the end of phi1, each phi2 removes three quarters of the output common-mode error of
+   that instant, whatever cmc the loads need, and only the follower's offset stays. The replica
+   now sets only vbld, the gate of the fixed load part, and its error moves cmc, not the output.
+   In a scratch bench of the follower alone on the kit's models, the phase margin is 87 to 90 deg
+   at 13 to 17 MHz at the five corners, and the systematic offset stays within 3 mV for cmc from
+   0.4 to 0.85 V.
+
+   The predicted sigma of the output common mode from the areas of the devices that set it is
+   written here before any mismatch run. Pelgrom slopes are the kit's vth0 mismatch terms
+   (``sw_mm_vth0_*``), sigma = sqrt(2) A / sqrt(W L) for a pair, and the mirror's share is scaled
+   by gm_n / gm_p = 0.94 (follower operating point at tt).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - devices
+        - area
+        - slope (mV um)
+        - sigma (mV)
+      * - follower pair, pfet_01v8_lvt
+        - 2 x 40 um2
+        - 10.89
+        - 2.44
+      * - follower mirror, nfet_01v8
+        - 2 x 16 um2
+        - 3.356
+        - 1.12
+      * - sense capacitors, 50 fF a side, at a 1 V residue
+        - 2 x 23.5 um2
+        - 6.7 (% um, pair)
+        - 0.35
+      * - refresh capacitors and the load replica
+        - 
+        - 
+        - 0
+      * - total
+        - 
+        - 
+        - 2.70
+
+   The refresh capacitors leave each sense capacitor at vcm - vbcm whatever their ratio, so their
+   mismatch sets no level. A mismatch of the sense capacitors weights the two outputs unequally in
+   cmc and moves the common mode by sigma(dC/C) / 2 x vdiff / 2, 0.35 mV at a 1 V residue. The
+   predicted 2.7 mV meets the 5 mV that keeps the worst of 40 samples near 12 mV.
 
 Bias
 ----

@@ -15,12 +15,12 @@ namespace eval amp {
     # The outputs stand well apart from the summing nodes, because any coupling between them
     # closes a loop round the probe of the loop-gain bench and adds to the feedback capacitors.
     # The columns between them end below the input pair.
-    variable south_pins {VDD VSS vcm ib p1 p1b p2 p2b sensep sensen}
+    variable south_pins {VDD VSS vcm ib p1 p1b p2 p2b sensep sensen vbcm vbfb}
     variable north_pins {outp sp sn outn}
     variable channel {
         VDD VSS vcm ib p1 p1b p2 p2b sensep sensen
-        rtp rbp rtn rbn vbld -
-        outp tail vbn xr foldp vbp foldn - - sp sn - o1p vcp o1n vcn cmc vbcm - outn
+        rtp rbp rbn rtn vbld -
+        outp tail vbn xr foldp vbp foldn - - sp sn - o1p vcp o1n vcn cmc vbcm bd vbfb - outn
     }
     variable wide_nets {VDD VSS}
 
@@ -553,11 +553,11 @@ proc amp::bridge {net cx low high crossed column_x by_net} {
     }
 }
 
-# The cell amp is 218.74 um wide and 137.83 um high, with its lower left corner at (0, 0).
+# The cell amp is 241.58 um wide and 147.46 um high, with its lower left corner at (0, 0).
 # Its pins are metal2 pads 1 um deep at the edges, 0.5 um wide (VDD and VSS 2 um), centred at
-#   north: outp 109.33, sp 118.33, sn 119.33, outn 128.33
-#   south: VDD 91.08, VSS 93.58, vcm 95.33, ib 96.33, p1 97.33, p1b 98.33, p2 99.33,
-#          p2b 100.33, sensep 101.33, sensen 102.33
+#   north: outp 130.17, sp 139.17, sn 140.17, outn 151.17
+#   south: VDD 111.92, VSS 114.42, vcm 116.17, ib 117.17, p1 118.17, p1b 119.17, p2 120.17,
+#          p2b 121.17, sensep 122.17, sensen 123.17, vbcm 147.17, vbfb 149.17
 proc draw_amp {} {
     namespace eval amp {
         set geometry [dict create]
@@ -574,23 +574,31 @@ proc draw_amp {} {
     set sources [list A $top_p B $top_n]
     set widest [amp::pattern BABAB $sources]
     lappend widest [amp::unit pfet_01v8 5 2 6 vbp vbp VDD]
-    # end the west rows on the widest, the folded-cascode sources or the sinks
+
+    # fix fingers after the replica's one
     set fix_p [amp::unit nfet_01v8 4 1 1 vbn srcp VSS]
     set fix_n [amp::unit nfet_01v8 4 1 1 vbn srcn VSS]
-    set sinks [amp::pattern ABBAABBAAB [list A $fix_p B $fix_n]]
-    lappend sinks {*}[amp::pattern ABCDDCBA [list \
-        A [amp::unit nfet_01v8 5 2 2 o1p srcp VSS] \
-        B [amp::unit nfet_01v8 5 2 2 o1n srcp VSS] \
-        C [amp::unit nfet_01v8 5 2 2 o1p srcn VSS] \
-        D [amp::unit nfet_01v8 5 2 2 o1n srcn VSS]]]
+    set sinks [list [amp::unit nfet_01v8 4 1 1 vbn sr VSS]]
+    lappend sinks {*}[amp::pattern ABBAABBAAB [list A $fix_p B $fix_n]]
+
+    # sense fingers, then the replica's two
+    # Five fingers a device allow no palindrome. This order gives the two devices on one sink the
+    # same centroid and the same spread, and keeps every centroid within 0.2 finger pitches.
+    lappend sinks {*}[amp::pattern ACDBDBCBAACDABCDDCAB [list \
+        A [amp::unit nfet_01v8 4 2 1 o1p srcp VSS] \
+        B [amp::unit nfet_01v8 4 2 1 o1n srcp VSS] \
+        C [amp::unit nfet_01v8 4 2 1 o1p srcn VSS] \
+        D [amp::unit nfet_01v8 4 2 1 o1n srcn VSS]]]
+    set sense_replica [amp::unit nfet_01v8 4 2 1 xr sr VSS]
+    lappend sinks $sense_replica $sense_replica
+
+    # n cascodes, then the replica's one
     set cascode_p [amp::unit nfet_01v8 4 0.5 1 vcn o1p srcp]
     set cascode_n [amp::unit nfet_01v8 4 0.5 1 vcn o1n srcn]
     lappend sinks {*}[amp::pattern ABBAABBAAB [list A $cascode_p B $cascode_n]]
-    lappend sinks \
-        [amp::unit nfet_01v8 4 1 1 vbn xr VSS] \
-        [amp::unit nfet_01v8 2 1 1 vbn sr VSS] \
-        [amp::unit nfet_01v8 4.3 2 1 xr sr VSS] \
-        [amp::unit nfet_01v8 2 0.5 1 vcn xr sr]
+    lappend sinks [amp::unit nfet_01v8 4 0.5 1 vcn xr sr]
+
+    # end the west rows on the widest, the folded-cascode sources or the sinks
     set amp::align_x [expr {1.5 + max([amp::units_width $widest], [amp::units_width $sinks])}]
 
     # CMFB switches, where the clocks enter
@@ -598,7 +606,7 @@ proc draw_amp {} {
     foreach {drain gate source} {rtp p1 vcm rbp p1 vbcm rtp p2 sensep rbp p2 cmc rbn p2 cmc rtn p2 sensen rbn p1 vbcm rtn p1 vcm} {
         lappend switches [amp::unit nfet_01v8 0.42 0.15 1 $gate $drain $source]
     }
-    set y [amp::row 2.0 n $switches {rtp vcm rbp vbcm cmc rbn rtn sensep sensen}]
+    set y [amp::row 2.0 n $switches {sensep rtp rbp vcm cmc vbcm rbn rtn sensen}]
     set switches {}
     foreach {drain gate source} {rtp p1b vcm rbp p1b vbcm rtp p2b sensep rbp p2b cmc rbn p2b cmc rtn p2b sensen rbn p1b vbcm rtn p1b vcm} {
         lappend switches [amp::unit pfet_01v8_lvt 0.84 0.35 1 $gate $drain $source]
@@ -606,34 +614,39 @@ proc draw_amp {} {
     lappend switches {gap 1.0} \
         [amp::unit pfet_01v8_lvt 0.42 1 1 sensep VSS kl] \
         [amp::unit pfet_01v8_lvt 0.42 1 1 sensen kl cmc]
-    set y [amp::row $y p $switches {rtp vcm rbp vbcm cmc rbn rtn sensep sensen}]
+    set y [amp::row $y p $switches {sensep rtp rbp vcm cmc vbcm rbn rtn sensen}]
 
-    # tail and bias mirrors
+    # tail, the replica's tail and bias mirrors
     set units {}
     for {set i 0} {$i < 5} {incr i} {
         lappend units [amp::unit nfet_01v8 4 1 4 vbn tail VSS]
     }
     lappend units \
+        [amp::unit nfet_01v8 4 1 2 vbn xr VSS] \
         [amp::unit nfet_01v8 4 1 2 vbn vbn VSS] \
         [amp::unit nfet_01v8 4 1 2 vbn vbp VSS] \
         [amp::unit nfet_01v8 1 1 1 vcn vcn VSS]
-    set y [amp::row $y n $units {tail vbn vbp vcn} {vbn vcn}]
+    set y [amp::row $y n $units {tail vbn vbp vcn xr} {vbn vcn}]
 
     # sinks, sense devices, n cascodes and the replica's n side
     set y [amp::row $y n $sinks {srcp xr o1p sr o1n srcn} {o1p vbn xr vcn o1n}]
 
     # folded-cascode sources in four rows around a common centroid
     # Swap the two drain tracks from row to row, so that both sides see the same wiring.
+    # The replica's two units end the outer rows, which puts its centroid at the array's mid-height.
     set order {foldp VDD xr vbp foldn}
     set swapped {foldn VDD xr vbp foldp}
-    set y [amp::row $y p [amp::pattern ABABA $sources] $order]
+    set top_replica [amp::unit pfet_01v8 5 2 6 vbp xr VDD]
+    set units [amp::pattern ABABA $sources]
+    lappend units $top_replica
+    set y [amp::row $y p $units $order]
     set units [amp::pattern BABAB $sources]
     lappend units [amp::unit pfet_01v8 5 2 6 vbp vbp VDD]
     set y [amp::row $y p $units $swapped]
-    set units [amp::pattern BABAB $sources]
-    lappend units [amp::unit pfet_01v8 5 2 6 vbp xr VDD]
-    set y [amp::row $y p $units $order]
-    set y [amp::row $y p [amp::pattern ABABA $sources] $swapped]
+    set y [amp::row $y p [amp::pattern BABAB $sources] $order]
+    set units [amp::pattern ABABA $sources]
+    lappend units $top_replica
+    set y [amp::row $y p $units $swapped]
 
     # p cascodes
     set cascode_p [amp::unit pfet_01v8_lvt 5 1 2 vcp o1p foldp]
@@ -683,22 +696,36 @@ proc draw_amp {} {
         {cap 11 11 vbcm VDD}
         {cap 8.5 8.5 rtn rbn}
         {cap 4.85 4.85 cmc sensen}
-    } {sensep cmc rtp rbp vbcm VDD rtn rbn sensen}]
+    } {sensep rtp rtn sensen VDD vbcm cmc rbp rbn}]
 
-    # second-stage drivers with their replica copies
+    # vbcm follower: tail source and input pair between dummies
+    # The VDD gate track of the dummies runs between the two input tracks as a shield.
+    set dummy [list pfet_01v8_lvt 5 2 1 VDD {VDD VDD}]
+    set follower_p [amp::unit pfet_01v8_lvt 5 2 1 cmc bd btail]
+    set follower_n [amp::unit pfet_01v8_lvt 5 2 1 vbfb vbcm btail]
+    set units [list [amp::unit pfet_01v8 5 2 1 vbp btail VDD] {gap 1.0} $dummy]
+    lappend units {*}[amp::pattern ABBAABBA [list A $follower_p B $follower_n]]
+    lappend units $dummy
+    set y [amp::row [expr {$y + 0.5}] p $units {bd btail vbcm} {vbp cmc VDD vbfb}]
+
+    # follower mirror
+    set units [amp::pattern AB [list \
+        A [amp::unit nfet_01v8 4 4 1 bd bd VSS] \
+        B [amp::unit nfet_01v8 4 4 1 bd vbcm VSS]]]
+    set y [amp::row $y n $units {bd vbcm}]
+
+    # second-stage drivers with their replica copy
     set driver_p [amp::unit nfet_01v8 5 0.5 4 o1p outn VSS]
     set driver_n [amp::unit nfet_01v8 5 0.5 4 o1n outp VSS]
     set units [list [amp::unit nfet_01v8 5 0.5 1 xr vbld VSS]]
     lappend units {*}[amp::pattern ABBAABBAABBAABBA [list A $driver_p B $driver_n]]
-    lappend units [amp::unit nfet_01v8 5.3 0.5 1 xr vbcm VSS]
-    set y [amp::row [expr {$y + 0.5}] n $units {outn vbld vbcm outp} {o1p xr o1n}]
+    set y [amp::row $y n $units {outn vbld outp} {o1p xr o1n}]
 
     # second-stage loads on cmc
     set load_p [amp::unit pfet_01v8 4 0.5 3 cmc outp VDD]
     set load_n [amp::unit pfet_01v8 4 0.5 3 cmc outn VDD]
     set units [amp::pattern ABBAABBAABBAABBAABBA [list A $load_p B $load_n]]
-    lappend units [amp::unit pfet_01v8 5 0.5 1 vbcm vbcm VDD]
-    set y [amp::row $y p $units {outp vbcm outn}]
+    set y [amp::row $y p $units {outp outn}]
 
     # fixed loads and the bias sources on ib
     set load_p [amp::unit pfet_01v8_lvt 5 1 4 vbld outp VDD]

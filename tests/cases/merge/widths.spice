@@ -1,0 +1,5 @@
+* pair, same nets but two finger widths
+.subckt pair d g s VSS
+X0 d g s VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X1 d g s VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15
+.ends pair
