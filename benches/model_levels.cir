@@ -17,8 +17,6 @@ rinp vinp_source vinp 50
 binn vinn_source 0 v = {vcm} - v(vdiff)/2
 rinn vinn_source vinn 50
 
-* sparse solver, transient only
-.option klu
 .control
 save v(vdiff) v(voutp) v(voutn) v(d1) v(d0) v(xload.rop) v(xload.ron) v(vcm)
 tran 0.5n @STOP@ 0 2n

@@ -83,13 +83,13 @@ xmrld vbld vbld VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 as=2.9 ad=2.9 
 * leaves each sense capacitor at vcm minus cmc, so the output common mode settles at vcm whatever
 * gate voltage the loads need, and only this amplifier's offset reaches it. vbfb is its inverting
 * input, joined to vbcm one level up so that a loop bench can break the loop there.
-xmbt btail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58  $ one finger of xmpb, 3.3 uA
+xmbt btail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=2 nf=6 as=8.7 ad=8.7 ps=31.74 pd=31.74  $ copy of xmpb, 20 uA to remove the refresh kick on vbcm within phi1
 xmbp bd cmc btail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 as=5.8 ad=5.8 ps=21.16 pd=21.16  $ 40 um2 for 2.4 mV pair offset sigma, low threshold for cmc near 0.5 V at ss_cold
 xmbn vbcm vbfb btail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 as=5.8 ad=5.8 ps=21.16 pd=21.16  $ matched to xmbp
-xmbd bd bd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ diode near cmc, so the pair sits balanced, 16 um2 for 1.2 mV
-xmbm vbcm bd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ matched to xmbd
+xmbd bd bd VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 as=2.32 ad=2.32 ps=8.58 pd=8.58  $ diode near cmc, so the pair sits balanced, 32 um2 for 0.8 mV
+xmbm vbcm bd VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 as=2.32 ad=2.32 ps=8.58 pd=8.58  $ matched to xmbd
 
 * vbcm reservoir
 * The refresh capacitors draw on vbcm every phi1. The reservoir also sets the follower's dominant pole.
-xcbcm vbcm VDD sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 0.25 pF, 88 deg phase margin at 14 MHz unity gain
+xcbcm vbcm VDD sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 0.25 pF, 84 deg phase margin at 43 MHz unity gain
 .ends ota

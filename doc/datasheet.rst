@@ -29,7 +29,7 @@ Block diagram
      |      v                        |       |     logic     |--> d1 d0
      |     ota ----+---> voutp voutn |       +-------+-------+
      |      ^      |                 |   selp selz seln (phi2, decided)
-     |     cmfb <--+                 |               |
+     |     cmfb <--+  vbcm follower  |               |
      +------^------------------------+     reference switches: Cs bottom
             | ib                           plates to vrefp, vcm or vrefn
           bias            clkbuf: phi1 phi1e phi2 -> p1 p1e p2 and complements
@@ -52,9 +52,9 @@ Each block is a SPICE subcircuit in ``cells/``, in the file of its name.
    * - cell
      - content
    * - ``bias``
-     - beta multiplier with a res_high_po resistor and a start-up leg that turns off, one 20 uA sink
+     - beta multiplier with a res_high_po resistor and a start-up leg that turns off, one sink of 22 uA at tt (15 to 24 uA over the corners)
    * - ``ota``
-     - folded-cascode first stage on an nfet_01v8_lvt pair with local CM control, common-source second stage, Miller compensation with a nulling resistor, phi1 shorts on both stages
+     - folded-cascode first stage on an nfet_01v8_lvt pair with local CM control, common-source second stage, Miller compensation with a nulling resistor, phi1 shorts on both stages, and a unity-gain follower that holds vbcm at cmc
    * - ``cmfb``
      - switched-capacitor CMFB, 50 fF sense and 150 fF refresh capacitors a side
    * - ``caparray``

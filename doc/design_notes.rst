@@ -91,18 +91,18 @@ Output common mode below vcm at ff, 95 C and 1.71 V
    mismatch alone would have added about 8 mV sigma.
 
    vbcm is now driven from cmc by a unity-gain follower (lvt PMOS pair 20/2 um, NMOS mirror
-   4/4 um, 3.3 uA from vbp, the 0.25 pF vbcm reservoir as its dominant pole). With vbcm equal to
+   8/4 um, 20 uA from vbp, the 0.25 pF vbcm reservoir as its dominant pole). With vbcm equal to
    cmc at the end of phi1, each phi2 removes three quarters of the output common-mode error of
    that instant, whatever cmc the loads need, and only the follower's offset stays. The replica
    now sets only vbld, the gate of the fixed load part, and its error moves cmc, not the output.
-   In a scratch bench of the follower alone on the kit's models, the phase margin is 87 to 90 deg
-   at 13 to 17 MHz at the five corners, and the systematic offset stays within 3 mV for cmc from
-   0.4 to 0.85 V.
+   In a scratch bench of the follower alone on the kit's models, the phase margin is 83 to 95 deg
+   at 37 to 51 MHz at the five corners, and the systematic offset stays within 3 mV for cmc from
+   0.5 to 0.75 V.
 
    The predicted sigma of the output common mode from the areas of the devices that set it is
    written here before any mismatch run. Pelgrom slopes are the kit's vth0 mismatch terms
    (``sw_mm_vth0_*``), sigma = sqrt(2) A / sqrt(W L) for a pair, and the mirror's share is scaled
-   by gm_n / gm_p = 0.94 (follower operating point at tt).
+   by gm_n / gm_p = 0.99 (follower operating point at tt).
 
    .. list-table::
       :header-rows: 1
@@ -116,9 +116,9 @@ Output common mode below vcm at ff, 95 C and 1.71 V
         - 10.89
         - 2.44
       * - follower mirror, nfet_01v8
-        - 2 x 16 um2
+        - 2 x 32 um2
         - 3.356
-        - 1.12
+        - 0.83
       * - sense capacitors, 50 fF a side, at a 1 V residue
         - 2 x 23.5 um2
         - 6.7 (% um, pair)
@@ -130,12 +130,22 @@ Output common mode below vcm at ff, 95 C and 1.71 V
       * - total
         - 
         - 
-        - 2.70
+        - 2.60
 
    The refresh capacitors leave each sense capacitor at vcm - vbcm whatever their ratio, so their
    mismatch sets no level. A mismatch of the sense capacitors weights the two outputs unequally in
    cmc and moves the common mode by sigma(dC/C) / 2 x vdiff / 2, 0.35 mV at a 1 V residue. The
-   predicted 2.7 mV meets the 5 mV that keeps the worst of 40 samples near 12 mV.
+   predicted 2.6 mV meets the 5 mV that keeps the worst of 40 samples near 12 mV.
+
+Load replica in fractions of a finger
+   The replica was a tenth of one folded-cascode half, which made xmrcas and xmrfix half a finger
+   and xmrsen 0.8 of the 5 um sense fingers. Those single narrow devices stood beside the matched
+   rows at widths trimmed at tt. The sense devices are now five 4 um fingers each (the same 20/2
+   um), and the replica is a fifth of a half in whole fingers of the devices it copies: 12
+   fingers of xmtop (5/2), 2 of the tail (4/1), 1 of xmnc (4/0.5), 1 of xmfix (4/1) and 2 of the
+   sense devices (4/2). Each is drawn in the row of the fingers that it copies, and the replica
+   now carries 40 uA instead of 20. The sense row order ACDBDBCBAACDABCDDCAB gives the two
+   devices of each sink the same centroid, and the four centroids lie within 0.2 finger pitch.
 
 Bias
 ----
@@ -196,6 +206,85 @@ Run too long
    Reading both sides of a pair one after the other on a shared meter took 110 s and 2.8 GB,
    because every mismatched MOSFET carries its own model copy. Each side now reads on its own
    meter with four MOSFETs a pair, and the run takes 26 s.
+
+Simulation time
+---------------
+
+The stage's benches simulate a merged copy of Magic's extraction of the core
+(``build/extracted/core_merged.spice``, written by ``python3 -m mazstage.merge_extracted`` in
+``make extract``). Each group of fingers with the same gate, bulk, pair of drain and source nets,
+model and finger size becomes one device with nf = N and the total width, with its junction areas
+and perimeters summed. Every parasitic capacitance and every MIM unit stays as extracted, and the
+shorted dummies are dropped. The kit's mismatch terms scale with the total width, so a merged
+device draws once with the spread of its N fingers. The core's own configuration keeps Magic's
+finger-level netlist for its phase-margin row.
+
+Merge changes no figure
+   The merged netlist of the core as it stood before the vbcm follower (commit 77e4c44) gave the
+   figures of the last finger-level CI run (commit 1ea537c) at tt, run one bench at a time with
+   ``signoff sim signoff/mazstage.toml BENCH --corner tt --samples 0`` and the default solver.
+   The sigmas come from ``signoff sim signoff/mazstage.toml mismatch --corner tt --samples 40``.
+   A sigma estimated from 40 samples has a standard error of about 11 %, and both differences
+   are within it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - fingers, CI of 1ea537c
+        - merged
+        - merged, KLU and 2 ns step
+      * - residue error (mV)
+        - 0.181
+        - 0.181
+        - 0.181
+      * - held residue (mV)
+        - 0.157
+        - 0.156
+        - 0.146
+      * - power (mW)
+        - 3.02
+        - 3.02
+        - 3.02
+      * - phase margin (deg)
+        - 73.1
+        - 73.1
+        - same deck, no KLU
+      * - DC loop gain (dB)
+        - 93.2
+        - 93.2
+        - same deck, no KLU
+      * - CM phase margin (deg)
+        - 103.0
+        - 103.0
+        - same deck, no KLU
+      * - noise (mV)
+        - 0.164
+        - 0.164
+        - same deck, no KLU
+      * - tracking error (mV)
+        - 0.245
+        - 0.246
+        - 0.247
+      * - gain sigma (%)
+        - 0.0094
+        - 0.0084
+        - not run
+      * - offset sigma (mV)
+        - 1.60
+        - 1.53
+        - not run
+
+Transient options
+   The transient decks of the residue, tracking, mismatch and power-up benches run with
+   ``.option klu`` and a 2 ns maximum step, keeping the 0.5 ns step argument that their sampling
+   reads. The loop and noise decks keep the default solver, because KLU breaks .noise. The model's
+   block simulations take the 2 ns step alone: with KLU their operating point failed gmin stepping
+   and converged only by source stepping, which the model's runner rejects as an ngspice failure
+   (schematic run of the model bench at tt).
+   On the merged netlist at tt, the residue bench took 267 s of CPU by default and 221 s with both
+   options, and the tracking bench 271 s and 132 s (same runs as the table above). The largest
+   move at tt is 0.010 mV of held residue, against a tenth of its margin of 0.134 mV.
 
 Stage benches
 -------------
@@ -301,6 +390,32 @@ Power-up bench past the run limit
    idle, and every corner of the CI run passed the 30-minute limit. The bench now has a 90-minute
    limit.
 
+Follower too slow for the refresh kick
+   The first follower ran on 3.3 uA with a 4/4 um mirror. In the mismatch bench one sample of 40
+   started from an operating point with both outputs near ground, and its output common mode
+   read 67 mV from vcm at the first level, three periods later (``signoff sim
+   signoff/mazstage.toml mismatch --corner tt --samples 40``, sample 26). With the outputs far
+   from vcm, each phi1 returns the refresh capacitors' top plates to vcm and pushes their bottom
+   plates, and with them vbcm, up by a few hundred mV. The follower could sink only its 3.3 uA
+   from the 0.55 pF on vbcm, so vbcm stayed above cmc for most of phi1 and the refresh stored the
+   wrong level. The follower now takes 20 uA (a copy of the vbp diode) with an 8/4 um mirror, and
+   vbcm is back at cmc within each phi1. The same sample, rerun with the new sizes written into
+   its netlist, read 16.7 mV, still the tail of the start-up, which has settled within 1 mV by
+   the sixth period.
+
+Output common mode moved with the residue on the extracted core
+   With the vbcm follower in place, the output common mode at the read instants at ff, 95 C and
+   1.71 V was 10.8 mV from vcm at worst on the schematics but 19.8 mV on the extracted core
+   (``signoff sim signoff/mazstage.toml residue --corner ff_hot``, with and without
+   ``--schematic``). On the core it followed the residue, about 11 mV for each volt. In phi2 cmc,
+   rbp and rbn are one floating node, and the extraction coupled it by 31.5 fF to outp, sensep
+   and rtp but by 40.9 fF to outn, sensen and rtn. The track orders under the CMFB capacitors and
+   switches and in the routing channel put rbn beside sensen and rtn, with no mirror on the +
+   side. That 9.4 fF weights the outputs unequally in cmc, so a differential residue reads as a
+   common-mode error. The orders are now mirrored about cmc and vbcm, with the supply tracks
+   between the sense node and the signal tracks, and the two sides differ by 0.25 fF. The same
+   run gives 10.3 mV.
+
 Core loop bench operating point failed at ss_cold
    With the summing nodes and cmc held only by their 1 GH ties, gmin and source stepping both
    stalled at ss_cold. A `.nodeset` at the expected levels lets the operating point converge.
@@ -366,11 +481,12 @@ Setup slack at the 1.60 V slow libraries
 Crossing corners
 ----------------
 
-``make crossing`` runs the residue, loop, startup and power-up benches at four corners that the
-specification's ranges allow but the sign-off corners do not cross, on the schematics (run on the
-design of this commit's parent, before the core was drawn). The corners are ss at -40 C and 1.89 V
-with the passives high, ff at 95 C and 1.71 V with the passives low, ss at 95 C and 1.71 V with the
-passives low, and ff at -40 C and 1.89 V with the passives high.
+``make crossing`` runs the residue, loop, startup and power-up benches at three corners that the
+specification's ranges allow but the sign-off corners do not cross: ss at -40 C and 1.89 V with
+the passives high, ss at 95 C and 1.71 V with the passives low, and ff at -40 C and 1.89 V with the
+passives high. A fourth, ff at 95 C and 1.71 V with the passives low, is now the locked sign-off
+corner ff_hot. The table below was run on the schematics of the design before the core was drawn
+and before the vbcm follower, with the four crossings of that time.
 
 .. list-table::
    :header-rows: 1
@@ -426,13 +542,10 @@ passives low, and ff at -40 C and 1.89 V with the passives high.
      - 0.10
      - 0.10
 
-Every row holds at the crossings but the power-up row at ff, hot and 1.71 V. There the stage
-converts from the first period after the ramp (the residue of the known level is within 0.1 mV),
-but the output common mode sits 27 to 30 mV below vcm, outside the 20 mV that the power-up figure
-allows. The switched-capacitor CMFB puts the output common mode at vcm plus the error of its vbcm
-replica, and the replica's driver and cmc copies work at drain voltages of about 0.5 V where the
-output devices see 0.9 V, so their channel-length modulation differs with the corner. The same
-crossing read 0.870 V with the earlier sense devices, so the error is the replica's. It is listed
-and not mended. The residue error (0.200 mV), the power (4.40 mW) and the DC loop gain (80.2 dB)
-at ff, hot and 1.71 V are also worse than at any of the four sign-off corners, with all three
-still inside their limits.
+Every row held at the crossings but the power-up row at ff, hot and 1.71 V. There the stage
+converted from the first period after the ramp, but the output common mode sat 27 to 30 mV below
+vcm, outside the 20 mV that the power-up figure allows. That was the error of the open-loop vbcm
+replica (see "Output common mode below vcm at ff, 95 C and 1.71 V"). With the follower, the
+power-up figure at ff_hot is 0.10 us on the extracted core (``signoff sim signoff/mazstage.toml
+powerup --corner ff_hot``, before the replica was redrawn in whole fingers), and the CI run gives
+it with every other row at the five sign-off corners.

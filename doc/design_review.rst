@@ -295,3 +295,88 @@ drawn core and beside the transistor logic, and each changed the plan.
        fast libraries one at a time.
      - ``flow`` bench, rows ``setup_slack``, ``hold_slack`` and ``route_violations``, met at the
        1.60 V slow libraries once each select and complement became a cone of its own
+
+Review of the work beyond the specification
+-------------------------------------------
+
+The stage as signed off at four corners was read again, with its netlists, layout scripts and
+documents, and run with inputs of its own. The lines below are the findings that this change
+closes, under the reviewer's ids, and the failures that the runs of this change showed (F1 to
+F3). CI-RUN names the CI run recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - ff at 95 C and 1.71 V gives the worst residue, loop gain and power of the crossings, and
+       the output common mode sits 27 to 30 mV below vcm, but it is no sign-off corner.
+     - serious
+     - Fifth locked corner ff_hot in both configurations; ``make crossing`` keeps the other three
+       crossings.
+     - every row at ff_hot in CI-RUN
+   * - W2
+     - The output common mode is vcm + (cmc - vbcm), so any error of the open-loop vbcm replica
+       reaches the output one to one. Its single-finger devices sat outside the matched rows.
+     - serious
+     - A unity-gain follower holds vbcm at cmc, so the common mode settles at vcm whatever cmc the
+       loads need. The replica sets only vbld. New rows ``output_cm``, ``output_cm_mismatch`` and
+       ``vbcm_phase_margin``.
+     - those rows in CI-RUN; ``powerup`` at ff_hot
+   * - W5
+     - CI took 77 minutes on 8 cores, because ngspice evaluated the 472 extracted fingers one by
+       one.
+     - serious
+     - The stage's benches simulate a merged copy of the extraction, one device for each group of
+       parallel fingers, with known-answer tests of the merge.
+     - ``tests/test_merge_extracted.py``; signoff's check of the ``extracted`` netlist against
+       the schematic and Magic's capacitance; CI time in the README
+   * - B1
+     - After the merge, five corners of the long benches still came to about 212 CPU minutes,
+       above the 200 that a 2-core machine can run within CI's limit.
+     - serious
+     - KLU and a 2 ns maximum step in the transient decks, which keep every window, level and
+       sample. The CPU time of each bench at each corner is tabled in the design notes.
+     - CI-RUN, wall and CPU time in the README
+   * - B2
+     - A servo changes no device area, and its own offset reaches the output common mode one to
+       one. At the replica's 8 mV sigma, the worst of 40 samples would pass 20 mV with a chance of
+       about 39 %.
+     - serious
+     - Predicted sigma of 2.6 mV from the areas of the follower's pair and mirror and the sense
+       capacitors, written in the design notes before the mismatch run.
+     - ``output_cm_mismatch``, 40 samples at tt, in CI-RUN
+   * - B3
+     - The replica could not be drawn in whole fingers of the OTA's width at the ratio of a tenth.
+     - moderate
+     - Sense devices recut into five 4 um fingers, replica at a fifth of a half in whole fingers,
+       each drawn in the row of the fingers it copies.
+     - LVS and DRC of the core in CI-RUN
+   * - F1
+     - On the extracted core the output common mode followed the residue, 19.8 mV from vcm at
+       ff_hot, because the sense node was coupled 9.4 fF more to the minus side than to the plus
+       side by the track orders.
+     - serious
+     - Track orders mirrored about the sense node, with supply tracks between it and the
+       signal tracks. The two sides now differ by 0.25 fF.
+     - ``output_cm`` at every corner in CI-RUN
+   * - F2
+     - The DC loop gain at ff_hot is 79.8 dB on the extracted core, below the 80 dB that the
+       stretch row asks at ss_hot.
+     - minor
+     - None: the row is a stretch row judged at ss_hot only, and the residue rows, which the gain
+       serves, hold at ff_hot.
+     - ``loop`` bench at ff_hot, printed in CI-RUN
+   * - F3
+     - ``signoff extract signoff/mazstage.toml core`` writes the merged netlist over
+       ``build/extracted/core.spice``, the finger-level netlist that the core's own configuration
+       reads.
+     - minor
+     - ``make extract`` writes Magic's netlist through ``signoff/core.toml`` and the merged copy
+       from it, and only the core's configuration writes ``build/extracted/core.spice``.
+     - ``tests/test_merge_extracted.py`` reads the finger-level netlist and fails on a merged one

@@ -703,13 +703,13 @@ proc draw_amp {} {
     set dummy [list pfet_01v8_lvt 5 2 1 VDD {VDD VDD}]
     set follower_p [amp::unit pfet_01v8_lvt 5 2 1 cmc bd btail]
     set follower_n [amp::unit pfet_01v8_lvt 5 2 1 vbfb vbcm btail]
-    set units [list [amp::unit pfet_01v8 5 2 1 vbp btail VDD] {gap 1.0} $dummy]
+    set units [list [amp::unit pfet_01v8 5 2 6 vbp btail VDD] {gap 1.0} $dummy]
     lappend units {*}[amp::pattern ABBAABBA [list A $follower_p B $follower_n]]
     lappend units $dummy
     set y [amp::row [expr {$y + 0.5}] p $units {bd btail vbcm} {vbp cmc VDD vbfb}]
 
     # follower mirror
-    set units [amp::pattern AB [list \
+    set units [amp::pattern ABBA [list \
         A [amp::unit nfet_01v8 4 4 1 bd bd VSS] \
         B [amp::unit nfet_01v8 4 4 1 bd vbcm VSS]]]
     set y [amp::row $y n $units {bd vbcm}]

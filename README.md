@@ -11,14 +11,37 @@ models by the direct mismatch method.
 Every block is a hand-written SPICE subcircuit in `cells/`, simulated in ngspice on the PDK's
 devices with junction areas and estimated wire loads. The core (the OTA with its common-mode
 feedback and the capacitor array) is drawn in Magic from the PDK's device generators, and every
-bench of the stage simulates its extracted netlist. A real-number SystemVerilog model of the stage
+bench of the stage simulates its extracted netlist, with each group of parallel fingers merged
+into one device. A real-number SystemVerilog model of the stage
 (`model/mdac_stage.sv`) takes its parameters from block simulations at each corner and runs in a
 10-bit pipeline in Icarus, and the stage logic is also written in SystemVerilog
 (`rtl/mdac_logic.sv`) and taken through the PDK's stock OpenROAD flow.
 
-The [datasheet](doc/datasheet.rst) gives the block diagram, pins, timing, operating conditions,
-every figure on the schematics, the extracted core and the model, the capacitor sizing, the stage
-model, the logic and the layout.
+```
+            vinp vinn                      vrefp vrefn
+              |    |                          |    |
+     +--------+----+--------+            +----+----+----+
+     | input switches (p1)  |            |    ladder    |
+     +----------+-----------+            +------+-------+
+                |                               | thresholds +-Vref/4
+ vcm --(p1e)--+ | bottom plates                 v
+              | v                        +---------------+
+ +------------+------------------+       | comparator x2 |<-- cclk
+ | core                          |       +-------+-------+
+ |  caparray Cs+ Cf+ Cs- Cf-     |               | q, decided
+ |      | summing nodes          |       +-------v-------+
+ |      v                        |       |     logic     |--> d1 d0
+ |     ota ----+---> voutp voutn |       +-------+-------+
+ |      ^      |                 |   selp selz seln (phi2, decided)
+ |     cmfb <--+  vbcm follower  |               |
+ +------^------------------------+     reference switches: Cs bottom
+        | ib                           plates to vrefp, vcm or vrefn
+      bias            clkbuf: phi1 phi1e phi2 -> p1 p1e p2 and complements
+```
+
+The [datasheet](doc/datasheet.rst) gives the pins, timing, operating conditions, every figure on
+the schematics, the extracted core and the model, the capacitor sizing, the stage model, the logic
+and the layout.
 
 ## Results
 
