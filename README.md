@@ -107,10 +107,10 @@ every failing item stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | runs the residue bench at the typical corner and prints its figures |
+| `make` | draws and extracts the core where its scripts or schematics changed, then runs the residue bench at the typical corner and prints its figures |
 | `make test` | runs what CI runs: the core layout and its extraction, the pytest suite, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | draws the core in Magic and writes `build/layout/core.gds` |
-| `make extract` | extracts the drawn core to `build/extracted/core.spice` and matches it against the schematic |
+| `make extract` | extracts the drawn core to `build/extracted/core.spice`, matches it against the schematic, and writes the merged copy `build/extracted/core_merged.spice` that the stage's benches simulate |
 | `make layout-plot` | redraws `doc/core_layout.png` from the written GDS |
 | `make model` | runs the model's block simulations and its 10-bit pipeline at the typical corner |
 | `make agreement` | compares the model's residue with the transistors' at 32 levels at the typical corner |
@@ -119,7 +119,7 @@ every failing item stands in `signoff/pending`.
 | `make sizing` | runs the direct-mismatch bench on the PDK's mismatch models and prints the array sizing |
 | `make sizing-repeat` | repeats the PDK fit over 20 seeds and counts the misses of the three-standard-error tolerance |
 | `make plots` | redraws the datasheet's plots from the folders of a whole `signoff run` (`RUN=`, `DNL_CORNER=`) |
-| `make crossing` | runs the residue, loop, startup and power-up benches at the four crossing corners of `crossing/crossing.toml` |
+| `make crossing` | runs the residue, loop, startup and power-up benches at the three crossing corners of `crossing/crossing.toml` |
 
 The measurements that the benches make in ngspice's control language sit in `benches/*.control`,
 and the ones in Python in `mazstage/`. Each has known-answer tests in `tests/` on inputs with an
