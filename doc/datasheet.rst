@@ -196,6 +196,11 @@ Operating conditions
      - 1.89 V
      - -40 C
      - low
+   * - ff_hot
+     - ff
+     - 1.71 V
+     - 95 C
+     - low
 
 The references reach the stage through 25 ohm lines, the input through 50 ohm a side and the
 supply through 0.5 ohm. The output drives a copy of the next stage's sampling network (half-size
@@ -772,14 +777,25 @@ array's centre.
 
 ``signoff run signoff/core.toml`` checks the core with KLayout's and Magic's full DRC rules,
 matches it against ``cells/core.spice`` with its three subcircuits, and runs ``benches/core_loop.sp``
-on the extracted netlist at the four corners. In the same CI run it ended SIGNOFF PASS, with a
-loop phase margin of 71.9, 79.9, 79.2 and 64.7 deg at tt, ss_cold, ss_hot and ff_cold (at least
-60). Magic counts the metal4 top plate over the metal3 bottom plate of each MIM unit as wiring
-capacitance, about 4.6 % on every unit alike, so Cs/Cf keeps its ratio. The planted fault
-``tests/faults/layout_cf_on_cs_bus.patch`` moves one Cf+ unit's bottom-plate tap onto the Cs+ bus,
-and LVS fails on it. ``tests/test_extracted_core.py`` checks that the extracted netlist keeps all
-57 MIM units and every transistor finger as an instance of its own, because a merged instance
-would share one mismatch draw.
+on Magic's finger-level extraction at the five corners. In the CI run named under Performance it
+ended SIGNOFF PASS, with a loop phase margin of 72.4, 80.3, 79.8, 65.2 and 64.3 deg at tt, ss_cold, ss_hot, ff_cold and
+ff_hot (at least 60). The core is 247.6 x 258.5 um (64 000 um2). Magic counts the metal4 top
+plate over the metal3 bottom plate of each MIM unit as wiring capacitance, about 4.6 % on every
+unit alike, so Cs/Cf keeps its ratio. The planted fault ``tests/faults/layout_cf_on_cs_bus.patch``
+moves one Cf+ unit's bottom-plate tap onto the Cs+ bus, and LVS fails on it.
+
+Magic extracts 506 MOS fingers (6 of them shorted dummies), 57 MIM units and 458 wiring
+capacitances. ``make extract`` merges each group of parallel fingers into one device with nf = N
+and the total width (``python3 -m mazstage.merge_extracted``), which gives the schematic's 66 MOS
+devices, and the stage's benches simulate that netlist. Signoff checks it against the schematic
+and against Magic's capacitance. ``tests/test_extracted_core.py`` checks that Magic's netlist
+keeps all 57 MIM units and every finger as an instance of its own, and
+``tests/test_merge_extracted.py`` checks the merge on small netlists with known answers and on
+the core itself.
+
+The CMFB's sense and refresh capacitors and their switches are routed with track orders mirrored
+about the sense node cmc, so that it couples alike to both outputs (0.25 fF apart in the
+extraction). The load replica's fingers stand in the rows of the fingers that they copy.
 
 Unmet figures
 -------------

@@ -137,6 +137,13 @@ Output common mode below vcm at ff, 95 C and 1.71 V
    cmc and moves the common mode by sigma(dC/C) / 2 x vdiff / 2, 0.35 mV at a 1 V residue. The
    predicted 2.6 mV meets the 5 mV that keeps the worst of 40 samples near 12 mV.
 
+   In the CI run of commit d333eae the output common mode at the read instants of the residue
+   levels is 6.1, 10.1, 5.5, 6.5 and 13.6 mV from vcm at worst at tt, ss_cold, ss_hot, ff_cold and
+   ff_hot, the worst of the 40 mismatch samples at tt is 11.1 mV, and the follower's phase margin
+   is 83.8 to 86.7 deg. The power-up row reads 0.10 us at every corner, ff_hot included. Of the
+   residue levels, the worst are the first ones after the start and those with a full-scale
+   residue, because the second stage's common mode moves with the square of its swing.
+
 Load replica in fractions of a finger
    The replica was a tenth of one folded-cascode half, which made xmrcas and xmrfix half a finger
    and xmrsen 0.8 of the 5 um sense fingers. Those single narrow devices stood beside the matched
@@ -285,6 +292,117 @@ Transient options
    On the merged netlist at tt, the residue bench took 267 s of CPU by default and 221 s with both
    options, and the tracking bench 271 s and 132 s (same runs as the table above). The largest
    move at tt is 0.010 mV of held residue, against a tenth of its margin of 0.134 mV.
+
+Time of each bench
+   The table gives the time of each run in the CI run of commit d333eae (``bash .ci/run`` on a
+   fresh clone, 1191 s wall and 6989 s of CPU), read from the first and last file times of each
+   run's folder. Signoff ran eight at a time on the eight cores, so each time stands for the CPU
+   time of one ngspice thread. The mismatch cell is the sum of its 40 samples, and the model and
+   agreement cells include their Icarus runs. The rows come to 6386 s and the three planted faults
+   to about 360 s of CPU.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench (s)
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+        - ff_hot
+      * - powerup
+        - 388
+        - 350
+        - 344
+        - 402
+        - 373
+      * - residue
+        - 145
+        - 146
+        - 136
+        - 157
+        - 145
+      * - tracking
+        - 142
+        - 145
+        - 122
+        - 140
+        - 119
+      * - model
+        - 102
+        - 110
+        - 90
+        - 122
+        - 112
+      * - noise
+        - 93
+        - 104
+        - 86
+        - 102
+        - 106
+      * - loop
+        - 58
+        - 58
+        - 50
+        - 75
+        - 49
+      * - comparator
+        - 18
+        - 18
+        - 18
+        - 17
+        - 17
+      * - logic_gates
+        - 16
+        - 17
+        - 16
+        - 19
+        - 17
+      * - bootstrap
+        - 9
+        - 7
+        - 8
+        - 7
+        - 7
+      * - startup
+        - 1
+        - 1
+        - 1
+        - 1
+        - 1
+      * - mismatch, 40 samples
+        - 1199
+        - 
+        - 
+        - 
+        - 
+      * - agreement
+        - 293
+        - 
+        - 
+        - 
+        - 
+      * - flow
+        - 72
+        - 
+        - 
+        - 
+        - 
+      * - logic
+        - 35
+        - 
+        - 
+        - 
+        - 
+
+   Projected to the rows that the overload, reset and power-down issues add, each on the bench
+   that they name: four more periods in the residue staircase add about 10 % to it (about 75 s
+   over the five corners), wider bootstrap levels and the model's clipping swing about 150 s, a
+   short bench of the comparators, ladder, logic and clock drivers at five corners and the reset
+   release at eight phases about 250 s, and a power-down spell with its wake-up in the power-up
+   bench, taken as 6 us more of its 14 us, about 800 s. With a current row at every corner, that
+   is about 1400 s more, or about 140 CPU minutes in all, against the 200 that a 2-core machine
+   can run within CI's limit.
 
 Stage benches
 -------------

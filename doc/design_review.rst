@@ -301,8 +301,8 @@ Review of the work beyond the specification
 
 The stage as signed off at four corners was read again, with its netlists, layout scripts and
 documents, and run with inputs of its own. The lines below are the findings that this change
-closes, under the reviewer's ids, and the failures that the runs of this change showed (F1 to
-F3). CI-RUN names the CI run recorded in the README.
+closes, under the reviewer's ids, and the failures that the runs of this change showed (E1 to
+E4).
 
 .. list-table::
    :header-rows: 1
@@ -319,7 +319,7 @@ F3). CI-RUN names the CI run recorded in the README.
      - serious
      - Fifth locked corner ff_hot in both configurations; ``make crossing`` keeps the other three
        crossings.
-     - every row at ff_hot in CI-RUN
+     - every row at ff_hot in the CI run of commit d333eae
    * - W2
      - The output common mode is vcm + (cmc - vbcm), so any error of the open-loop vbcm replica
        reaches the output one to one. Its single-finger devices sat outside the matched rows.
@@ -327,7 +327,7 @@ F3). CI-RUN names the CI run recorded in the README.
      - A unity-gain follower holds vbcm at cmc, so the common mode settles at vcm whatever cmc the
        loads need. The replica sets only vbld. New rows ``output_cm``, ``output_cm_mismatch`` and
        ``vbcm_phase_margin``.
-     - those rows in CI-RUN; ``powerup`` at ff_hot
+     - those rows in the CI run of commit d333eae; ``powerup`` at ff_hot
    * - W5
      - CI took 77 minutes on 8 cores, because ngspice evaluated the 472 extracted fingers one by
        one.
@@ -342,7 +342,7 @@ F3). CI-RUN names the CI run recorded in the README.
      - serious
      - KLU and a 2 ns maximum step in the transient decks, which keep every window, level and
        sample. The CPU time of each bench at each corner is tabled in the design notes.
-     - CI-RUN, wall and CPU time in the README
+     - the CI run of commit d333eae, wall and CPU time in the README
    * - B2
      - A servo changes no device area, and its own offset reaches the output common mode one to
        one. At the replica's 8 mV sigma, the worst of 40 samples would pass 20 mV with a chance of
@@ -350,33 +350,42 @@ F3). CI-RUN names the CI run recorded in the README.
      - serious
      - Predicted sigma of 2.6 mV from the areas of the follower's pair and mirror and the sense
        capacitors, written in the design notes before the mismatch run.
-     - ``output_cm_mismatch``, 40 samples at tt, in CI-RUN
+     - ``output_cm_mismatch``, 40 samples at tt, in the CI run of commit d333eae
    * - B3
      - The replica could not be drawn in whole fingers of the OTA's width at the ratio of a tenth.
      - moderate
      - Sense devices recut into five 4 um fingers, replica at a fifth of a half in whole fingers,
        each drawn in the row of the fingers it copies.
-     - LVS and DRC of the core in CI-RUN
-   * - F1
+     - LVS and DRC of the core in the CI run of commit d333eae
+   * - E1
      - On the extracted core the output common mode followed the residue, 19.8 mV from vcm at
        ff_hot, because the sense node was coupled 9.4 fF more to the minus side than to the plus
        side by the track orders.
      - serious
      - Track orders mirrored about the sense node, with supply tracks between it and the
        signal tracks. The two sides now differ by 0.25 fF.
-     - ``output_cm`` at every corner in CI-RUN
-   * - F2
+     - ``output_cm`` at every corner in the CI run of commit d333eae
+   * - E2
      - The DC loop gain at ff_hot is 79.8 dB on the extracted core, below the 80 dB that the
        stretch row asks at ss_hot.
      - minor
      - None: the row is a stretch row judged at ss_hot only, and the residue rows, which the gain
        serves, hold at ff_hot.
-     - ``loop`` bench at ff_hot, printed in CI-RUN
-   * - F3
-     - ``signoff extract signoff/mazstage.toml core`` writes the merged netlist over
+     - ``loop`` bench at ff_hot, printed in the CI run of commit d333eae
+   * - E3
+     - ``signoff extract signoff/mazstage.toml core``, run by hand, writes a merged netlist over
        ``build/extracted/core.spice``, the finger-level netlist that the core's own configuration
-       reads.
+       and the merge read, although signoff's help says that it only checks the project's file.
      - minor
-     - ``make extract`` writes Magic's netlist through ``signoff/core.toml`` and the merged copy
-       from it, and only the core's configuration writes ``build/extracted/core.spice``.
-     - ``tests/test_merge_extracted.py`` reads the finger-level netlist and fails on a merged one
+     - ``make extract`` runs only ``signoff extract signoff/core.toml core`` and the merge, and the
+       stage's sign-off run leaves the file alone (its time stamp in the CI run of commit d333eae is that of
+       ``make extract``). The case stands in ``signoff/pending`` as a tool item.
+     - ``tests/test_merge_extracted.py`` fails on a merged ``core.spice``
+   * - E4
+     - The first follower, on 3.3 uA, could not remove the kick that the refresh capacitors give
+       vbcm at each phi1 while the outputs sit far from vcm. One mismatch sample that started with
+       both outputs near ground read 67 mV of output common mode at its first level.
+     - serious
+     - Follower on 20 uA with an 8/4 um mirror. The same sample reads 16.7 mV, the tail of its
+       start-up, and the worst of the 40 samples in the CI run of commit d333eae is 11.1 mV.
+     - ``output_cm_mismatch`` in the CI run of commit d333eae

@@ -52,6 +52,10 @@ def formatted(name, value):
         return ""
     if name in RATIO_ROWS:
         return f"{value * 100:.2g} %"
+    if abs(value) >= 100:
+        return f"{value:.0f}"
+    if abs(value) >= 10:
+        return f"{value:.1f}"
     return f"{value:.3g}"
 
 

@@ -29,6 +29,7 @@ def test_table_pairs_extracted_and_schematic():
     assert lines[0] == "| row | tt | ss_cold | ss_hot | ff_cold | ff_hot |"
     assert "| `residue_error` | 0.2 / 0.1 |  |  |  | 0.3 /  |" in lines
     assert "| `gain_sigma` | 0.01 % /  |  |  |  |  |" in lines
+    assert "| `phase_margin` | 70.5 /  |  |  |  | 64.2 /  |" in lines
 
 
 # Unreadable inputs

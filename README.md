@@ -47,14 +47,15 @@ and the layout.
 
 The table gives every row of the specification and every row that the design adds, at each corner
 where it is judged. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V,
-95 C) and ff_cold (1.89 V, -40 C). Each cell gives the figure on the extracted core first and on
-the schematics second. For the DNL and the agreement it gives the real-number model's figure with
-its parameters from the extracted core first and from the schematics second. The
-extracted and model figures come from the CI run recorded under CI, on a fresh clone. The
-schematic figures come from `signoff sim signoff/mazstage.toml BENCH --schematic --samples 0` at
-each corner on the same circuits, and the schematic mismatch figures from `signoff sim
-signoff/mazstage.toml mismatch --corner tt` on the stage before its bootstrapped switches were
-added, not repeated since.
+95 C), ff_cold (1.89 V, -40 C) and ff_hot (1.71 V, 95 C, passives low). Each cell gives the
+figure on the extracted core first and on the schematics second. For the DNL and the agreement it
+gives the real-number model's figure with its parameters from the extracted core first and from
+the schematics second. The extracted and model figures come from the CI run recorded under CI, on
+a fresh clone. The schematic figures come from `signoff sim signoff/mazstage.toml BENCH --corner
+CORNER --schematic --samples 0`, one bench at one corner, and the schematic mismatch figures from
+`signoff sim signoff/mazstage.toml mismatch --corner tt --schematic --samples 40`, all on the
+circuits of that commit. The cells' figures are the worst over the levels and samples, as
+`python3 -m mazstage.results` prints them from the runs' `spec/values.csv`.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|---|
@@ -131,17 +132,29 @@ plan in `doc/design_review.rst`.
 
 CI runs `.ci/run`, which installs numpy, scipy, matplotlib and pytest (and ngspice, Magic, Netgen,
 KLayout and Icarus Verilog where they are missing), checks for OpenROAD-flow-scripts, and then runs
-`make test`. The last whole CI run on a fresh clone with an empty HOME, of commit 1ea537c on this
-8-core machine, took 4602 s: pytest (142 tests) 109 s, the core's checks 54 s, and `signoff run
-signoff/mazstage.toml` 3843 s for the rows and 606 s for the three planted faults. It ended
-SIGNOFF PASS on the core and on the stage. The run is well over the 30 minutes that CI aims at.
-The stage's benches simulate the extracted core, whose 468 finger-level transistors make the
-residue bench about five times slower than on the schematics, and the 14 us power-up bench alone
-took 34 to 39 minutes a corner in that run.
+`make test`, which prints the wall and CPU time of each part and `.ci/run` those of the whole. The
+last whole CI run on a fresh clone with an empty HOME, of commit d333eae on this 8-core machine,
+ended SIGNOFF PASS on the core and on the stage at the five corners.
+
+| part | wall (s) | CPU, user + system (s) |
+|---|---|---|
+| `make layout` | 1.4 | 1.4 |
+| `make extract` | 5.0 | 5.6 |
+| `make pytest` (160 tests) | 81 | 82 |
+| `signoff run signoff/core.toml` | 30 | 88 |
+| `signoff run signoff/mazstage.toml` (rows 833 s, three planted faults 239 s) | 1073 | 6812 |
+| whole `.ci/run` | 1191 | 6989 |
+
+The whole run took 19.9 minutes and 116.5 CPU minutes, so a 2-core machine needs about an hour,
+within CI's 120 minutes. The design notes give the time of each bench at each corner. The commits
+after d333eae change only the documents, the number format of `mazstage/results.py` with its
+test, and `signoff/pending`.
 
 ## Pending
 
-Every row or part that is not met stands in `signoff/pending`, which CI prints. One row stands
-there, the one miss of the crossing runs: at ff, 95 C and 1.71 V the output common mode sits 27 to
-30 mV below vcm, the error of the CMFB's vbcm replica, so the power-up figure reads never settled
-there although the residue is right from the first period.
+Every row or part that is not met stands in `signoff/pending`, which CI prints. Every row of the
+specification and of the design is met at the five corners. One tool item stands there:
+`signoff extract signoff/mazstage.toml core` writes the merged netlist over
+`build/extracted/core.spice`, the finger-level netlist that the core's own configuration reads,
+although signoff's help says that it only checks the project's file. `make extract` never runs it,
+and `tests/test_merge_extracted.py` fails on a merged `core.spice`.
