@@ -52,7 +52,7 @@ Each block is a SPICE subcircuit in ``cells/``, in the file of its name.
    * - cell
      - content
    * - ``bias``
-     - beta multiplier with a res_high_po resistor and a start-up leg that turns off, one sink of 22 uA at tt (15 to 24 uA over the corners)
+     - beta multiplier with a res_high_po resistor and a start-up leg that turns off, one sink of 22.8 uA at tt (15.3 to 32.8 uA over the corners)
    * - ``ota``
      - folded-cascode first stage on an nfet_01v8_lvt pair with local CM control, common-source second stage, Miller compensation with a nulling resistor, phi1 shorts on both stages, and a unity-gain follower that holds vbcm at cmc
    * - ``cmfb``
@@ -213,13 +213,16 @@ Every row of the specification and every row that the design adds is given at ea
 is judged. A cell gives the figure on the extracted core, then on the schematics, and for the
 model's rows the figure of the real-number model with its parameters from the extracted core,
 then with its parameters from the schematics. The extracted figures and the model's first figures
-come from the CI run on a fresh clone of commit 1ea537c (``bash .ci/run``, 4602 s), whose stage
-and core sign-offs both ended SIGNOFF PASS. The schematic figures come from ``signoff sim
-signoff/mazstage.toml BENCH --schematic --samples 0`` at each corner on the same circuits.
+come from the CI run on a fresh clone of commit d333eae (``bash .ci/run``, 1191 s wall and
+6989 s of CPU), whose stage and core sign-offs both ended SIGNOFF PASS at the five corners. The
+extracted core is simulated as its merged netlist. The schematic figures come from ``signoff sim
+signoff/mazstage.toml BENCH --corner CORNER --schematic --samples 0``, one bench at one corner, on
+the same circuits. Each figure is the worst over the levels and samples. Where a row is judged at
+fewer corners (power, loop gain), the other corners give the figure that its bench printed there.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 26 14 10 10 10 10 8
+   :widths: 14 24 12 9 9 9 9 9 5
 
    * - row
      - figure
@@ -228,154 +231,201 @@ signoff/mazstage.toml BENCH --schematic --samples 0`` at each corner on the same
      - ss_cold
      - ss_hot
      - ff_cold
+     - ff_hot
      - bench
    * - ``function_tt``, ``function``, ``residue_error``
      - residue error (mV)
      - at most 1.95, and 1.5
-     - 0.181 / 0.140
-     - 0.114 / 0.079
-     - 0.165 / 0.121
-     - 0.201 / 0.164
+     - 0.173 / 0.139
+     - 0.108 / 0.0847
+     - 0.154 / 0.121
+     - 0.196 / 0.162
+     - 0.23 / 0.194
      - residue
    * - ``residue_error_pos``
      - residue error at D = +1 levels (mV)
      - at most 1.5
-     - 0.181 / 0.140
-     - 0.114 / 0.073
-     - 0.165 / 0.116
-     - 0.201 / 0.164
+     - 0.173 / 0.139
+     - 0.108 / 0.0789
+     - 0.154 / 0.116
+     - 0.196 / 0.162
+     - 0.23 / 0.194
      - residue
    * - ``residue_error_neg``
      - residue error at D = -1 levels (mV)
      - at most 1.5
-     - 0.171 / 0.138
-     - 0.101 / 0.079
-     - 0.149 / 0.121
-     - 0.193 / 0.163
+     - 0.164 / 0.137
+     - 0.1 / 0.0847
+     - 0.144 / 0.121
+     - 0.185 / 0.161
+     - 0.222 / 0.191
      - residue
    * - ``held_residue``
      - residue held on the next stage (mV)
      - at most 1.5
-     - 0.157 / 0.136
-     - 0.220 / 0.200
-     - 0.146 / 0.131
-     - 0.165 / 0.137
+     - 0.142 / 0.13
+     - 0.205 / 0.192
+     - 0.137 / 0.13
+     - 0.189 / 0.136
+     - 0.172 / 0.147
      - residue
    * - ``late_decision``
      - late decision after phi2 rises (ns)
      - at least 1
-     - 2.20 / 2.20
+     - 2.2 / 2.2
      - 2.38 / 2.38
      - 2.42 / 2.42
      - 2.03 / 2.03
+     - 2.16 / 2.16
      - residue
    * - ``stale_select``
      - stale select time (ns)
      - at most 0
-     - 0.00 / 0.00
-     - 0.00 / 0.00
-     - 0.00 / 0.00
-     - 0.00 / 0.00
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
      - residue
    * - ``select_margin``
      - select margin (ns)
      - at least 0.1
      - 0.21 / 0.21
-     - 0.28 / 0.28
+     - 0.283 / 0.283
      - 0.27 / 0.27
-     - 0.17 / 0.17
+     - 0.17 / 0.169
+     - 0.2 / 0.201
      - residue
    * - ``power``
      - power at 10 MS/s (mW)
      - at most 6 at tt
-     - 3.02 / 3.03
-     - 1.60 / 1.59
-     - 2.74 / 2.74
-     - 3.29 / 3.32
+     - 3.16 / 3.16
+     - 1.67 / 1.67
+     - 2.86 / 2.86
+     - 3.47 / 3.48
+     - 4.61 / 4.63
      - residue
    * - ``tracking``
      - tracking error, 4.7 MHz sine (mV)
      - at most 1.5
-     - 0.245 / 0.236
-     - 0.304 / 0.298
-     - 0.652 / 0.586
-     - 0.113 / 0.088
+     - 0.247 / 0.237
+     - 0.301 / 0.297
+     - 0.652 / 0.588
+     - 0.112 / 0.0853
+     - 0.346 / 0.321
      - tracking
    * - ``phase_margin``
      - loop phase margin (deg)
      - at least 60
-     - 73.1 / 80.9
-     - 79.5 / 88.9
-     - 80.6 / 88.8
-     - 65.5 / 73.2
+     - 73.5 / 81.6
+     - 79.7 / 90.1
+     - 80.7 / 89.5
+     - 66.3 / 73.9
+     - 68.8 / 76.7
      - loop
    * - ``cm_phase_margin``
      - CM loop phase margin (deg)
      - at least 45
-     - 103.0 / 102.6
-     - 96.9 / 97.9
-     - 99.8 / 99.9
-     - 105.7 / 104.9
+     - 102 / 102
+     - 96.7 / 96.9
+     - 99.3 / 99.1
+     - 105 / 104
+     - 107 / 106
+     - loop
+   * - ``output_cm``
+     - output common mode from vcm at the read instants, worst level (mV)
+     - at most 20
+     - 6.12 / 3.48
+     - 10.1 / 6.65
+     - 5.53 / 5.36
+     - 6.49 / 4.06
+     - 13.6 / 14.2
+     - residue
+   * - ``output_cm_mismatch``
+     - output common mode from vcm, worst level and worst of 40 samples (mV)
+     - at most 20
+     - 11.1 / 12.1
+     - 
+     - 
+     - 
+     - 
+     - mismatch
+   * - ``vbcm_phase_margin``
+     - vbcm follower phase margin (deg)
+     - at least 60
+     - 84.9 / 84.0
+     - 83.8 / 82.7
+     - 84.2 / 83.3
+     - 86.0 / 85.4
+     - 86.7 / 86.4
      - loop
    * - ``loop_gain``
      - DC loop gain (dB)
      - at least 80 at ss_hot (stretch)
-     - 93.2 / 93.5
-     - 96.8 / 97.3
-     - 91.1 / 91.6
-     - 93.7 / 93.9
+     - 93.1 / 93.5
+     - 97.0 / 97.4
+     - 91.1 / 91.5
+     - 93.3 / 93.9
+     - 79.6 / 80.1
      - loop
-   * - 
+   * -
      - loop unity-gain frequency (MHz)
      - 
-     - 96.6 / 109.5
-     - 74.4 / 84.1
-     - 77.3 / 87.2
-     - 128.1 / 147.7
+     - 97.2 / 110
+     - 75.5 / 85.5
+     - 78.0 / 87.9
+     - 129 / 149
+     - 114 / 132
      - loop
    * - ``startup``
      - bias start-up after the ramp (us)
      - at most 2
-     - 0.0 / 0.0
-     - 0.0 / 0.0
-     - 0.0 / 0.0
-     - 0.0 / 0.0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
      - startup
-   * - 
+   * -
      - bias core current (uA)
      - 
      - 22.8 / 22.8
      - 15.3 / 15.3
      - 22.2 / 22.2
      - 23.5 / 23.5
+     - 32.8 / 32.8
      - startup
    * - ``powerup``
      - whole-stage power-up, settled after the ramp (us)
      - at most 2
-     - 0.10 / 0.10
-     - 0.10 / 0.10
-     - 0.10 / 0.10
-     - 0.10 / 0.10
+     - 0.0955 / 0.0955
+     - 0.0955 / 0.0955
+     - 0.0955 / 0.0955
+     - 0.0955 / 0.0955
+     - 0.0955 / 0.0955
      - powerup
    * - ``noise``
      - input-referred noise, estimate (mV)
      - at most 0.2 (stretch)
      - 0.164 / 0.159
-     - 0.093 / 0.090
-     - 0.145 / 0.140
+     - 0.0928 / 0.0903
+     - 0.144 / 0.14
      - 0.173 / 0.171
+     - 0.197 / 0.191
      - noise
    * - ``comparator_decision``
      - comparator decision time (ns)
      - at most 2
-     - 0.62 / 0.62
+     - 0.623 / 0.623
      - 1.04 / 1.04
-     - 0.95 / 0.95
-     - 0.52 / 0.52
+     - 0.948 / 0.948
+     - 0.522 / 0.522
+     - 0.59 / 0.59
      - comparator
    * - ``logic_gates``
      - transistor logic truth-table failures
      - 0
+     - 0 / 0
      - 0 / 0
      - 0 / 0
      - 0 / 0
@@ -388,6 +438,7 @@ signoff/mazstage.toml BENCH --schematic --samples 0`` at each corner on the same
      - 1833 / 1833
      - 1809 / 1809
      - 1917 / 1917
+     - 1746 / 1746
      - bootstrap
    * - ``switch_forward_bulk``
      - switch forward bulk bias (mV)
@@ -396,26 +447,30 @@ signoff/mazstage.toml BENCH --schematic --samples 0`` at each corner on the same
      - 126 / 126
      - 134 / 134
      - 165 / 165
+     - 152 / 152
      - bootstrap
    * - ``dnl``
      - DNL of the 10-bit pipeline, model (LSB)
      - at most 0.5
-     - 0.062 / 0.031
-     - 0.031 / 0.000
-     - 0.031 / 0.031
-     - 0.062 / 0.031
+     - 0.0312 / 0.0312
+     - 0.0312 / 0
+     - 0.0312 / 0.0312
+     - 0.0625 / 0.0312
+     - 0.0938 / 0.0626
      - model
-   * - 
+   * -
      - INL of the 10-bit pipeline, model (LSB)
      - 
-     - 0.031 / 0.031
-     - 0.022 / 0.000
-     - 0.031 / 0.031
-     - 0.043 / 0.031
+     - 0.0312 / 0.0312
+     - 0.0215 / 0
+     - 0.0312 / 0.0312
+     - 0.0431 / 0.0312
+     - 0.0625 / 0.0495
      - model
-   * - 
+   * -
      - missing codes, model
      - 
+     - 0 / 0
      - 0 / 0
      - 0 / 0
      - 0 / 0
@@ -424,7 +479,8 @@ signoff/mazstage.toml BENCH --schematic --samples 0`` at each corner on the same
    * - ``model_agreement``
      - model residue against the transistors, 32 levels (mV)
      - at most 0.4 at tt
-     - 0.0085 / 0.017
+     - 0.00627 / 0.0183
+     - 
      - 
      - 
      - 
@@ -436,11 +492,13 @@ signoff/mazstage.toml BENCH --schematic --samples 0`` at each corner on the same
      - 
      - 
      - 
+     - 
      - logic
    * - ``reset_test``
      - unknown outputs after reset
      - 0 at tt
      - 0
+     - 
      - 
      - 
      - 
@@ -452,11 +510,13 @@ signoff/mazstage.toml BENCH --schematic --samples 0`` at each corner on the same
      - 
      - 
      - 
+     - 
      - logic
    * - ``setup_slack``
      - worst setup slack of the routed logic (ns)
      - at least 0
      - 0.098
+     - 
      - 
      - 
      - 
@@ -468,11 +528,13 @@ signoff/mazstage.toml BENCH --schematic --samples 0`` at each corner on the same
      - 
      - 
      - 
+     - 
      - flow
    * - ``route_violations``
      - violations after detailed routing
      - 0
      - 0
+     - 
      - 
      - 
      - 
@@ -495,31 +557,38 @@ Mismatch, 40 samples at tt with fixed seeds:
    * - ``gain_sigma``, ``gain_sigma_budget``
      - sigma of stage gain / gain
      - at most 0.08 %, and 0.0125 %
-     - 0.0094 %
-     - 0.0109 %
+     - 0.0080 %
+     - 0.0099 %
    * - ``offset_sigma``
      - input-referred offset sigma (mV)
      - at most 2.5
-     - 1.60
-     - 1.79
+     - 1.54
+     - 1.73
    * - ``first_stage_range``
      - first-stage differential at the end of phi1, worst sample (mV)
      - at most 300
-     - 0.62
-     - 0.70
+     - 0.83
+     - 0.72
+   * - ``output_cm_mismatch``
+     - output common mode from vcm, worst level of the worst sample (mV)
+     - at most 20
+     - 11.1
+     - 12.1
 
-The schematic mismatch figures come from ``signoff sim signoff/mazstage.toml mismatch --corner tt``
-on the stage before the bootstrapped switches were added, and were not repeated after that.
+The schematic mismatch figures come from ``signoff sim signoff/mazstage.toml mismatch --corner tt
+--schematic --samples 40`` on a scratch copy of the mismatch deck whose two first-stage probes
+name the schematic's hierarchical nodes (``xdut.xcore.xota.o1p`` for the extracted net
+``xota_o1p``), because the deck probes the flat extracted netlist.
 
 .. image:: residue_error.png
-   :alt: residue error against vin at the four corners
+   :alt: residue error against vin at the five corners
 
 The residue error is read 0.5 ns before phi2 falls at 38 levels over +-1 V, less the error at
 mid-scale, against 2 vin - D Vref with the stage's own D. The plot is drawn by ``make plots``
 from the residue bench's samples of the same CI run.
 
 .. image:: loop_gain.png
-   :alt: loop gain and phase of the amplification phase at the four corners
+   :alt: loop gain and phase of the amplification phase at the five corners
 
 The loop is broken at both outputs by Middlebrook's double injection, with the switches held in
 the amplification phase and the operating point taken from a transient to the end of phi2. The
@@ -528,8 +597,9 @@ plot is drawn by ``make plots`` from the loop bench's curves of the same CI run.
 Power and area
 --------------
 
-The stage draws 3.02 mW at tt (10 MS/s, 1.8 V, 27 C), measured from the supply over the
-residue bench, against a limit of 6 mW. The drawn core is 225.9 x 248.8 um (56221 um2). The
+The stage draws 3.16 mW at tt (10 MS/s, 1.8 V, 27 C), measured from the supply over the
+residue bench, against a limit of 6 mW, and 4.61 mW at most, at ff_hot. The drawn core is
+247.6 x 258.5 um (63990 um2). The
 bias, comparators, ladder, logic, clock buffers and switches are not drawn.
 
 Capacitor sizing
@@ -585,7 +655,8 @@ back end of seven 1.5-bit stages and a 2-bit flash, and the digital correction. 
 samples from -1.02 to +1.02 V gives 32 hits a code, and the DNL and INL come from the code
 density with the two end codes left out.
 
-The parameters that the model bench measured on the extracted core:
+The parameters that the model bench measured on the extracted core, in the CI run of commit
+d333eae:
 
 .. list-table::
    :header-rows: 1
@@ -595,52 +666,59 @@ The parameters that the model bench measured on the extracted core:
      - ss_cold
      - ss_hot
      - ff_cold
+     - ff_hot
    * - G
-     - 1.99984
-     - 2.00015
-     - 1.99986
      - 1.99985
+     - 2.00013
+     - 1.99987
+     - 1.99987
+     - 1.99971
    * - Gd
-     - 0.99979
-     - 1.00000
+     - 0.99980
+     - 0.99998
      - 0.99982
      - 0.99978
+     - 0.99971
    * - Vos (mV, at the output)
-     - 0.019
-     - 0.018
-     - 0.014
-     - 0.027
+     - 0.015
+     - 0.016
+     - 0.010
+     - 0.022
+     - 0.017
    * - tau (ns)
-     - 1.96
-     - 2.12
-     - 2.36
-     - 1.86
+     - 2.01
+     - 2.23
+     - 2.46
+     - 1.84
+     - 1.57
    * - upper threshold (mV)
      - 242.5
      - 243.5
      - 244.5
      - 238.5
+     - 240.5
    * - lower threshold (mV)
      - -242.5
      - -243.5
      - -244.5
      - -238.5
+     - -240.5
 
-The DNL resolution of the code density is 1/32 LSB, so the DNL figures of 0.031 and 0.062 LSB are
-one and two hits in 32, and 0 means that every inner code had exactly 32 hits. G exceeds Gd by
-slightly more than one, because Gd is referred to the nominal 1 V reference and the ladder's
-current drops about 0.1 mV of it in the reference lines.
+The DNL resolution of the code density is 1/32 LSB, so the DNL figures of 0.031, 0.062 and
+0.094 LSB are one, two and three hits in 32, and 0 means that every inner code had exactly 32
+hits. G exceeds Gd by slightly more than one, because Gd is referred to the nominal 1 V reference
+and the ladder's current drops about 0.1 mV of it in the reference lines.
 
 The planted fault ``tests/faults/cf_unit_dropped.patch`` turns the sixth Cf+ unit into a dummy in
-the schematic and the layout. In the same CI run the DNL row failed on it at every corner (0.938 to
-0.939 LSB). A single run of the model bench on a patched copy at tt measured G = 2.0965 and
-Gd = 1.0954, and an INL of 17.4 LSB.
+the schematic and the layout, and its build redraws and extracts the core. In the same CI run the
+DNL row failed on it at every corner (0.937 LSB). A single run of the model bench on a patched
+copy at tt measured G = 2.0935 and Gd = 1.094, and an INL of 17.1 LSB.
 
 .. image:: pipeline_dnl.png
    :alt: DNL of the 10-bit pipeline with the stage model
 
 The plot is drawn by ``make plots`` from the model bench's code histogram at tt in the same CI
-run, one of the two corners of the largest DNL.
+run, where the DNL is 0.031 LSB. The largest DNL, 0.094 LSB, is at ff_hot.
 
 The ``agreement`` bench repeats the block simulations at tt, simulates the stage on transistors
 at 32 levels evenly spread over the input range, runs the model at the same levels
@@ -800,10 +878,9 @@ extraction). The load replica's fingers stand in the rows of the fingers that th
 Unmet figures
 -------------
 
-One figure is unmet, and it stands in ``signoff/pending``.
-
-At ff, 95 C and 1.71 V, a crossing of the specification's ranges that ``make crossing`` runs
-outside sign-off, the output common mode sits 27 to 30 mV below vcm, the error of the CMFB's vbcm
-replica. The power-up figure then reads never settled (4.0 us against at most 2), although the
-residue of the known level is within 0.1 mV from the first period after the ramp. The other
-crossing figures are in ``doc/design_notes.rst``.
+Every row is met at the five corners, on the extracted core and on the schematics. The DC loop
+gain at ff_hot is 79.6 dB, below the 80 dB that its stretch row asks at ss_hot only (91.1 dB
+there). ``signoff/pending`` holds one tool item: ``signoff extract signoff/mazstage.toml core``
+writes the merged netlist over ``build/extracted/core.spice``, which ``make extract`` avoids by
+never running it. The crossing corners that no sign-off corner covers are in
+``doc/design_notes.rst``.

@@ -366,7 +366,7 @@ E4).
        signal tracks. The two sides now differ by 0.25 fF.
      - ``output_cm`` at every corner in the CI run of commit d333eae
    * - E2
-     - The DC loop gain at ff_hot is 79.8 dB on the extracted core, below the 80 dB that the
+     - The DC loop gain at ff_hot is 79.6 dB on the extracted core, below the 80 dB that the
        stretch row asks at ss_hot.
      - minor
      - None: the row is a stretch row judged at ss_hot only, and the residue rows, which the gain

@@ -53,49 +53,54 @@ gives the real-number model's figure with its parameters from the extracted core
 the schematics second. The extracted and model figures come from the CI run recorded under CI, on
 a fresh clone. The schematic figures come from `signoff sim signoff/mazstage.toml BENCH --corner
 CORNER --schematic --samples 0`, one bench at one corner, and the schematic mismatch figures from
-`signoff sim signoff/mazstage.toml mismatch --corner tt --schematic --samples 40`, all on the
-circuits of that commit. The cells' figures are the worst over the levels and samples, as
-`python3 -m mazstage.results` prints them from the runs' `spec/values.csv`.
+`signoff sim signoff/mazstage.toml mismatch --corner tt --schematic --samples 40` on a scratch
+copy of the mismatch deck whose two first-stage probes name the schematic's hierarchical nodes,
+all on the circuits of that commit. The cells' figures are the worst over the levels and samples, as
+`python3 -m mazstage.results` prints them from the runs' `spec/values.csv`. Where a row is judged
+at fewer corners (power, loop gain), the other corners give the figure that its bench printed.
 
-| row | figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
-|---|---|---|---|---|---|---|---|
-| `function_tt`, `function`, `residue_error` | residue error (mV) | at most 1.95, and 1.5 | 0.181 / 0.140 | 0.114 / 0.079 | 0.165 / 0.121 | 0.201 / 0.164 | residue |
-| `residue_error_pos` | residue error at D = +1 levels (mV) | at most 1.5 | 0.181 / 0.140 | 0.114 / 0.073 | 0.165 / 0.116 | 0.201 / 0.164 | residue |
-| `residue_error_neg` | residue error at D = -1 levels (mV) | at most 1.5 | 0.171 / 0.138 | 0.101 / 0.079 | 0.149 / 0.121 | 0.193 / 0.163 | residue |
-| `held_residue` | residue held on the next stage (mV) | at most 1.5 | 0.157 / 0.136 | 0.220 / 0.200 | 0.146 / 0.131 | 0.165 / 0.137 | residue |
-| `late_decision` | late decision after phi2 rises (ns) | at least 1 | 2.20 / 2.20 | 2.38 / 2.38 | 2.42 / 2.42 | 2.03 / 2.03 | residue |
-| `stale_select` | stale select time (ns) | at most 0 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | residue |
-| `select_margin` | select margin (ns) | at least 0.1 | 0.21 / 0.21 | 0.28 / 0.28 | 0.27 / 0.27 | 0.17 / 0.17 | residue |
-| `power` | power at 10 MS/s (mW) | at most 6 at tt | 3.02 / 3.03 | 1.60 / 1.59 | 2.74 / 2.74 | 3.29 / 3.32 | residue |
-| `tracking` | tracking error, 4.7 MHz sine (mV) | at most 1.5 | 0.245 / 0.236 | 0.304 / 0.298 | 0.652 / 0.586 | 0.113 / 0.088 | tracking |
-| `gain_sigma`, `gain_sigma_budget` | sigma of stage gain / gain, 40 samples | at most 0.08 %, and 0.0125 % | 0.0094 % / 0.0109 % | | | | mismatch |
-| `offset_sigma` | input-referred offset sigma, 40 samples (mV) | at most 2.5 | 1.60 / 1.79 | | | | mismatch |
-| `first_stage_range` | first-stage differential at the end of phi1, worst of 40 samples (mV) | at most 300 | 0.62 / 0.70 | | | | mismatch |
-| `phase_margin` | loop phase margin (deg) | at least 60 | 73.1 / 80.9 | 79.5 / 88.9 | 80.6 / 88.8 | 65.5 / 73.2 | loop |
-| `cm_phase_margin` | CM loop phase margin (deg) | at least 45 | 103.0 / 102.6 | 96.9 / 97.9 | 99.8 / 99.9 | 105.7 / 104.9 | loop |
-| `loop_gain` | DC loop gain (dB) | at least 80 at ss_hot (stretch) | 93.2 / 93.5 | 96.8 / 97.3 | 91.1 / 91.6 | 93.7 / 93.9 | loop |
-| `startup` | bias start-up after the ramp (us) | at most 2 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | startup |
-| `powerup` | whole-stage power-up, settled after the ramp (us) | at most 2 | 0.10 / 0.10 | 0.10 / 0.10 | 0.10 / 0.10 | 0.10 / 0.10 | powerup |
-| `noise` | input-referred noise, estimate (mV) | at most 0.2 (stretch) | 0.164 / 0.159 | 0.093 / 0.090 | 0.145 / 0.140 | 0.173 / 0.171 | noise |
-| `comparator_decision` | comparator decision time (ns) | at most 2 | 0.62 / 0.62 | 1.04 / 1.04 | 0.95 / 0.95 | 0.52 / 0.52 | comparator |
-| `logic_gates` | transistor logic truth-table failures | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | logic_gates |
-| `switch_stress` | switch stress, held (mV) | at most 1950 | 1844 / 1844 | 1833 / 1833 | 1809 / 1809 | 1917 / 1917 | bootstrap |
-| `switch_forward_bulk` | switch forward bulk bias (mV) | at most 300 | 141 / 141 | 126 / 126 | 134 / 134 | 165 / 165 | bootstrap |
-| `dnl` | DNL of the 10-bit pipeline, model (LSB) | at most 0.5 | 0.062 / 0.031 | 0.031 / 0.000 | 0.031 / 0.031 | 0.062 / 0.031 | model |
-| `model_agreement` | model residue against the transistors, 32 levels (mV) | at most 0.4 at tt | 0.0085 / 0.017 |  |  |  | agreement |
-| `logic_bench` | RTL truth-table failures | 0 at tt | 0 |  |  |  | logic |
-| `reset_test` | unknown outputs after reset | 0 at tt | 0 |  |  |  | logic |
-| `logic_match` | RTL outputs that differ from the transistor logic | 0 at tt | 0 |  |  |  | logic |
-| `setup_slack` | worst setup slack of the routed logic (ns) | at least 0 | 0.098 |  |  |  | flow |
-| `hold_slack` | worst hold slack of the routed logic (ns) | at least 0 | 0.033 |  |  |  | flow |
-| `route_violations` | violations after detailed routing | 0 | 0 |  |  |  | flow |
+| row | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
+|---|---|---|---|---|---|---|---|---|
+| `function_tt`, `function`, `residue_error` | residue error (mV) | at most 1.95, and 1.5 | 0.173 / 0.139 | 0.108 / 0.0847 | 0.154 / 0.121 | 0.196 / 0.162 | 0.23 / 0.194 | residue |
+| `residue_error_pos` | residue error at D = +1 levels (mV) | at most 1.5 | 0.173 / 0.139 | 0.108 / 0.0789 | 0.154 / 0.116 | 0.196 / 0.162 | 0.23 / 0.194 | residue |
+| `residue_error_neg` | residue error at D = -1 levels (mV) | at most 1.5 | 0.164 / 0.137 | 0.1 / 0.0847 | 0.144 / 0.121 | 0.185 / 0.161 | 0.222 / 0.191 | residue |
+| `held_residue` | residue held on the next stage (mV) | at most 1.5 | 0.142 / 0.13 | 0.205 / 0.192 | 0.137 / 0.13 | 0.189 / 0.136 | 0.172 / 0.147 | residue |
+| `late_decision` | late decision after phi2 rises (ns) | at least 1 | 2.2 / 2.2 | 2.38 / 2.38 | 2.42 / 2.42 | 2.03 / 2.03 | 2.16 / 2.16 | residue |
+| `stale_select` | stale select time (ns) | at most 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | residue |
+| `select_margin` | select margin (ns) | at least 0.1 | 0.21 / 0.21 | 0.283 / 0.283 | 0.27 / 0.27 | 0.17 / 0.169 | 0.2 / 0.201 | residue |
+| `power` | power at 10 MS/s (mW) | at most 6 at tt | 3.16 / 3.16 | 1.67 / 1.67 | 2.86 / 2.86 | 3.47 / 3.48 | 4.61 / 4.63 | residue |
+| `tracking` | tracking error, 4.7 MHz sine (mV) | at most 1.5 | 0.247 / 0.237 | 0.301 / 0.297 | 0.652 / 0.588 | 0.112 / 0.0853 | 0.346 / 0.321 | tracking |
+| `gain_sigma`, `gain_sigma_budget` | sigma of stage gain / gain, 40 samples | at most 0.08 %, and 0.0125 % | 0.008 % / 0.0099 % |  |  |  |  | mismatch |
+| `offset_sigma` | input-referred offset sigma, 40 samples (mV) | at most 2.5 | 1.54 / 1.73 |  |  |  |  | mismatch |
+| `first_stage_range` | first-stage differential at the end of phi1, worst of 40 samples (mV) | at most 300 | 0.831 / 0.723 |  |  |  |  | mismatch |
+| `phase_margin` | loop phase margin (deg) | at least 60 | 73.5 / 81.6 | 79.7 / 90.1 | 80.7 / 89.5 | 66.3 / 73.9 | 68.8 / 76.7 | loop |
+| `cm_phase_margin` | CM loop phase margin (deg) | at least 45 | 102 / 102 | 96.7 / 96.9 | 99.3 / 99.1 | 105 / 104 | 107 / 106 | loop |
+| `output_cm` | output common mode from vcm at the read instants, worst level (mV) | at most 20 | 6.12 / 3.48 | 10.1 / 6.65 | 5.53 / 5.36 | 6.49 / 4.06 | 13.6 / 14.2 | residue |
+| `output_cm_mismatch` | output common mode from vcm, worst level and worst of 40 samples (mV) | at most 20 | 11.1 / 12.1 |  |  |  |  | mismatch |
+| `vbcm_phase_margin` | vbcm follower phase margin (deg) | at least 60 | 84.9 / 84.0 | 83.8 / 82.7 | 84.2 / 83.3 | 86.0 / 85.4 | 86.7 / 86.4 | loop |
+| `loop_gain` | DC loop gain (dB) | at least 80 at ss_hot (stretch) | 93.1 / 93.5 | 97.0 / 97.4 | 91.1 / 91.5 | 93.3 / 93.9 | 79.6 / 80.1 | loop |
+| `startup` | bias start-up after the ramp (us) | at most 2 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | startup |
+| `powerup` | whole-stage power-up, settled after the ramp (us) | at most 2 | 0.0955 / 0.0955 | 0.0955 / 0.0955 | 0.0955 / 0.0955 | 0.0955 / 0.0955 | 0.0955 / 0.0955 | powerup |
+| `noise` | input-referred noise, estimate (mV) | at most 0.2 (stretch) | 0.164 / 0.159 | 0.0928 / 0.0903 | 0.144 / 0.14 | 0.173 / 0.171 | 0.197 / 0.191 | noise |
+| `comparator_decision` | comparator decision time (ns) | at most 2 | 0.623 / 0.623 | 1.04 / 1.04 | 0.948 / 0.948 | 0.522 / 0.522 | 0.59 / 0.59 | comparator |
+| `logic_gates` | transistor logic truth-table failures | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | logic_gates |
+| `switch_stress` | switch stress, held (mV) | at most 1950 | 1844 / 1844 | 1833 / 1833 | 1809 / 1809 | 1917 / 1917 | 1746 / 1746 | bootstrap |
+| `switch_forward_bulk` | switch forward bulk bias (mV) | at most 300 | 141 / 141 | 126 / 126 | 134 / 134 | 165 / 165 | 152 / 152 | bootstrap |
+| `dnl` | DNL of the 10-bit pipeline, model (LSB) | at most 0.5 | 0.0312 / 0.0312 | 0.0312 / 0 | 0.0312 / 0.0312 | 0.0625 / 0.0312 | 0.0938 / 0.0626 | model |
+| `model_agreement` | model residue against the transistors, 32 levels (mV) | at most 0.4 at tt | 0.00627 / 0.0183 |  |  |  |  | agreement |
+| `logic_bench` | RTL truth-table failures | 0 at tt | 0 |  |  |  |  | logic |
+| `reset_test` | unknown outputs after reset | 0 at tt | 0 |  |  |  |  | logic |
+| `logic_match` | RTL outputs that differ from the transistor logic | 0 at tt | 0 |  |  |  |  | logic |
+| `setup_slack` | worst setup slack of the routed logic (ns) | at least 0 | 0.098 |  |  |  |  | flow |
+| `hold_slack` | worst hold slack of the routed logic (ns) | at least 0 | 0.033 |  |  |  |  | flow |
+| `route_violations` | violations after detailed routing | 0 | 0 |  |  |  |  | flow |
 
 The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and
 its devices are silent in a transient. The DNL resolution is 1/32 LSB. The datasheet gives the
 figures that no row judges (loop unity-gain frequency, bias current, INL, the model's parameters)
 and the slack of the routed logic at each library.
 
-![Residue error against vin at the four corners](doc/residue_error.png)
+![Residue error against vin at the five corners](doc/residue_error.png)
 
 ![Layout of the core](doc/core_layout.png)
 
