@@ -5,6 +5,14 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 SHELL := /bin/bash
 
+# the core's layout and netlists, which every bench target needs before it simulates
+# Prerequisites expand as make reads each rule, so these stand above the first target.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS := build/layout/core.gds
+EXTRACTED := build/extracted/core.spice
+MERGED := build/extracted/core_merged.spice
+CORE_SCHEMATICS := cells/core.spice cells/ota.spice cells/cmfb.spice cells/caparray.spice
+
 .PHONY: residue model agreement logic flow test layout extract layout-plot pytest signoff sizing sizing-repeat plots pending crossing clean
 
 # residue bench at the typical corner
@@ -30,11 +38,6 @@ test:
 
 # core layout from its Magic scripts, then Magic's extraction and its merged copy
 # The file targets let every bench target draw and extract what it simulates; the phony ones redo it.
-MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-GDS := build/layout/core.gds
-EXTRACTED := build/extracted/core.spice
-MERGED := build/extracted/core_merged.spice
-CORE_SCHEMATICS := cells/core.spice cells/ota.spice cells/cmfb.spice cells/caparray.spice
 
 $(GDS): layout/core.tcl layout/amplifier.tcl
 	rm -f $(GDS)
