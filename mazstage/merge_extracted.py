@@ -6,17 +6,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_")
-MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+from mazstage.instances import MIM_MODEL, MOS_MODEL, NetlistError
+
 RESISTOR_MODEL = re.compile(r"^sky130_fd_pr__res_x?high_po")
 MOS_PARAMETERS = ("ad", "pd", "as", "ps", "w", "l")
 UNIT_PARAMETERS = ("nf", "m", "mult")
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-class NetlistError(ValueError):
-    """The netlist is missing or has a line that cannot be read."""
 
 
 @dataclass

@@ -13,14 +13,6 @@ SCHEMATICS = [ROOT / "cells" / name for name in ("caparray.spice", "ota.spice", 
 ARRAY_UNITS = 48
 
 
-@pytest.fixture
-def say(capsys):
-    def write(message):
-        with capsys.disabled():
-            print(f"\n    {message}", end="", flush=True)
-    return write
-
-
 # Extracted core
 
 def test_core_keeps_every_instance(say):

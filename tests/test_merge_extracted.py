@@ -13,17 +13,8 @@ from mazstage.merge_extracted import NetlistError, merge_file, number
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "merge"
 EXTRACTED = ROOT / "build" / "extracted" / "core.spice"
-MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 SCHEMATICS = [ROOT / "cells" / name for name in ("caparray.spice", "ota.spice", "cmfb.spice")]
 LAYOUT_DUMMIES = 6
-
-
-@pytest.fixture
-def say(capsys):
-    def write(message):
-        with capsys.disabled():
-            print(f"\n    {message}", end="", flush=True)
-    return write
 
 
 def cards(text):
@@ -112,8 +103,8 @@ def test_dummy_dropped(tmp_path, say):
 def test_mim_units_kept(tmp_path, say):
     say("three MIM units on the same plates stay three unchanged lines")
     _, counts, output = merged(tmp_path, "mim.spice", say)
-    units = [line for line in (CASES / "mim.spice").read_text().splitlines() if MIM_MODEL in line]
-    assert [line for line in output.read_text().splitlines() if MIM_MODEL in line] == units
+    units = [line for line in (CASES / "mim.spice").read_text().splitlines() if instances.MIM_MODEL in line]
+    assert [line for line in output.read_text().splitlines() if instances.MIM_MODEL in line] == units
     assert (counts.mims, counts.mosfets) == (3, 0)
 
 
@@ -206,7 +197,7 @@ def test_core_merges_to_schematic(tmp_path, say):
     assert sum(device["values"]["nf"] for device in devices.values()) == schematic_fingers
 
     # Check MIM units and capacitors pass unchanged
-    kept = [line for line in cards(source_text) if line.startswith("C") or MIM_MODEL in line.split()]
+    kept = [line for line in cards(source_text) if line.startswith("C") or instances.MIM_MODEL in line.split()]
     output_lines = Counter(cards(merged_text))
     say(f"{len(kept)} MIM and capacitor lines to find unchanged")
     assert kept

@@ -16,14 +16,6 @@ UNITS = 4
 PAIRS = 200
 
 
-@pytest.fixture
-def say(capsys):
-    def write(message):
-        with capsys.disabled():
-            print(f"\n    {message}", end="", flush=True)
-    return write
-
-
 def synthetic_sizes(k_pair, seed, pairs=PAIRS, step_v=1.0):
     rng = np.random.default_rng(seed)
     sizes = []
