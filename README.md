@@ -152,8 +152,11 @@ ended SIGNOFF PASS on the core and on the stage at the five corners.
 
 The whole run took 19.9 minutes and 116.5 CPU minutes, so a 2-core machine needs about an hour,
 within CI's 120 minutes. The design notes give the time of each bench at each corner. The commits
-after d333eae change only the documents, the number format of `mazstage/results.py` with its
-test, and `signoff/pending`.
+after d333eae change the documents, the number format of `mazstage/results.py` with its test,
+`signoff/pending`, the order of the Makefile's file names (so that `make` draws and extracts the
+core on a fresh clone, which CI's explicit `make layout extract` did not need), and shared names
+in the merge script and the tests. They were checked with pytest and `make extract`, not with a
+second whole CI run.
 
 ## Pending
 
