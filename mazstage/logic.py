@@ -9,6 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
+from mazstage.icarus import IcarusError
+from mazstage.icarus import run as run_bench
+from mazstage.tables import TableError, read_columns, require
+
 INPUTS = ("qhi", "qhib", "qlo", "qlob", "dhi", "dlo", "phi1e", "phi2", "rst_n")
 OUTPUTS = ("cclk", "d1", "d0", "selp", "selpb", "selz", "selzb", "seln", "selnb")
 STATES = 512
@@ -29,7 +33,7 @@ class LogicError(RuntimeError):
 
 
 def run_tool(command, folder):
-    """Standard output of a tool run in folder, which must exit with 0."""
+    """Standard output of ngspice run in folder, which must exit with 0."""
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
@@ -42,12 +46,7 @@ def run_tool(command, folder):
 
 def simulate_rtl(bench, rtl, folder, name):
     """Output of one Icarus testbench around the RTL."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    image = folder / f"{name}.vvp"
-    run_tool(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image),
-              str(Path(bench).resolve()), str(Path(rtl).resolve())], folder)
-    return run_tool(["vvp", "-n", str(image)], folder)
+    return run_bench([bench, rtl], folder, name)
 
 
 def read_truth(text):
@@ -167,32 +166,7 @@ def transistor_deck(vectors, header, netlist):
 
 def read_waveforms(path):
     """Time and named columns of the table that wrdata wrote."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise LogicError(f"{path}: cannot read the transistor outputs ({error.strerror})") from None
-    lines = text.splitlines()
-    if not lines:
-        raise LogicError(f"{path}: empty")
-    names = [re.sub(r"^v\((.*)\)$", r"\1", word) for word in lines[0].split()]
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise LogicError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
-        if len(row) != len(names):
-            raise LogicError(f"{path}:{number}: {len(row)} values for {len(names)} columns")
-        rows.append(row)
-    missing = [name for name in ("time", "vdd_in") + OUTPUTS if name not in names]
-    if missing:
-        raise LogicError(f"{path}: missing columns {', '.join(missing)}")
-    if not rows:
-        raise LogicError(f"{path}: no rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise LogicError(f"{path}: a value is not finite")
-    return {name: table[:, index] for index, name in enumerate(names)}
+    return require(read_columns(path, what="the transistor outputs"), ("time", "vdd_in") + OUTPUTS, path)
 
 
 def digitise(waveforms, states):
@@ -261,7 +235,7 @@ def main(argv=None):
         print(f"logic: transistor logic in ngspice through the same {STATES} states", flush=True)
         transistors = simulate_transistors(vectors, folder, header, netlist)
         differing = mismatches([outputs for _, outputs in vectors], transistors)
-    except LogicError as error:
+    except (LogicError, IcarusError, TableError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 

@@ -9,7 +9,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from mazstage.residue import SampleError, decision, read_table
+from mazstage.icarus import IcarusError, run
+from mazstage.residue import decision
+from mazstage.tables import TableError, read_columns, read_print
 
 ROOT = Path(__file__).resolve().parent.parent
 VREF = 1.0
@@ -147,19 +149,12 @@ def threshold(steps, decisions, vdd):
 
 def read_hits(path):
     """Hits per code from the histogram that the pipeline bench writes, one 'code hits' line each."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ModelError(f"{path}: cannot read the code histogram ({error.strerror})") from None
-    hits = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = re.fullmatch(r"(\d+) (\d+)", line.strip())
-        if not match:
-            raise ModelError(f"{path}:{number}: not a 'code hits' line: {line.strip()!r}")
-        hits[int(match.group(1))] = int(match.group(2))
-    if sorted(hits) != list(range(CODES)):
-        raise ModelError(f"{path}: {len(hits)} codes, not 0 to {CODES - 1}")
-    return [hits[code] for code in range(CODES)]
+    columns = read_columns(path, ("code", "hits"), "the code histogram")
+    codes = [int(code) for code in columns["code"]]
+    if sorted(codes) != list(range(CODES)) or any(hits != int(hits) for hits in columns["hits"]):
+        raise TableError(f"{path}: {len(codes)} lines, not one whole count for each code from 0 to {CODES - 1}")
+    hits = dict(zip(codes, columns["hits"]))
+    return [int(hits[code]) for code in range(CODES)]
 
 
 def code_density(hits):
@@ -249,7 +244,7 @@ def stage_levels(directory, name, levels, vdd):
     deck = fill("benches/model_levels.cir", HEADER=header, NETLIST=netlist, ROOT=ROOT,
                 LEVELS=staircase(levels), STOP=f"{stop_ns:g}n", COUNT=len(levels))
     run_ngspice(directory, name, deck)
-    _, rows = read_table(directory / "residue_samples.txt", ("vin_sample", "vres_sample", "d1_sample", "d0_sample"))
+    _, rows = read_print(directory / "residue_samples.txt", ("vin_sample", "vres_sample", "d1_sample", "d0_sample"))
     if len(rows) != len(levels):
         raise ModelError(f"{len(rows)} samples for {len(levels)} levels")
     samples = []
@@ -261,22 +256,8 @@ def stage_levels(directory, name, levels, vdd):
 
 
 def read_wave(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ModelError(f"{path}: cannot read the waveform ({error.strerror})") from None
-    times, values = [], []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        try:
-            time, value = float(words[0]), float(words[1])
-        except (IndexError, ValueError):
-            raise ModelError(f"{path}:{number}: not a 'time value' line: {line.strip()!r}") from None
-        times.append(time * 1e9)
-        values.append(value)
-    if not times:
-        raise ModelError(f"{path}: no waveform")
-    return times, values
+    columns = read_columns(path, ("time", "value"), "the residue waveform")
+    return list(columns["time"] * 1e9), list(columns["value"])
 
 
 def stage_tau_ns(directory, samples):
@@ -301,7 +282,7 @@ def comparator_thresholds(directory, vdd):
                 HIGH=comparator_staircase(VREF / 4, count), LOW=comparator_staircase(-VREF / 4, count),
                 STOP=f"{count * PERIOD_NS:g}n", COUNT=count)
     run_ngspice(directory, "thresholds", deck)
-    _, rows = read_table(directory / "threshold_samples.txt",
+    _, rows = read_print(directory / "threshold_samples.txt",
                          ("step_hi", "decision_hi", "step_lo", "decision_lo", "decided"))
     if len(rows) != count:
         raise ModelError(f"{len(rows)} comparator periods for {count} steps")
@@ -322,21 +303,9 @@ def block_parameters(directory, vdd):
 
 
 def run_icarus(directory, sources, arguments):
-    """Compiles the bench with the parameter file in directory and runs it; fails on any error."""
-    binary = directory / "bench.vvp"
-    compile_command = ["iverilog", "-g2012", "-I", str(directory), "-I", str(ROOT / "benches"),
-                       "-o", str(binary)]
-    compile_command += [str(ROOT / source) for source in sources]
-    print("compiling " + " ".join(sources), flush=True)
-    result = subprocess.run(compile_command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if result.returncode != 0:
-        raise ModelError(f"iverilog: {result.stdout.strip()}")
-    result = subprocess.run(["vvp", "-n", str(binary)] + arguments, cwd=directory,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (directory / "icarus.log").write_text(result.stdout)
-    if result.returncode != 0 or re.search(r"error|fatal", result.stdout, re.IGNORECASE):
-        raise ModelError(f"vvp: the bench failed (log in {directory / 'icarus.log'})")
-    return result.stdout
+    """Runs a model bench with the parameter file in directory."""
+    return run([ROOT / source for source in sources], directory, "bench", arguments,
+               include=(directory, ROOT / "benches"))
 
 
 def pipeline(directory, parameters, origin):
@@ -406,7 +375,7 @@ def main(argv=None):
             figures = pipeline(directory, parameters, origin)
         else:
             figures = {"error_mv": agreement(directory, parameters, origin, vdd)}
-    except (ModelError, SampleError) as error:
+    except (ModelError, TableError, IcarusError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -6,7 +6,8 @@ import tomllib
 from pathlib import Path
 
 from mazstage.model import ModelError, code_density, read_hits
-from mazstage.residue import SampleError, errors_mv, read_samples
+from mazstage.residue import errors_mv, read_samples
+from mazstage.tables import TableError, read_columns
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "mazstage.limits.toml"
 
@@ -50,24 +51,8 @@ def plot_residue_error(runs, output, supplies, netlist):
 
 def read_loop(path):
     """Frequency, loop gain in dB and loop phase in degrees, from the loop bench's loop_gain.txt."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise SampleError(f"{path}: cannot read the loop curves ({error.strerror})") from None
-    columns = ([], [], [])
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise SampleError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
-        if len(values) != 3:
-            raise SampleError(f"{path}:{number}: {len(values)} values, not frequency, gain and phase")
-        for column, value in zip(columns, values):
-            column.append(value)
-    if not columns[0]:
-        raise SampleError(f"{path}: no loop curves")
-    return columns
+    columns = read_columns(path, ("frequency", "gain", "phase"), "the loop curves")
+    return [list(columns[name]) for name in ("frequency", "gain", "phase")]
 
 
 def pyplot():
@@ -210,7 +195,7 @@ def main(argv=None):
             plot_dnl(path, corner, arguments.output)
         else:
             plot_timing(arguments.output)
-    except (SampleError, ModelError) as error:
+    except (TableError, ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -5,7 +5,8 @@ import os
 import sys
 from dataclasses import dataclass
 
-from mazstage.residue import VREF, SampleError, decision, read_table
+from mazstage.residue import VREF, decision
+from mazstage.tables import TableError, read_print
 
 PARAMETERS = ("ramp_end", "vcm_level", "vdd_level")
 COLUMNS = ("read_time", "vin_sample", "vres_sample", "cm_sample", "d1_sample", "d0_sample")
@@ -46,15 +47,15 @@ class Record:
 
 def read_record(path):
     """Ramp parameters and period samples from the file that the bench's control block wrote."""
-    parameters, rows = read_table(path, COLUMNS, PARAMETERS)
+    parameters, rows = read_print(path, COLUMNS, PARAMETERS)
     threshold = parameters["vdd_level"] / 2
     samples = [Sample(row["read_time"], row["vin_sample"], row["vres_sample"], row["cm_sample"],
                       decision(row["d1_sample"], row["d0_sample"], threshold)) for row in rows]
     after = [sample for sample in samples if sample.time > parameters["ramp_end"]]
     if len(after) < MIN_AFTER_RAMP:
-        raise SampleError(f"{path}: {len(after)} samples after the ramp, at least {MIN_AFTER_RAMP} needed")
+        raise TableError(f"{path}: {len(after)} samples after the ramp, at least {MIN_AFTER_RAMP} needed")
     if not any(abs(sample.vin - LEVEL_V) < 1e-3 for sample in after):
-        raise SampleError(f"{path}: no sample at the known level of {LEVEL_V} V after the ramp")
+        raise TableError(f"{path}: no sample at the known level of {LEVEL_V} V after the ramp")
     return Record(parameters["ramp_end"], parameters["vcm_level"], samples)
 
 
@@ -71,7 +72,7 @@ def good(record, index):
     # remove the offset with the mid-scale sample just before
     zero = record.samples[index - 1]
     if abs(zero.vin) > 1e-3:
-        raise SampleError(f"sample {index - 1} at {zero.vin:.4f} V is not the mid-scale level before the known one")
+        raise TableError(f"sample {index - 1} at {zero.vin:.4f} V is not the mid-scale level before the known one")
     if sample.decision != sample.expected_decision or zero.decision != zero.expected_decision:
         return False
     error = (sample.vres - sample.ideal) - (zero.vres - zero.ideal)
@@ -100,7 +101,7 @@ def main(argv=None):
         record = read_record(path)
         print(f"read {len(record.samples)} periods from {path}")
         figure = settled_us(record)
-    except SampleError as error:
+    except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"settled_us = {figure:.6g}")

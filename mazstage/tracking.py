@@ -8,7 +8,8 @@ from dataclasses import dataclass
 
 from scipy.optimize import minimize_scalar
 
-from mazstage.residue import VREF, SampleError, decision, read_table
+from mazstage.residue import VREF, decision
+from mazstage.tables import TableError, read_print
 
 PARAMETERS = ("lead", "period", "fin", "amplitude", "phase", "sampling_edge")
 COLUMNS = ("vin_time", "vin_sample", "vres_sample", "d1_sample", "d0_sample")
@@ -42,18 +43,18 @@ class Record:
 
 def read_record(path, vdd):
     """Sine parameters and counted samples from the file that the bench's control block wrote."""
-    parameters, rows = read_table(path, COLUMNS, PARAMETERS)
+    parameters, rows = read_print(path, COLUMNS, PARAMETERS)
     if len(rows) < 8:
-        raise SampleError(f"{path}: {len(rows)} samples are too few for a fit")
+        raise TableError(f"{path}: {len(rows)} samples are too few for a fit")
 
     sine = Sine(parameters["amplitude"], parameters["fin"], parameters["phase"])
     if parameters["period"] <= 0 or sine.frequency <= 0:
-        raise SampleError(f"{path}: the period and the sine frequency must be positive")
+        raise TableError(f"{path}: the period and the sine frequency must be positive")
 
     # check that the stated sine is the one that was applied
     for index, row in enumerate(rows):
         if abs(sine(row["vin_time"]) - row["vin_sample"]) > CHECK_V:
-            raise SampleError(f"{path}: sample {index}: the input {row['vin_sample']:.6f} V at "
+            raise TableError(f"{path}: sample {index}: the input {row['vin_sample']:.6f} V at "
                               f"{row['vin_time'] * 1e9:.3f} ns is not the stated sine ({sine(row['vin_time']):.6f} V)")
 
     threshold = vdd / 2
@@ -78,9 +79,9 @@ def fit(record):
     result = minimize_scalar(cost, bounds=(-SEARCH_NS, SEARCH_NS), method="bounded",
                              options={"xatol": 1e-6})
     if not result.success:
-        raise SampleError(f"the sampling-instant fit failed: {result.message}")
+        raise TableError(f"the sampling-instant fit failed: {result.message}")
     if abs(result.x) > 0.99 * SEARCH_NS:
-        raise SampleError(f"the fitted sampling offset {result.x:.3f} ns lies at the edge of the search")
+        raise TableError(f"the fitted sampling offset {result.x:.3f} ns lies at the edge of the search")
     return result.x, errors(record, result.x * 1e-9)
 
 
@@ -108,7 +109,7 @@ def main(argv=None):
         record = read_record(path, float(vdd))
         print(f"read {len(record.vres)} samples of a {record.sine.frequency / 1e6:.4g} MHz sine from {path}")
         figures = tracking_figures(record)
-    except SampleError as error:
+    except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

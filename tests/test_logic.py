@@ -8,6 +8,8 @@ import pytest
 
 from mazstage.logic import (OUTPUTS, RESET_BENCH, RTL, STATE_NS, TRUTH_BENCH, LogicError, digitise, main,
                             mismatches, pwl, read_reset, read_truth, read_waveforms, simulate_rtl)
+from mazstage.icarus import IcarusError
+from mazstage.tables import TableError
 from spice import ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -63,10 +65,10 @@ def test_compile_error_and_missing_tool_fail(tmp_path, monkeypatch):
     print("broken RTL and a missing Icarus both fail")
     broken = tmp_path / "broken.sv"
     broken.write_text((ROOT / RTL).read_text().replace("endmodule", ""))
-    with pytest.raises(LogicError, match="iverilog"):
+    with pytest.raises(IcarusError, match="iverilog"):
         simulate_rtl(ROOT / TRUTH_BENCH, broken, tmp_path, "truth")
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(LogicError, match="not installed"):
+    with pytest.raises(IcarusError, match="not installed"):
         simulate_rtl(ROOT / TRUTH_BENCH, ROOT / RTL, tmp_path, "truth")
 
 
@@ -143,19 +145,19 @@ def test_mismatches_count_both_ways_and_swapped_outputs():
 
 def test_waveform_table_is_read_and_checked(tmp_path):
     print("wrdata table: a short row, a nan, a missing column and a missing file fail")
-    with pytest.raises(LogicError, match="10 values for 11 columns"):
+    with pytest.raises(TableError, match="10 values for the 11 columns"):
         read_waveforms(CASES / "logic_outputs_garbled.txt")
     good = (CASES / "logic_outputs_garbled.txt").read_text().splitlines()[:2]
     path = tmp_path / "table.txt"
     path.write_text("\n".join(good) + "\n")
     assert read_waveforms(path)["d0"][0] == pytest.approx(1.79996885)
     path.write_text("\n".join([good[0], good[1].replace("1.79996885e+00", "nan", 1)]) + "\n")
-    with pytest.raises(LogicError, match="not finite"):
+    with pytest.raises(TableError, match="not finite"):
         read_waveforms(path)
     path.write_text("\n".join([good[0].replace("v(selnb)", "v(other)"), good[1]]) + "\n")
-    with pytest.raises(LogicError, match="missing columns selnb"):
+    with pytest.raises(TableError, match="missing columns selnb"):
         read_waveforms(path)
-    with pytest.raises(LogicError, match="cannot read"):
+    with pytest.raises(TableError, match="cannot read"):
         read_waveforms(tmp_path / "absent.txt")
 
 

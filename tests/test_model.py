@@ -6,6 +6,8 @@ import shutil
 import pytest
 
 from mazstage import model
+from mazstage.icarus import IcarusError
+from mazstage.tables import TableError
 
 IDEAL = model.StageParameters(gain=2.0, dac_gain=1.0, offset=0.0, tau_ns=3.0,
                               threshold_hi=0.25, threshold_lo=-0.25)
@@ -121,13 +123,13 @@ def test_code_density_refuses_too_few_hits():
 def test_read_hits_fails_on_a_garbled_or_short_histogram(tmp_path):
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("".join(f"{code} 32\n" for code in range(model.CODES)).replace("17 32", "17 3x2"))
-    with pytest.raises(model.ModelError, match="not a 'code hits' line"):
+    with pytest.raises(TableError, match="not a row of numbers"):
         model.read_hits(garbled)
     short = tmp_path / "short.txt"
     short.write_text("".join(f"{code} 32\n" for code in range(model.CODES - 1)))
-    with pytest.raises(model.ModelError, match="codes"):
+    with pytest.raises(TableError, match="each code"):
         model.read_hits(short)
-    with pytest.raises(model.ModelError, match="cannot read"):
+    with pytest.raises(TableError, match="cannot read"):
         model.read_hits(tmp_path / "missing.txt")
 
 
@@ -207,8 +209,8 @@ def test_pipeline_dnl_of_a_known_reference_gain_error(tmp_path):
 
 def test_pipeline_fails_on_a_missing_or_garbled_parameter_file(tmp_path):
     needs_icarus()
-    with pytest.raises(model.ModelError, match="iverilog"):
+    with pytest.raises(IcarusError, match="iverilog"):
         model.run_icarus(tmp_path, model.MODEL_SOURCES, [f"+hits={tmp_path / 'hits.txt'}"])
     (tmp_path / "stage_params.svh").write_text(IDEAL.svh("a test").replace("2.0;", "two;"))
-    with pytest.raises(model.ModelError, match="iverilog"):
+    with pytest.raises(IcarusError, match="iverilog"):
         model.run_icarus(tmp_path, model.MODEL_SOURCES, [f"+hits={tmp_path / 'hits.txt'}"])

@@ -3,7 +3,8 @@
 import pytest
 
 from mazstage.plots import main, read_loop, residue_error_curve
-from mazstage.residue import SampleError, read_samples
+from mazstage.residue import read_samples
+from mazstage.tables import TableError
 from test_residue import ideal_rows, write_table
 
 
@@ -53,7 +54,7 @@ def test_garbled_loop_curves_fail(tmp_path):
     for text in (" 1.0e2 60.0\n", " 1.0e2 sixty -0.1\n", ""):
         path = tmp_path / "loop_gain.txt"
         path.write_text(text)
-        with pytest.raises(SampleError):
+        with pytest.raises(TableError):
             read_loop(path)
 
 

@@ -3,7 +3,7 @@
 import pytest
 
 from mazstage.powerup import main, read_record, settled_us
-from mazstage.residue import SampleError
+from mazstage.tables import TableError
 
 RAMP_END = 10e-6
 PERIODS = 140
@@ -80,7 +80,7 @@ def test_missing_input_fails(tmp_path, parameters, columns):
     print(f"parameters {parameters}, columns {columns}")
     path = tmp_path / "powerup_samples.txt"
     path.write_text(table(parameters=parameters, columns=columns))
-    with pytest.raises(SampleError):
+    with pytest.raises(TableError):
         read_record(path)
 
 

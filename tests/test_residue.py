@@ -2,7 +2,8 @@
 
 import pytest
 
-from mazstage.residue import SampleError, gain_figures, main, read_samples, residue_figures
+from mazstage.tables import TableError
+from mazstage.residue import gain_figures, main, read_samples, residue_figures
 
 VDD = 1.8
 
@@ -84,7 +85,7 @@ def test_gain_and_offset(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     print("missing file")
-    with pytest.raises(SampleError, match="cannot read"):
+    with pytest.raises(TableError, match="cannot read"):
         read_samples(tmp_path / "none.txt", VDD)
     assert main(["residue", str(tmp_path / "none.txt"), "--vdd", "1.8"]) == 1
 
@@ -93,20 +94,20 @@ def test_garbled_file_fails(tmp_path):
     print("garbled row, missing column, no table, invalid code")
     path = write_table(tmp_path / "s.txt", ideal_rows([0, 0.5]))
     path.write_text(path.read_text().replace("5.0000000000e-01", "5.0e-0x", 1))
-    with pytest.raises(SampleError, match="not a row of numbers"):
+    with pytest.raises(TableError, match="not a row of numbers"):
         read_samples(path, VDD)
     path.write_text(path.read_text().replace("held_sample", "other"))
-    with pytest.raises(SampleError):
+    with pytest.raises(TableError):
         read_samples(path, VDD)
     (tmp_path / "empty.txt").write_text("nothing here\n")
-    with pytest.raises(SampleError, match="no table"):
+    with pytest.raises(TableError, match="no table"):
         read_samples(tmp_path / "empty.txt", VDD)
     bad_code = [(0.0, 0.0, VDD, VDD, 0.0)]
-    with pytest.raises(SampleError, match="code 11"):
+    with pytest.raises(TableError, match="code 11"):
         read_samples(write_table(tmp_path / "c.txt", bad_code), VDD)
 
 
 def test_no_mid_scale_fails(tmp_path):
     print("no vin = 0 level")
-    with pytest.raises(SampleError, match="vin = 0"):
+    with pytest.raises(TableError, match="vin = 0"):
         residue_figures(read_samples(write_table(tmp_path / "s.txt", ideal_rows([0.5, -0.5])), VDD))

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from mazstage.residue import SampleError
+from mazstage.tables import TableError
 from mazstage.tracking import main, read_record, tracking_figures
 from spice import run_deck
 
@@ -110,13 +110,13 @@ def test_half_gain_and_swapped_reference_show(tmp_path):
 
 def test_wrong_sine_fails(tmp_path):
     print("a stated phase that is not the applied one")
-    with pytest.raises(SampleError, match="not the stated sine"):
+    with pytest.raises(TableError, match="not the stated sine"):
         read_record(write_record(tmp_path / "s.txt", synthetic(), phase=10), VDD)
 
 
 def test_missing_file_fails(tmp_path):
     print("missing file")
-    with pytest.raises(SampleError, match="cannot read"):
+    with pytest.raises(TableError, match="cannot read"):
         read_record(tmp_path / "none.txt", VDD)
     assert main([str(tmp_path / "none.txt"), "--vdd", "1.8"]) == 1
 
@@ -126,22 +126,22 @@ def test_garbled_file_fails(tmp_path):
     path = write_record(tmp_path / "s.txt", synthetic())
     parameters, table = path.read_text().split("Index")
     path.write_text(parameters + "Index" + table.replace("e-07", "e-0x", 1))
-    with pytest.raises(SampleError, match="not a row of numbers"):
+    with pytest.raises(TableError, match="not a row of numbers"):
         read_record(path, VDD)
-    with pytest.raises(SampleError, match="missing parameters fin"):
+    with pytest.raises(TableError, match="missing parameters fin"):
         read_record(write_record(tmp_path / "p.txt", synthetic(), drop="fin"), VDD)
     path = write_record(tmp_path / "c.txt", synthetic())
     path.write_text(path.read_text().replace("d0_sample", "other"))
-    with pytest.raises(SampleError, match="missing columns"):
+    with pytest.raises(TableError, match="missing columns"):
         read_record(path, VDD)
     path = write_record(tmp_path / "n.txt", synthetic())
     path.write_text(path.read_text().replace("const.fin = 4.6875", "const.fin = x4.6875"))
-    with pytest.raises(SampleError, match="not a number"):
+    with pytest.raises(TableError, match="not a number"):
         read_record(path, VDD)
-    with pytest.raises(SampleError, match="too few"):
+    with pytest.raises(TableError, match="too few"):
         read_record(write_record(tmp_path / "f.txt", synthetic()[:4]), VDD)
     (tmp_path / "empty.txt").write_text("nothing here\n")
-    with pytest.raises(SampleError):
+    with pytest.raises(TableError):
         read_record(tmp_path / "empty.txt", VDD)
     assert main([str(tmp_path / "empty.txt"), "--vdd", "1.8"]) == 1
 
