@@ -15,9 +15,10 @@ vphi2_source phi2_line 0 pulse(0 {vdd} 50n 0.1n 0.1n 45.9n {1/fs})
 rphi2 phi2_line phi2 100
 xclk VDD 0 phi1 phi1e phi2 p1 p1b p1e p1eb p2 p2b clkbuf
 
-* input side at the ends and the middle of its range, stepping while the switch is off
-* The top of the range sets the boosted gate's highest level, the bottom the largest gate drive.
-vin_source in_line 0 pwl(0 0.9 270n 0.9 271n 1.4 570n 1.4 571n 0.4 870n 0.4 871n 1.4 1000n 1.4)
+* input side at the middle and at the overload ends, stepping while the switch is off
+* A 1.2 V differential overload takes each input from 0.3 V to 1.5 V. The top sets the boosted gate's
+* highest level, the bottom the largest gate drive.
+vin_source in_line 0 pwl(0 0.9 270n 0.9 271n 1.5 570n 1.5 571n 0.3 870n 0.3 871n 1.5 1000n 1.5)
 rin in_line in 50
 
 * device under test into one sampling capacitor's worth of MIM

@@ -4,8 +4,10 @@
 * main switch
 * The gate rides on the input at about 0.9 VDD above it, so the on-resistance hardly follows the level.
 * No two terminals of any device here are more than the 1.95 V rating of the 1.8 V devices apart for
-* longer than an edge, at ff_cold and 1.89 V too: the bootstrap bench reads every pair of them. The
-* main switch's gate stands up to 3 V above the substrate, but that falls across its inverted channel.
+* longer than an edge, at ff_cold and 1.89 V too, with the input overloaded to 0.3 V and 1.5 V: the
+* bootstrap bench reads every pair of them. The least margin is across xshield at ss_cold and a 1.5 V
+* input, 1.92 V, where the low supply and the cold threshold leave the middle node lowest. The main
+* switch's gate stands up to 3.1 V above the substrate, but that falls across its inverted channel.
 xmain in gate out VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58  $ 57 ohm at ff_cold to 133 ohm at ss_hot, within 6 % over the input range
 
 * local clock order
@@ -42,7 +44,7 @@ xrelease control gate top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29
 * gate discharge
 * xshield takes the boosted gate's excess, so that xoff sees at most VDD less a threshold.
 * xoff lets go one gate after the pass device conducts, a short overlap that xcharge feeds from VDD.
-xshield gate VDD middle VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ low threshold lifts the middle node, 1.7 V at most across it
+xshield gate VDD middle VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ low threshold lifts the middle node, 1.92 V at most across it at ss_cold
 xoff middle held VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ turns the main switch off in about 0.2 ns
 
 * wire loads
