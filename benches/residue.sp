@@ -1,4 +1,4 @@
-MDAC residue over a 38-level staircase
+MDAC residue over a 42-level staircase
 .include benches/environment.spice
 .include cells/core.spice
 .include cells/switches.spice
@@ -9,7 +9,9 @@ xdut VDD 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 rst_n voutp voutn d1 d0 mda
 
 * input staircase, one level a period from the fourth on, stepping in the previous phi2
 * Levels near +-Vref/4 follow full-scale ones, so a stale decision from the last cycle shows.
-* The last level decides D = +1 after phi2 has risen, with the SR latches still holding D = -1.
+* The last four are an overload of +-1.2 V, each followed by the largest D = 0 residue of its sign.
+* The overload levels lie outside the input range, so the residue and output common-mode figures
+* leave them out, and the levels after them give the recovery figure.
 vdiff vdiff 0 pwl(
 + 0 0
 + 270n 0       271n 0
@@ -50,7 +52,11 @@ vdiff vdiff 0 pwl(
 + 3770n -0.375 3771n 0
 + 3870n 0      3871n -0.6
 + 3970n -0.6   3971n 0.6
-+ 4150n 0.6)
++ 4070n 0.6    4071n 1.2
++ 4170n 1.2    4171n 0.245
++ 4270n 0.245  4271n -1.2
++ 4370n -1.2   4371n -0.245
++ 4550n -0.245)
 
 * input through 50 ohm a side
 binp vinp_source 0 v = {vcm} + v(vdiff)/2
@@ -62,23 +68,15 @@ rinn vinn_source vinn 50
 .option klu
 .control
 save v(vdiff) v(voutp) v(voutn) v(d1) v(d0) v(vdd_source) i(vsupply) v(vcm)
-+ v(xload.rop) v(xload.ron) v(phi2) v(xdut.dhi) v(xdut.dlo) v(xdut.seln)
-+ v(xdut.xlogic.minusr) v(xdut.xlogic.decided)
-
-* hold rst_n low from the last level's phi1 to 1.5 ns after its phi2 rises, so the comparators latch late
-let vdd_level = @vsupply[dc]
-alter @vrst_source[pwl] = [ 0 0 98n 0 98.1n $&vdd_level 4.010u $&vdd_level 4.0101u 0 4.0515u 0 4.0516u $&vdd_level ]
-tran 0.5n 4.15u 0 2n
++ v(xload.rop) v(xload.ron)
+tran 0.5n 4.55u 0 2n
 
 * power over the 36 level periods
 set power_from = 0.3u
 set power_to = 3.9u
 
-set late_from = 4.049u
-set late_to = 4.097u
-set levels = 38
+set levels = 42
 .endc
 .include benches/power_measure.control
-.include benches/late_decision_measure.control
 .include benches/sample_levels.control
 .end

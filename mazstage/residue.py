@@ -8,6 +8,9 @@ from dataclasses import dataclass
 from mazstage.tables import TableError, read_print
 
 VREF = 1.0
+
+# inputs beyond full scale by more than this are overload levels
+FULL_SCALE_TOLERANCE = 1e-3
 COLUMNS = ("vin_sample", "vres_sample", "d1_sample", "d0_sample", "held_sample")
 
 
@@ -64,17 +67,34 @@ def worst_error_mv(levels, value, select=lambda level: True):
     return max(errors)
 
 
+def in_range(level):
+    return abs(level.vin) <= VREF + FULL_SCALE_TOLERANCE
+
+
 def residue_figures(levels):
-    """Residue error over all levels, at D = +1 and D = -1 apart, and held on the load."""
+    """Residue error over the levels within the input range, at D = +1 and D = -1 apart, held on the
+    load, and after each overload level."""
     def residue(level):
         return level.vres
 
-    return {
-        "error_mv": worst_error_mv(levels, residue),
-        "error_pos_mv": worst_error_mv(levels, residue, lambda level: level.decision == 1),
-        "error_neg_mv": worst_error_mv(levels, residue, lambda level: level.decision == -1),
-        "held_error_mv": worst_error_mv(levels, lambda level: level.held),
+    positions = [index for index, level in enumerate(levels) if in_range(level)]
+    inside = [levels[index] for index in positions]
+    figures = {
+        "error_mv": worst_error_mv(inside, residue),
+        "error_pos_mv": worst_error_mv(inside, residue, lambda level: level.decision == 1),
+        "error_neg_mv": worst_error_mv(inside, residue, lambda level: level.decision == -1),
+        "held_error_mv": worst_error_mv(inside, lambda level: level.held),
     }
+
+    # levels that follow an overload, judged with the same mid-scale offset
+    overloads = [index for index, level in enumerate(levels) if not in_range(level)]
+    if overloads:
+        after = [index + 1 for index in overloads if index + 1 < len(levels) and in_range(levels[index + 1])]
+        if len(after) != len(overloads):
+            raise TableError("an overload level is the last level or is followed by another overload")
+        errors = dict(zip(positions, errors_mv(inside, residue)))
+        figures["overload_recovery_mv"] = max(abs(errors[index]) for index in after)
+    return figures
 
 
 def level_at(levels, vin):

@@ -92,7 +92,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_file_fails(tmp_path):
     print("garbled row, missing column, no table, invalid code")
-    path = write_table(tmp_path / "s.txt", ideal_rows([0, 0.5]))
+    path = write_table(tmp_path / "s.txt", ideal_rows([0, 0.5, -0.5]))
     path.write_text(path.read_text().replace("5.0000000000e-01", "5.0e-0x", 1))
     with pytest.raises(TableError, match="not a row of numbers"):
         read_samples(path, VDD)
@@ -111,3 +111,21 @@ def test_no_mid_scale_fails(tmp_path):
     print("no vin = 0 level")
     with pytest.raises(TableError, match="vin = 0"):
         residue_figures(read_samples(write_table(tmp_path / "s.txt", ideal_rows([0.5, -0.5])), VDD))
+
+
+def test_overload_levels_are_left_out_and_the_next_level_is_judged(tmp_path):
+    print("a clipped residue at +-1.2 V is left out, a slow recovery after it is the figure")
+    rows = ideal_rows([0, 0.5, -0.5, 1.2, 0.245, -1.2, -0.245], errors={1.2: -0.3, -1.2: 0.3, 0.245: -1.2e-3})
+    levels = read_samples(write_table(tmp_path / "s.txt", rows), VDD)
+    figures = residue_figures(levels)
+    assert figures["error_mv"] == pytest.approx(1.2)
+    assert figures["overload_recovery_mv"] == pytest.approx(1.2)
+    without = residue_figures(read_samples(write_table(tmp_path / "t.txt", ideal_rows([0, 0.5, -0.5])), VDD))
+    assert "overload_recovery_mv" not in without
+
+
+def test_overload_as_the_last_level_fails(tmp_path):
+    print("an overload with no level after it gives no recovery figure")
+    levels = read_samples(write_table(tmp_path / "s.txt", ideal_rows([0, 0.5, -0.5, 1.2])), VDD)
+    with pytest.raises(TableError, match="overload"):
+        residue_figures(levels)

@@ -51,3 +51,30 @@ set levels = 3
     assert [level.vres for level in samples] == pytest.approx([0.2, 0.4, 0.6])
     assert [level.decision for level in samples] == [1, 0, -1]
     assert [level.held for level in samples] == pytest.approx([0.3, 0.6, 0.9])
+
+
+def test_output_common_mode_leaves_out_overload_levels(tmp_path):
+    print("5 mV of common-mode error at a level in range, 50 mV at an overload level")
+    starts = [(LEAD + k) * PERIOD_NS for k in range(2)]
+    vin = windows([(start + 40, start + 46, value) for start, value in zip(starts, (0.5, 1.2))])
+    common = windows([(start + 94, start + 96, 0.9 + error) for start, error in zip(starts, (5e-3, 50e-3))])
+    figures = run_deck(tmp_path, f"""common mode on known waveforms
+vdiff vdiff 0 pwl({vin})
+vp voutp 0 pwl({common})
+vn voutn 0 pwl({common})
+vcm vcm 0 0.9
+vd1 d1 0 1.8
+vd0 d0 0 0
+xload readout
+.subckt readout
+vrop rop 0 0
+vron ron 0 0
+.ends readout
+.control
+tran 0.5n 0.6u
+set levels = 2
+.endc
+.include $ROOT/benches/sample_levels.control
+.end
+""")
+    assert figures["output_cm_mv"] == pytest.approx(5.0, abs=0.01)
