@@ -45,17 +45,18 @@ module logic_reset_tb;
       dlo = 1'b0;
     end
 
-  // reset from power-up, released in phi1, then again from a running stage, released in phi2
+  // reset from power-up, released in phi1, then asserted in phi2 of a running stage and released in
+  // a later phi2
   initial begin
     level = 0;
     decided_since_release = 1'b0;
     {qhi, qhib, qlo, qlob, dhi, dlo} = 'x;
     rst_n = 1'b0;
     #310 rst_n = 1'b1;
-    #490 rst_n = 1'b0;
+    #470 rst_n = 1'b0;
     {qhi, qhib, qlo, qlob, dhi, dlo} = 'x;
     decided_since_release = 1'b0;
-    #260 rst_n = 1'b1;
+    #280 rst_n = 1'b1;
     #340 $display("checked %0d samples in reset", in_reset);
     $display("checked %0d samples after the first decision", after_decision);
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -3,60 +3,80 @@
 
 module logic_truth_tb;
 
-  localparam int STATES = 512;
+  localparam int SEGMENTS = 6;
+  localparam int INNER = 128;
+
+  // phi1e and rst_n of each segment: reset with phi1e high, released with phi1e high, phi1e low,
+  // run set by phi1e rising, phi1e low, and reset asserted again with phi1e low
+  localparam logic [SEGMENTS-1:0] SEGMENT_PHI1E = 6'b001011;
+  localparam logic [SEGMENTS-1:0] SEGMENT_RST_N = 6'b011110;
 
   logic qhi, qhib, qlo, qlob, dhi, dlo, phi1e, phi2, rst_n;
   logic cclk, d1, d0, selp, selpb, selz, selzb, seln, selnb;
+  logic run, phi1e_before;
   logic plus, minus, zero, decided;
   logic e_cclk, e_d1, e_d0, e_selp, e_selz, e_seln;
   logic [8:0] expected, observed;
-  int failures, wrong;
+  int failures, wrong, step;
 
   mdac_logic dut (.*);
 
   initial begin
     failures = 0;
-    for (int state = 0; state < STATES; state++) begin
+    run = 1'b0;
+    phi1e_before = 1'b1;
+    step = 0;
+    for (int segment = 0; segment < SEGMENTS; segment++)
+      for (int inner = 0; inner < INNER; inner++) begin
 
-      // count as the transistor bench does, phi2 fastest and rst_n slowest
-      phi2 = state[0];
-      dhi = state[1];
-      dlo = state[2];
-      qhi = state[3];
-      qlo = state[4];
-      phi1e = state[5];
-      rst_n = state[6];
+        // count as the transistor bench does, phi2 fastest, one segment after another
+        phi2 = inner[0];
+        dhi = inner[1];
+        dlo = inner[2];
+        qhi = inner[3];
+        qlo = inner[4];
+        phi1e = SEGMENT_PHI1E[segment];
+        rst_n = SEGMENT_RST_N[segment];
 
-      // The upper two bits break the complement rails, so the last 384 states are ones that a
-      // comparator in transition can present.
-      qhib = ~qhi ^ state[7];
-      qlob = ~qlo ^ state[8];
-      #4;
+        // The upper two bits break the complement rails, so the last 96 states of each segment are
+        // ones that a comparator in transition can present.
+        qhib = ~qhi ^ inner[5];
+        qlob = ~qlo ^ inner[6];
+        #4;
 
-      // expected levels, the equations of the transistor bench
-      plus = qhi & qlo;
-      minus = qhib & qlob;
-      zero = ~plus & ~minus;
-      decided = dhi & dlo;
-      e_cclk = rst_n & ~phi1e;
-      e_d1 = rst_n & plus;
-      e_d0 = ~(rst_n & ~zero);
-      e_selp = phi2 & decided & rst_n & plus;
-      e_seln = phi2 & decided & rst_n & minus;
-      e_selz = phi2 & ~(rst_n & ~(decided & zero));
-      expected = {e_cclk, e_d1, e_d0, e_selp, ~e_selp, e_selz, ~e_selz, e_seln, ~e_seln};
+        // expected register, cleared while rst_n is low and set as phi1e rises
+        if (!rst_n)
+          run = 1'b0;
+        else if (phi1e && !phi1e_before)
+          run = 1'b1;
+        phi1e_before = phi1e;
 
-      // compare, an unknown output counting as wrong
-      observed = {cclk, d1, d0, selp, selpb, selz, selzb, seln, selnb};
-      wrong = 0;
-      for (int i = 0; i < 9; i++)
-        if (observed[i] !== expected[i])
-          wrong++;
-      $display("vector %0d %b %b", state, {qhi, qhib, qlo, qlob, dhi, dlo, phi1e, phi2, rst_n}, observed);
-      if (wrong > 0)
-        $display("state %0d: %0d wrong outputs", state, wrong);
-      failures += wrong;
-    end
+        // expected levels, the equations of the transistor bench
+        plus = qhi & qlo;
+        minus = qhib & qlob;
+        zero = ~plus & ~minus;
+        decided = dhi & dlo;
+        e_cclk = run & ~phi1e;
+        e_d1 = run & plus;
+        e_d0 = ~(run & ~zero);
+        e_selp = phi2 & decided & run & plus;
+        e_seln = phi2 & decided & run & minus;
+        e_selz = phi2 & ~(run & ~(decided & zero));
+        expected = {e_cclk, e_d1, e_d0, e_selp, ~e_selp, e_selz, ~e_selz, e_seln, ~e_seln};
+
+        // compare, an unknown output counting as wrong
+        observed = {cclk, d1, d0, selp, selpb, selz, selzb, seln, selnb};
+        wrong = 0;
+        for (int i = 0; i < 9; i++)
+          if (observed[i] !== expected[i])
+            wrong++;
+        $display("vector %0d %b %b %b", step, {qhi, qhib, qlo, qlob, dhi, dlo, phi1e, phi2, rst_n}, run,
+                 observed);
+        if (wrong > 0)
+          $display("state %0d: %0d wrong outputs", step, wrong);
+        failures += wrong;
+        step++;
+      end
 
     $display("failures = %0d", failures);
     $finish(0);

@@ -5,11 +5,45 @@
 xrstbp rstb rst_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit inverter
 xrstbn rstb rst_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit inverter
 
-* comparator clock, high while rst_n is high and phi1e is low
+* register clock, one unit inverter on phi1e
+xckip ckb phi1e VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit inverter, the only register load on p1e
+xckin ckb phi1e VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit inverter, the only register load on p1e
+xckp ck ckb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit inverter, drives four gate pairs
+xckn ck ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit inverter, drives four gate pairs
+
+* run register, set on a rising edge of phi1e and cleared while rst_n is low
+* The master is open while phi1e is low and the slave while it is high, and each closes its loop
+* through a gate that rst_n forces. One stage is enough. A release close to the edge can leave the
+* slave metastable, but phi1e holds cclk low for the next 45 ns, and a release 1 fs from the
+* boundary at ss_cold settled within 3.4 ns of the edge.
+xmtgn m ckb VDD VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit transmission gate, data tied high
+xmtgp m ck VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit transmission gate, data tied high
+xmnap1 mb m VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand, mb high in reset
+xmnap2 mb rst_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand, mb high in reset
+xmnan1 mb m mna_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
+xmnan2 mna_m rst_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
+xmfp mf mb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit inverter, master feedback
+xmfn mf mb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit inverter, master feedback
+xmfgn m ck mf VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit transmission gate, closes the master
+xmfgp m ckb mf VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit transmission gate, closes the master
+xstgn s ck mb VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit transmission gate into the slave
+xstgp s ckb mb VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit transmission gate into the slave
+xsnop1 snor_m rstb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series pmos pair, twice the unit
+xsnop2 run s snor_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series pmos pair, twice the unit
+xsnon1 run rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit nor, run low in reset
+xsnon2 run s VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit nor, run low in reset
+xsfp sf run VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit inverter, slave feedback
+xsfn sf run VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit inverter, slave feedback
+xsfgn s ckb sf VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit transmission gate, closes the slave
+xsfgp s ck sf VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit transmission gate, closes the slave
+xrunbp runb run VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit inverter
+xrunbn runb run VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit inverter
+
+* comparator clock, high while run is high and phi1e is low
 xcknorp1 cknor_m phi1e VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series pmos pair, twice the unit
-xcknorp2 cclkn rstb cknor_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series pmos pair, twice the unit
+xcknorp2 cclkn runb cknor_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series pmos pair, twice the unit
 xcknorn1 cclkn phi1e VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit nor
-xcknorn2 cclkn rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit nor
+xcknorn2 cclkn runb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit nor
 xckb1p cclkb cclkn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ taper toward the clock driver
 xckb1n cclkb cclkn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ taper toward the clock driver
 xckb2p cclk cclkb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ drives two comparator clocks, about 50 fF
@@ -30,23 +64,23 @@ xzeron1 zerob plusb zero_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.2
 xzeron2 zero_m minusb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
 xzeroip zero zerob VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit inverter
 xzeroin zero zerob VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit inverter
-xplusrp1 plusr_m rstb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series pmos pair, twice the unit
+xplusrp1 plusr_m runb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series pmos pair, twice the unit
 xplusrp2 plusr plusb plusr_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series pmos pair, twice the unit
-xplusrn1 plusr rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit nor, D = +1 out of reset
-xplusrn2 plusr plusb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit nor, D = +1 out of reset
-xminusrp1 minusr_m rstb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series pmos pair, twice the unit
+xplusrn1 plusr runb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit nor, D = +1 while running
+xplusrn2 plusr plusb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit nor, D = +1 while running
+xminusrp1 minusr_m runb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series pmos pair, twice the unit
 xminusrp2 minusr minusb minusr_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series pmos pair, twice the unit
-xminusrn1 minusr rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit nor, D = -1 out of reset
-xminusrn2 minusr minusb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit nor, D = -1 out of reset
+xminusrn1 minusr runb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit nor, D = -1 while running
+xminusrn2 minusr minusb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit nor, D = -1 while running
 
 * output code
 xd1ap d1b plusr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit inverter
 xd1an d1b plusr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit inverter
 xd1op d1 d1b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives the code output
 xd1on d1 d1b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives the code output
-xd0np1 d0i rst_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand, d0 high for D = 0 or reset
-xd0np2 d0i zerob VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand, d0 high for D = 0 or reset
-xd0nn1 d0i rst_n d0n_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
+xd0np1 d0i run VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand, d0 high for D = 0 or out of run
+xd0np2 d0i zerob VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand, d0 high for D = 0 or out of run
+xd0nn1 d0i run d0n_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
 xd0nn2 d0n_m zerob VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
 xd0ap d0b d0i VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit inverter
 xd0an d0b d0i VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit inverter
@@ -78,10 +112,10 @@ xzdecp1 zdecb zero VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps
 xzdecp2 zdecb decided VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand
 xzdecn1 zdecb zero zdec_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
 xzdecn2 zdec_m decided VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
-xzrstp1 zsel zdecb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand, D = 0 decided or reset
-xzrstp2 zsel rst_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand, D = 0 decided or reset
+xzrstp1 zsel zdecb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand, D = 0 decided or out of run
+xzrstp2 zsel run VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand, D = 0 decided or out of run
 xzrstn1 zsel zdecb zrst_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
-xzrstn2 zrst_m rst_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
+xzrstn2 zrst_m run VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
 xselzap1 selza phi2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand
 xselzap2 selza zsel VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand
 xselzan1 selza phi2 selza_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos

@@ -46,6 +46,13 @@ export DONT_USE_CELLS += $(CELL)and* $(CELL)or* $(CELL)nor* $(CELL)nand*b_* \
 override ABC_DRIVER_CELL = $(CELL)buf_8
 override ABC_LOAD_IN_FF = 60
 
+# Build no clock tree
+# phi1e comes from the clock drivers and clocks a single register, and it also gates the comparators'
+# clock, so a tree would put its buffers into the 1 ns path from phi1e to cclk. The tree builder also
+# stops on signal 11 when it follows that gate to the cclk port. Naming rst_n, a net with a single
+# sink, as the only clock net leaves it nothing to build.
+export CTS_ARGS = -clk_nets rst_n
+
 # Leave the ports to the resizer
 # The comparators and clock buffers drive the inputs well, and an input buffer costs a quarter of
 # the budget at the slow corner.

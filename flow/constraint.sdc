@@ -2,15 +2,22 @@
 
 current_design mdac_logic
 
-# Virtual clock at the 10 MS/s sample period
-create_clock -name sample_clock -period 100.0
-set_input_delay 0 -clock sample_clock [all_inputs]
-set_output_delay 0 -clock sample_clock [all_outputs]
+# Register clock on phi1e at the 10 MS/s sample period
+create_clock -name phi1e -period 100.0 [get_ports phi1e]
+set_output_delay 0 -clock phi1e [all_outputs]
 
-# Settle every output within 1 ns of the decision and of phi2
-# The block has no register, so these path limits, not the 100 ns period, are its timing target.
-set_max_delay 1.0 -from [all_inputs] -to [all_outputs]
-set_min_delay 0 -from [all_inputs] -to [all_outputs]
+# Settle every output within 1 ns of the decision, of phi2 and of phi1e
+# These path limits, not the 100 ns period, are the target of the decode and the comparator clock.
+set_input_delay 0 -clock phi1e [get_ports {qhi qhib qlo qlob dhi dlo phi2}]
+set_max_delay 1.0 -from [get_ports {qhi qhib qlo qlob dhi dlo phi2 phi1e}] -to [all_outputs]
+set_min_delay 0 -from [get_ports {qhi qhib qlo qlob dhi dlo phi2 phi1e}] -to [all_outputs]
+
+# Time the release of rst_n against the rise of phi1e
+# rst_n reaches only the register's asynchronous clear. An input delay of 0 places the release on
+# the rise of phi1e, the worst case for removal, and recovery is timed against the next rise. A
+# release that the system makes at any other instant can leave the register metastable, which
+# the logic tolerates because phi1e holds cclk low for the whole of phi1.
+set_input_delay 0 -clock phi1e [get_ports rst_n]
 
 # Drive from the comparators and clock buffers
 set_input_transition 0.1 [all_inputs]

@@ -26,7 +26,7 @@ def run(sources, folder, name="bench", arguments=(), include=()):
     The image and the log are written to folder as NAME.vvp and NAME.log. A line of the run that
     reports an error or a fatal condition fails it, as does any exit status but 0.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{name}.vvp"
 

@@ -15,7 +15,7 @@ from mazstage.tables import TableError, read_columns, require
 
 INPUTS = ("qhi", "qhib", "qlo", "qlob", "dhi", "dlo", "phi1e", "phi2", "rst_n")
 OUTPUTS = ("cclk", "d1", "d0", "selp", "selpb", "selz", "selzb", "seln", "selnb")
-STATES = 512
+STATES = 768
 STATE_NS = 4.0
 EDGE_NS = 0.1
 SAMPLE_NS = 3.5
@@ -50,19 +50,19 @@ def simulate_rtl(bench, rtl, folder, name):
 
 
 def read_truth(text):
-    """Vectors (inputs, outputs) in state order and the failure count of the truth-table bench."""
+    """Vectors (inputs, register, outputs) in step order and the failure count of the truth-table bench."""
     vectors = {}
     failures = None
     listed = 0
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
-        match = re.fullmatch(r"vector (\d+) ([01]{9}) ([01xz]{9})", line)
+        match = re.fullmatch(r"vector (\d+) ([01]{9}) ([01]) ([01xz]{9})", line)
         if match:
-            state = int(match.group(1))
-            if state >= STATES or state in vectors:
-                raise LogicError(f"line {number}: state {state} out of range or repeated")
-            vectors[state] = (match.group(2), match.group(3))
+            step = int(match.group(1))
+            if step >= STATES or step in vectors:
+                raise LogicError(f"line {number}: step {step} out of range or repeated")
+            vectors[step] = match.group(2, 3, 4)
             continue
         match = re.fullmatch(r"state \d+: (\d+) wrong outputs", line)
         if match:
@@ -75,15 +75,21 @@ def read_truth(text):
         raise LogicError(f"line {number}: not a line of the truth-table bench: {line!r}")
 
     # check the count and the coverage
+    # The register is set only while rst_n is high, so 512 input states with it clear and 256 with it
+    # set are all the states that can be reached, and each must appear once.
     if failures is None:
         raise LogicError("the truth-table bench printed no failure count")
     if failures != listed:
         raise LogicError(f"the truth-table bench counts {failures} failures but lists {listed}")
     if len(vectors) != STATES:
-        raise LogicError(f"the truth-table bench printed {len(vectors)} of {STATES} states")
-    ordered = [vectors[state] for state in range(STATES)]
-    if len({inputs for inputs, _ in ordered}) != STATES:
-        raise LogicError("the truth-table bench repeats an input state")
+        raise LogicError(f"the truth-table bench printed {len(vectors)} of {STATES} steps")
+    ordered = [vectors[step] for step in range(STATES)]
+    if len({(inputs, register) for inputs, register, _ in ordered}) != STATES:
+        raise LogicError("the truth-table bench repeats a state of inputs and register")
+    rst_n = INPUTS.index("rst_n")
+    for step, (inputs, register, _) in enumerate(ordered):
+        if register == "1" and inputs[rst_n] == "0":
+            raise LogicError(f"step {step}: the register is set while rst_n is low")
     return ordered, failures
 
 
@@ -139,7 +145,7 @@ def transistor_deck(vectors, header, netlist):
              "* supply", "vsupply vdd_in 0 {vdd}", "rsupply vdd_in vdd 0.5", "",
              "* inputs through 100 ohm with 0.1 ns edges"]
     for position, name in enumerate(INPUTS):
-        levels = [inputs[position] == "1" for inputs, _ in vectors]
+        levels = [inputs[position] == "1" for inputs, _, _ in vectors]
         lines.append(f"v{name} {name}_src 0 {pwl(levels)}")
         lines.append(f"r{name} {name}_src {name} 100")
     end = len(vectors) * STATE_NS
@@ -214,7 +220,7 @@ def main(argv=None):
     parser.add_argument("--rtl", default=RTL, help=f"logic under test (default: {RTL})")
     parser.add_argument("--folder", help="work folder (default: $SIGNOFF_DIR, else build/logic)")
     arguments = parser.parse_args(argv)
-    folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or "build/logic")
+    folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or "build/logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
@@ -224,7 +230,7 @@ def main(argv=None):
             raise LogicError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: run through signoff sim")
 
         # run the truth table in Icarus
-        print(f"logic: truth table of {arguments.rtl} in Icarus, {STATES} states", flush=True)
+        print(f"logic: truth table of {arguments.rtl} in Icarus, {STATES} steps from a reset", flush=True)
         vectors, failures = read_truth(simulate_rtl(TRUTH_BENCH, arguments.rtl, folder, "truth"))
 
         # run the reset test in Icarus
@@ -232,16 +238,17 @@ def main(argv=None):
         unknown = read_reset(simulate_rtl(RESET_BENCH, arguments.rtl, folder, "reset"))
 
         # drive the transistors through the same vectors
-        print(f"logic: transistor logic in ngspice through the same {STATES} states", flush=True)
+        print(f"logic: transistor logic in ngspice through the same {STATES} steps", flush=True)
         transistors = simulate_transistors(vectors, folder, header, netlist)
-        differing = mismatches([outputs for _, outputs in vectors], transistors)
+        differing = mismatches([outputs for _, _, outputs in vectors], transistors)
     except (LogicError, IcarusError, TableError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
-    for state, count in differing:
-        print(f"state {state}: inputs {vectors[state][0]}, RTL {vectors[state][1]}, "
-              f"transistors {transistors[state]}, {count} differ")
+    for step, count in differing:
+        inputs, register, outputs = vectors[step]
+        print(f"step {step}: inputs {inputs}, register {register}, RTL {outputs}, "
+              f"transistors {transistors[step]}, {count} differ")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
     print(f"transistor_mismatches = {sum(count for _, count in differing)}")

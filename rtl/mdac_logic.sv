@@ -21,7 +21,17 @@ module mdac_logic (
   output logic selnb
 );
 
-  logic up_hi, up_lo, down_hi, down_lo;
+  logic run, up_hi, up_lo, down_hi, down_lo;
+
+  // leave reset on a rising edge of phi1e, so that the first decision is taken as phi1e falls
+  // One register is enough. A release close to the edge can leave run metastable, but cclk is held
+  // low by phi1e for the whole of phi1 (45 ns) after that edge, which is far longer than run needs
+  // to settle. Assertion stays asynchronous.
+  always_ff @(posedge phi1e or negedge rst_n)
+    if (!rst_n)
+      run <= 1'b0;
+    else
+      run <= 1'b1;
 
   // decode the comparator pair: both high is D = +1, both low is D = -1
   assign up_hi = qhi;
@@ -29,33 +39,33 @@ module mdac_logic (
   assign down_hi = qhib;
   assign down_lo = qlob;
 
-  // comparators latch while phi1e is low, and stay in reset with rst_n
-  assign cclk = rst_n & ~phi1e;
+  // comparators latch while phi1e is low, and stay in reset until run is set
+  assign cclk = run & ~phi1e;
 
   // output code, D = 0 in reset
-  assign d1 = rst_n & up_hi & up_lo;
-  assign d0 = ~rst_n | (~(up_hi & up_lo) & ~(down_hi & down_lo));
+  assign d1 = run & up_hi & up_lo;
+  assign d0 = ~run | (~(up_hi & up_lo) & ~(down_hi & down_lo));
 
   // reference selects, only in phi2 and only once both comparators have decided
   // Each select and each complement is its own cone of gates ending in its own driver, so that
   // neither waits on a buffer of the other before its 100 fF of switch gates.
   mdac_select #(.INVERT(1'b0)) u_selp (
-    .phi2, .rst_n, .dhi, .dlo, .qa(up_hi), .qb(up_lo), .sel(selp)
+    .phi2, .run, .dhi, .dlo, .qa(up_hi), .qb(up_lo), .sel(selp)
   );
   mdac_select #(.INVERT(1'b1)) u_selpb (
-    .phi2, .rst_n, .dhi, .dlo, .qa(up_hi), .qb(up_lo), .sel(selpb)
+    .phi2, .run, .dhi, .dlo, .qa(up_hi), .qb(up_lo), .sel(selpb)
   );
   mdac_select #(.INVERT(1'b0)) u_seln (
-    .phi2, .rst_n, .dhi, .dlo, .qa(down_hi), .qb(down_lo), .sel(seln)
+    .phi2, .run, .dhi, .dlo, .qa(down_hi), .qb(down_lo), .sel(seln)
   );
   mdac_select #(.INVERT(1'b1)) u_selnb (
-    .phi2, .rst_n, .dhi, .dlo, .qa(down_hi), .qb(down_lo), .sel(selnb)
+    .phi2, .run, .dhi, .dlo, .qa(down_hi), .qb(down_lo), .sel(selnb)
   );
   mdac_zero_select #(.INVERT(1'b0)) u_selz (
-    .phi2, .rst_n, .dhi, .dlo, .up_hi, .up_lo, .down_hi, .down_lo, .sel(selz)
+    .phi2, .run, .dhi, .dlo, .up_hi, .up_lo, .down_hi, .down_lo, .sel(selz)
   );
   mdac_zero_select #(.INVERT(1'b1)) u_selzb (
-    .phi2, .rst_n, .dhi, .dlo, .up_hi, .up_lo, .down_hi, .down_lo, .sel(selzb)
+    .phi2, .run, .dhi, .dlo, .up_hi, .up_lo, .down_hi, .down_lo, .sel(selzb)
   );
 
 endmodule
@@ -66,7 +76,7 @@ module mdac_select #(
   parameter bit INVERT = 1'b0
 ) (
   input  logic phi2,
-  input  logic rst_n,
+  input  logic run,
   input  logic dhi,
   input  logic dlo,
   input  logic qa,
@@ -74,7 +84,7 @@ module mdac_select #(
   output logic sel
 );
 
-  assign sel = INVERT ^ (phi2 & dhi & dlo & rst_n & qa & qb);
+  assign sel = INVERT ^ (phi2 & dhi & dlo & run & qa & qb);
 
 endmodule
 
@@ -84,7 +94,7 @@ module mdac_zero_select #(
   parameter bit INVERT = 1'b0
 ) (
   input  logic phi2,
-  input  logic rst_n,
+  input  logic run,
   input  logic dhi,
   input  logic dlo,
   input  logic up_hi,
@@ -94,6 +104,6 @@ module mdac_zero_select #(
   output logic sel
 );
 
-  assign sel = INVERT ^ (phi2 & (~rst_n | (dhi & dlo & ~(up_hi & up_lo) & ~(down_hi & down_lo))));
+  assign sel = INVERT ^ (phi2 & (~run | (dhi & dlo & ~(up_hi & up_lo) & ~(down_hi & down_lo))));
 
 endmodule

@@ -33,11 +33,23 @@ def reset(folder, rtl):
 
 
 def test_rtl_meets_the_truth_table(tmp_path):
-    print("RTL through 512 states: no failure, D = +1 and D = -1 selected the right way")
+    print("RTL through 768 steps from a reset: no failure, D = +1 and D = -1 selected the right way, "
+          "and neither clock nor select between the release and the next rise of phi1e")
     vectors, failures = truth(tmp_path, ROOT / RTL)
     assert failures == 0
-    assert vectors[95] == ("101011011", "110100101")
-    assert vectors[71] == ("010111011", "100010110")
+    assert vectors[543] == ("101011011", "1", "110100101")
+    assert vectors[519] == ("010111011", "1", "100010110")
+    assert vectors[287] == ("101011011", "0", "001011001")
+
+
+def test_unsynchronised_release_fails_556_outputs(tmp_path):
+    print("release not synchronised: every output that the register holds back in the 256 steps "
+          "after the release")
+    rtl = patched_rtl(tmp_path, CASES / "release_unsynchronised.patch")
+    vectors, failures = truth(tmp_path, rtl)
+    assert failures == 556
+    assert vectors[287][2] == "110100101"
+    assert reset(tmp_path, rtl) == 0
 
 
 def test_swapped_encoder_fails_144_outputs(tmp_path):
@@ -45,7 +57,7 @@ def test_swapped_encoder_fails_144_outputs(tmp_path):
     rtl = patched_rtl(tmp_path, ROOT / "tests" / "faults" / "logic_up_down_swapped.patch")
     vectors, failures = truth(tmp_path, rtl)
     assert failures == 144
-    assert vectors[95][1] == "100010110"
+    assert vectors[543][2] == "100010110"
     assert reset(tmp_path, rtl) == 0
 
 
@@ -55,10 +67,10 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 
 
 def test_d1_out_of_reset_is_unknown_at_every_reset_sample(tmp_path):
-    print("d1 not cleared by rst_n: unknown at all 570 samples in reset, 64 truth-table failures")
+    print("d1 not cleared in reset: unknown at all 590 samples in reset, 128 truth-table failures")
     rtl = patched_rtl(tmp_path, CASES / "logic_d1_without_reset.patch")
-    assert reset(tmp_path, rtl) == 570
-    assert truth(tmp_path, rtl)[1] == 64
+    assert reset(tmp_path, rtl) == 590
+    assert truth(tmp_path, rtl)[1] == 128
 
 
 def test_compile_error_and_missing_tool_fail(tmp_path, monkeypatch):
@@ -72,25 +84,35 @@ def test_compile_error_and_missing_tool_fail(tmp_path, monkeypatch):
         simulate_rtl(ROOT / TRUTH_BENCH, ROOT / RTL, tmp_path, "truth")
 
 
-def truth_text(states=512, failures=0, extra=()):
-    lines = [f"vector {state} {state:09b} 001010101" for state in range(states)]
+def truth_text(steps=768, failures=0, extra=()):
+    """Every input state with the register clear, then every one with rst_n high and the register set."""
+    lines = []
+    for step in range(steps):
+        inputs, register = (step, 0) if step < 512 else (2 * (step - 512) + 1, 1)
+        lines.append(f"vector {step} {inputs:09b} {register} 001010101")
     return "\n".join(lines + list(extra) + [f"failures = {failures}"]) + "\n"
 
 
 def test_truth_output_is_read_and_checked():
-    print("truth-table output: counts read, a missing state, a stray line or an unlisted count fail")
-    assert read_truth(truth_text(failures=3, extra=["state 4: 3 wrong outputs"]))[1] == 3
-    with pytest.raises(LogicError, match="511 of 512"):
-        read_truth(truth_text(states=511))
+    print("truth-table output: counts read, a missing step, a stray line, an unlisted count, a repeated "
+          "state or a register set in reset fail")
+    vectors, failures = read_truth(truth_text(failures=3, extra=["state 4: 3 wrong outputs"]))
+    assert failures == 3
+    assert vectors[513] == ("000000011", "1", "001010101")
+    with pytest.raises(LogicError, match="767 of 768"):
+        read_truth(truth_text(steps=767))
     with pytest.raises(LogicError, match="not a line"):
         read_truth(truth_text(extra=["vvp: out of memory"]))
     with pytest.raises(LogicError, match="lists 0"):
         read_truth(truth_text(failures=2))
     with pytest.raises(LogicError, match="no failure count"):
         read_truth(truth_text().replace("failures = 0", ""))
-    repeated = truth_text().replace("vector 7 000000111", "vector 7 000000110")
-    with pytest.raises(LogicError, match="repeats an input state"):
+    repeated = truth_text().replace("vector 7 000000111 0", "vector 7 000000110 0")
+    with pytest.raises(LogicError, match="repeats a state of inputs and register"):
         read_truth(repeated)
+    in_reset = truth_text().replace("vector 6 000000110 0", "vector 6 000000110 1")
+    with pytest.raises(LogicError, match="step 6: the register is set while rst_n is low"):
+        read_truth(in_reset)
 
 
 def test_reset_output_is_read_and_checked():
