@@ -19,7 +19,22 @@ rinn vinn_source vinn 50
 
 .control
 save v(vdiff) v(voutp) v(voutn) v(d1) v(d0) v(xload.rop) v(xload.ron) v(vcm)
+
+* move both references to vcm from this instant on, where the staircase ends in saturation levels
+* The residue then asks for 2 vin whatever the decision, so an input within its rating drives the
+* amplifier far into saturation, while the summing nodes stay within the range of the overload levels.
+let saturation_from = @SATURATION@
+if saturation_from > 0
+  stop when time > $&saturation_from
+end
 tran 0.5n @STOP@ 0 2n
+if saturation_from > 0
+  let vcm_level = @vcm_source[dc]
+  alter @vrefp_source[dc] = $&vcm_level
+  alter @vrefn_source[dc] = $&vcm_level
+  delete all
+  resume
+end
 
 * write the residue waveform for the settling fit
 set wr_singlescale

@@ -16,8 +16,13 @@ module pipeline_tb;
   localparam real RAMP_HIGH = 1.02;
   localparam integer SAMPLES = 33424;
 
+  // a list of inputs, converted one a period in place of the ramp
+  localparam integer MOST_INPUTS = 8192;
+
   integer hits [0:CODES-1];
-  integer sample, code, file;
+  real inputs [0:MOST_INPUTS-1];
+  integer sample, samples, code, file, status;
+  bit listing;
   string path;
 
   // ideal 1.5-bit stages, each giving its d1 d0 (2 d1 + d0 = D + 1), then a 2-bit flash
@@ -45,6 +50,23 @@ module pipeline_tb;
     return sum < 0 ? 0 : (sum > CODES - 1 ? CODES - 1 : sum);
   endfunction
 
+  // read the list of inputs
+  task automatic read_inputs();
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      $display("error: cannot read %s", path);
+      $fatal(1);
+    end
+    for (int index = 0; index < samples; index++) begin
+      status = $fscanf(file, "%f", inputs[index]);
+      if (status != 1) begin
+        $display("error: input %0d of %s is not a number", index, path);
+        $fatal(1);
+      end
+    end
+    $fclose(file);
+  endtask
+
   // read the stage's code and the next stage's sample as phi2 falls
   always @(negedge phi2) begin : read
     #0.01;
@@ -54,25 +76,38 @@ module pipeline_tb;
         $fatal(1);
       end
       code = corrected({d1, d0}, back_end(vres));
-      hits[code] += 1;
+      if (listing)
+        $display("input %0d vin %.9f code %0d", sample, vin, code);
+      else
+        hits[code] += 1;
     end
   end
 
   initial begin
-    if (!$value$plusargs("hits=%s", path)) begin
-      $display("error: no +hits=FILE for the code histogram");
+    listing = $value$plusargs("inputs=%s", path);
+    if (listing) begin
+      if (!$value$plusargs("count=%d", samples) || samples < 1 || samples > MOST_INPUTS) begin
+        $display("error: give +count=N with +inputs=FILE, N from 1 to %0d", MOST_INPUTS);
+        $fatal(1);
+      end
+      read_inputs();
+    end else if ($value$plusargs("hits=%s", path)) begin
+      samples = SAMPLES;
+    end else begin
+      $display("error: give +hits=FILE for the code histogram or +inputs=FILE +count=N for a list");
       $fatal(1);
     end
     for (code = 0; code < CODES; code++) hits[code] = 0;
 
-    // one period in reset, then the ramp, one level a period, stepping in phi2
+    // one period in reset, then one input a period, stepping in phi2
     sample = -1;
     #98 rst_n = 1;
-    for (sample = 0; sample < SAMPLES; sample++) begin
-      vin = RAMP_LOW + (RAMP_HIGH - RAMP_LOW) * (sample + 0.5) / SAMPLES;
+    for (sample = 0; sample < samples; sample++) begin
+      vin = listing ? inputs[sample] : RAMP_LOW + (RAMP_HIGH - RAMP_LOW) * (sample + 0.5) / SAMPLES;
       #(PERIOD_NS);
-      if (sample % 8192 == 0) $display("sample %0d of %0d", sample, SAMPLES);
+      if (sample % 8192 == 0) $display("sample %0d of %0d", sample, samples);
     end
+    if (listing) $finish;
 
     file = $fopen(path, "w");
     if (file == 0) begin

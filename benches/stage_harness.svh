@@ -10,7 +10,7 @@
 
   mdac_stage #(
     .GAIN(STAGE_GAIN), .DAC_GAIN(STAGE_DAC_GAIN), .OFFSET(STAGE_OFFSET), .TAU_NS(STAGE_TAU_NS),
-    .THRESHOLD_HI(STAGE_THRESHOLD_HI), .THRESHOLD_LO(STAGE_THRESHOLD_LO), .VREF(VREF)
+    .THRESHOLD_HI(STAGE_THRESHOLD_HI), .THRESHOLD_LO(STAGE_THRESHOLD_LO), .SWING(STAGE_SWING), .VREF(VREF)
   ) stage (
     .vin(vin), .phi1(phi1), .phi1e(phi1e), .phi2(phi2), .cclk(cclk),
     .selp(selp), .selz(selz), .seln(seln),

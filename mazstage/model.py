@@ -24,6 +24,23 @@ FIRST_PERIOD = 3
 # stage levels for gain, offset, reference gain and settling
 PARAMETER_LEVELS = (-0.6, -0.2, -0.1, 0.0, 0.1, 0.2, 0.6)
 
+# overload levels at the input switch's rating, which ask 1.4 V of the residue
+# They follow the parameter levels in the same staircase and stay out of every fit.
+OVERLOAD_LEVELS = (1.2, -1.2)
+
+# an overload residue more than 1 mV short of its line is clipped, as unclipped ones come within 0.3 mV
+CLIPPED_SHORTFALL = 1e-3
+
+# saturation levels, which end the same staircase with both references at vcm, so that the residue
+# asks for 2 vin
+SATURATION_LEVELS = (1.0, -1.0, 1.2, -1.2)
+
+# the references move to vcm just after the next stage has taken the last residue before them
+SATURATION_FROM_NS = 96.6
+
+# an output that gains less than a tenth of the last 0.4 V asked of it is saturated
+SATURATED_GAIN = 0.1
+
 # agreement levels, evenly spread over the input range and 31 mV clear of the thresholds
 AGREEMENT_LEVELS = tuple((2 * k - 31) / 32 for k in range(32))
 
@@ -36,6 +53,9 @@ LEAST_HITS_PER_CODE = 20
 
 MODEL_SOURCES = ("benches/pipeline_tb.sv", "model/mdac_stage.sv", "rtl/mdac_logic.sv")
 AGREEMENT_SOURCES = ("benches/agreement_tb.sv", "model/mdac_stage.sv", "rtl/mdac_logic.sv")
+
+# longest list of inputs that the pipeline bench converts in one run
+MOST_INPUTS = 8192
 
 SPICE_INIT = """set num_threads=1
 set ng_nomodcheck
@@ -57,17 +77,21 @@ class StageParameters:
     tau_ns: float
     threshold_hi: float
     threshold_lo: float
+    swing: float
 
     def svh(self, origin):
-        return (
-            f"// Stage model parameters, written by mazstage.model from {origin}\n"
-            f"localparam real STAGE_GAIN = {self.gain!r};\n"
-            f"localparam real STAGE_DAC_GAIN = {self.dac_gain!r};\n"
-            f"localparam real STAGE_OFFSET = {self.offset!r};\n"
-            f"localparam real STAGE_TAU_NS = {self.tau_ns!r};\n"
-            f"localparam real STAGE_THRESHOLD_HI = {self.threshold_hi!r};\n"
-            f"localparam real STAGE_THRESHOLD_LO = {self.threshold_lo!r};\n"
-        )
+        values = {
+            "STAGE_GAIN": self.gain,
+            "STAGE_DAC_GAIN": self.dac_gain,
+            "STAGE_OFFSET": self.offset,
+            "STAGE_TAU_NS": self.tau_ns,
+            "STAGE_THRESHOLD_HI": self.threshold_hi,
+            "STAGE_THRESHOLD_LO": self.threshold_lo,
+            "STAGE_SWING": self.swing,
+        }
+        lines = [f"// Stage model parameters, written by mazstage.model from {origin}\n"]
+        lines += [f"localparam real {name} = {float(value)!r};\n" for name, value in values.items()]
+        return "".join(lines)
 
     def figures(self):
         return {
@@ -77,6 +101,7 @@ class StageParameters:
             "tau_ns": self.tau_ns,
             "threshold_hi_mv": self.threshold_hi * 1e3,
             "threshold_lo_mv": self.threshold_lo * 1e3,
+            "swing_mv": self.swing * 1e3,
         }
 
 
@@ -143,6 +168,47 @@ def threshold(steps, decisions, vdd):
         raise ModelError(f"the comparator flips {len(flips)} times over its staircase, not once upward")
     index = flips[0]
     return (steps[index - 1] + steps[index]) / 2
+
+
+def overload_shortfalls(levels, gain, dac_gain, offset):
+    """How far each overload residue falls short of G vin - Gd D Vref + Vos, in volts.
+
+    levels: (vin, vres, D) triples, each beyond the thresholds on the side of its sign.
+    """
+    shortfalls = []
+    for vin, vres, d in levels:
+        if d != (1 if vin > 0 else -1):
+            raise ModelError(f"the overload level {vin} V decided D = {d}")
+        line = gain * vin - dac_gain * d * VREF + offset
+        if vres * line <= 0:
+            raise ModelError(f"the residue at {vin} V is {vres * 1e3:.1f} mV, "
+                             f"against {line * 1e3:.1f} mV on its line")
+        shortfalls.append(abs(line) - abs(vres))
+    return shortfalls
+
+
+def saturated_swing(levels):
+    """Smaller of the two saturated residues at the deepest levels, each checked against the level
+    before it.
+
+    levels: (vin, vres, D) triples of SATURATION_LEVELS, run with both references at vcm.
+    """
+    residues = {vin: vres for vin, vres, _ in levels}
+    if sorted(residues) != sorted(SATURATION_LEVELS):
+        raise ModelError(f"saturation levels {sorted(residues)}, not {sorted(SATURATION_LEVELS)}")
+    deepest = max(SATURATION_LEVELS)
+    before = max(level for level in SATURATION_LEVELS if level < deepest)
+    swings = []
+    for sign in (1, -1):
+        high, low = residues[sign * deepest], residues[sign * before]
+        if high * sign <= 0 or low * sign <= 0:
+            raise ModelError(f"the saturated residue at {sign * deepest} V has the wrong sign")
+        growth = abs(high) - abs(low)
+        if growth > SATURATED_GAIN * 2 * (deepest - before):
+            raise ModelError(f"the residue still grows by {growth * 1e3:.1f} mV from {sign * before} V "
+                             f"to {sign * deepest} V, so the amplifier is not saturated")
+        swings.append(abs(high))
+    return min(swings)
 
 
 # ---- code density -----------------------------------------------------------------------------
@@ -237,18 +303,27 @@ def simulation_files():
     return header, netlist
 
 
-def stage_levels(directory, name, levels, vdd):
-    """Residue of the stage on transistors at each level, and its waveform."""
+def saturation_start_ns(count):
+    """Instant at which the references move to vcm, in the gap after the read of level count - 1."""
+    return (FIRST_PERIOD + count - 1) * PERIOD_NS + SATURATION_FROM_NS
+
+
+def stage_levels(directory, name, levels, vdd, saturation=()):
+    """Residue of the stage on transistors at each level, then at each saturation level with both
+    references at vcm, and its waveform."""
     header, netlist = simulation_files()
-    stop_ns = (len(levels) + FIRST_PERIOD) * PERIOD_NS + 50
+    steps = tuple(levels) + tuple(saturation)
+    stop_ns = (len(steps) + FIRST_PERIOD) * PERIOD_NS + 50
+    saturation_from_ns = saturation_start_ns(len(levels)) if saturation else 0
     deck = fill("benches/model_levels.cir", HEADER=header, NETLIST=netlist, ROOT=ROOT,
-                LEVELS=staircase(levels), STOP=f"{stop_ns:g}n", COUNT=len(levels))
+                LEVELS=staircase(steps), STOP=f"{stop_ns:g}n", COUNT=len(steps),
+                SATURATION=f"{saturation_from_ns * 1e-9:g}")
     run_ngspice(directory, name, deck)
     _, rows = read_print(directory / "residue_samples.txt", ("vin_sample", "vres_sample", "d1_sample", "d0_sample"))
-    if len(rows) != len(levels):
-        raise ModelError(f"{len(rows)} samples for {len(levels)} levels")
+    if len(rows) != len(steps):
+        raise ModelError(f"{len(rows)} samples for {len(steps)} levels")
     samples = []
-    for row, level in zip(rows, levels):
+    for row, level in zip(rows, steps):
         if abs(row["vin_sample"] - level) > 1e-4:
             raise ModelError(f"level {level} V was read as {row['vin_sample']} V")
         samples.append((level, row["vres_sample"], decision(row["d1_sample"], row["d0_sample"], vdd / 2)))
@@ -293,18 +368,42 @@ def comparator_thresholds(directory, vdd):
     return high, low
 
 
+def stage_swing(overload, saturated, gain, dac_gain, offset):
+    """Swing of the residue: the overload residues where they clip, else the saturated residue."""
+    shortfalls = overload_shortfalls(overload, gain, dac_gain, offset)
+    if max(shortfalls) > CLIPPED_SHORTFALL:
+        print("the residue clips at the overload levels, which give the swing", flush=True)
+        return min(abs(vres) for _, vres, _ in overload)
+
+    # take the saturated residue where the overload levels stay on their line
+    print("the residue does not clip at the overload levels, so the saturation levels give the swing",
+          flush=True)
+    swing = saturated_swing(saturated)
+    unclipped = max(abs(vres) for _, vres, _ in overload)
+    if swing < unclipped - CLIPPED_SHORTFALL:
+        raise ModelError(f"a saturated swing of {swing * 1e3:.1f} mV is below the unclipped overload "
+                         f"residue of {unclipped * 1e3:.1f} mV")
+    return swing
+
+
 def block_parameters(directory, vdd):
-    """The model's parameters from the stage and comparator simulations at this corner."""
-    samples = stage_levels(directory, "levels", PARAMETER_LEVELS, vdd)
-    gain, dac_gain, offset = fit_stage(samples)
-    tau = stage_tau_ns(directory, samples)
+    """The model's parameters from the stage and comparator simulations at this corner, and the
+    stage's residues at the overload levels."""
+    samples = stage_levels(directory, "levels", PARAMETER_LEVELS + OVERLOAD_LEVELS, vdd, SATURATION_LEVELS)
+    overload_from = len(PARAMETER_LEVELS)
+    saturation_from = overload_from + len(OVERLOAD_LEVELS)
+    fitted = samples[:overload_from]
+    overload = samples[overload_from:saturation_from]
+    gain, dac_gain, offset = fit_stage(fitted)
+    tau = stage_tau_ns(directory, fitted)
     high, low = comparator_thresholds(directory, vdd)
-    return StageParameters(gain, dac_gain, offset, tau, high, low)
+    swing = stage_swing(overload, samples[saturation_from:], gain, dac_gain, offset)
+    return StageParameters(gain, dac_gain, offset, tau, high, low, swing), overload
 
 
-def run_icarus(directory, sources, arguments):
+def run_icarus(directory, sources, arguments, name="bench"):
     """Runs a model bench with the parameter file in directory."""
-    return run([ROOT / source for source in sources], directory, "bench", arguments,
+    return run([ROOT / source for source in sources], directory, name, arguments,
                include=(directory, ROOT / "benches"))
 
 
@@ -312,6 +411,39 @@ def pipeline(directory, parameters, origin):
     (directory / "stage_params.svh").write_text(parameters.svh(origin))
     run_icarus(directory, MODEL_SOURCES, [f"+hits={directory / 'code_hits.txt'}"])
     return code_density(read_hits(directory / "code_hits.txt"))
+
+
+def read_codes(text, count):
+    """Codes that the pipeline bench printed for a list of inputs, one 'input K vin V code C' line each."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("input "):
+            continue
+        match = re.fullmatch(r"input (\d+) vin (\S+) code (\d+)", line.strip())
+        if not match:
+            raise ModelError(f"not an input line: {line.strip()!r}")
+        try:
+            found[int(match.group(1))] = (float(match.group(2)), int(match.group(3)))
+        except ValueError:
+            raise ModelError(f"not a number in {line.strip()!r}") from None
+    if sorted(found) != list(range(count)):
+        raise ModelError(f"the pipeline printed {len(found)} codes for {count} inputs")
+    return [found[index] for index in range(count)]
+
+
+def convert(directory, parameters, origin, inputs, sources=MODEL_SOURCES):
+    """Output code of the pipeline for each input, in order."""
+    if not 1 <= len(inputs) <= MOST_INPUTS:
+        raise ModelError(f"{len(inputs)} inputs, at most {MOST_INPUTS}")
+    (directory / "stage_params.svh").write_text(parameters.svh(origin))
+    (directory / "inputs.txt").write_text("".join(f"{level!r}\n" for level in inputs))
+    output = run_icarus(directory, sources, [f"+inputs={directory / 'inputs.txt'}", f"+count={len(inputs)}"],
+                        "convert")
+    codes = read_codes(output, len(inputs))
+    for level, (vin, _) in zip(inputs, codes):
+        if abs(vin - level) > 1e-6:
+            raise ModelError(f"input {level} V was converted as {vin} V")
+    return [code for _, code in codes]
 
 
 def read_model_levels(text, count):
@@ -341,14 +473,30 @@ def agreement_error_mv(transistor, model):
     return worst
 
 
+def model_levels(directory, parameters, origin, name, levels):
+    """The model's residue at each level, from the agreement bench."""
+    (directory / "stage_params.svh").write_text(parameters.svh(origin))
+    (directory / f"{name}_levels.txt").write_text("".join(f"{level!r}\n" for level in levels))
+    output = run_icarus(directory, AGREEMENT_SOURCES,
+                        [f"+levels={directory / (name + '_levels.txt')}", f"+count={len(levels)}"],
+                        f"{name}_model")
+    return read_model_levels(output, len(levels))
+
+
 def agreement(directory, parameters, origin, vdd):
     transistor = stage_levels(directory, "agreement", AGREEMENT_LEVELS, vdd)
-    (directory / "stage_params.svh").write_text(parameters.svh(origin))
-    (directory / "agreement_levels.txt").write_text("".join(f"{level!r}\n" for level in AGREEMENT_LEVELS))
-    output = run_icarus(directory, AGREEMENT_SOURCES,
-                        [f"+levels={directory / 'agreement_levels.txt'}", f"+count={len(AGREEMENT_LEVELS)}"])
-    model = read_model_levels(output, len(AGREEMENT_LEVELS))
+    model = model_levels(directory, parameters, origin, "agreement", AGREEMENT_LEVELS)
     return agreement_error_mv(transistor, model)
+
+
+def overload_figures(directory, parameters, origin, overload):
+    """Shortfall of the transistors' overload residues from their line, and the model's error there."""
+    shortfalls = overload_shortfalls(overload, parameters.gain, parameters.dac_gain, parameters.offset)
+    model = model_levels(directory, parameters, origin, "overload", [vin for vin, _, _ in overload])
+    return {
+        "overload_shortfall_mv": max(shortfalls) * 1e3,
+        "overload_error_mv": agreement_error_mv(overload, model),
+    }
 
 
 def vdd_from_environment():
@@ -367,14 +515,15 @@ def main(argv=None):
     corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
     try:
         vdd = vdd_from_environment()
-        parameters = block_parameters(directory, vdd)
+        parameters, overload = block_parameters(directory, vdd)
         origin = f"the block simulations at {corner}"
         for name, value in parameters.figures().items():
             print(f"{name} = {value:.6g}")
+        figures = overload_figures(directory, parameters, origin, overload)
         if arguments.mode == "pipeline":
-            figures = pipeline(directory, parameters, origin)
+            figures.update(pipeline(directory, parameters, origin))
         else:
-            figures = {"error_mv": agreement(directory, parameters, origin, vdd)}
+            figures["error_mv"] = agreement(directory, parameters, origin, vdd)
     except (ModelError, TableError, IcarusError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

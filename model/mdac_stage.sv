@@ -9,6 +9,7 @@ module mdac_stage #(
   parameter real TAU_NS = 2.0,         // settling time constant of the amplification phase
   parameter real THRESHOLD_HI = 0.25,  // input at which the upper comparator flips, in volts
   parameter real THRESHOLD_LO = -0.25, // input at which the lower comparator flips, in volts
+  parameter real SWING = 1.8,          // largest residue of either sign, in volts at the output
   parameter real VREF = 1.0,
   parameter real DECISION_NS = 1.0,
   parameter real STEP_NS = 0.5
@@ -58,11 +59,13 @@ module mdac_stage #(
     end
   end
 
-  // residue: G vin - Gd D Vref + Vos, reached as 1 - exp(-t/tau) from the rise of phi2
+  // residue: G vin - Gd D Vref + Vos within +-SWING, reached as 1 - exp(-t/tau) from the rise of phi2
   function automatic real target();
     integer d;
+    real line;
     d = selp ? 1 : (seln ? -1 : 0);
-    return GAIN * held - DAC_GAIN * d * VREF + OFFSET;
+    line = GAIN * held - DAC_GAIN * d * VREF + OFFSET;
+    return line > SWING ? SWING : (line < -SWING ? -SWING : line);
   endfunction
 
   function automatic real settled(input real elapsed_ns);

@@ -1,16 +1,23 @@
 """Stage model: fits, code density, and the model's own benches with known parameters."""
 
+import dataclasses
 import math
 import shutil
+import subprocess
 
+import numpy as np
 import pytest
 
 from mazstage import model
 from mazstage.icarus import IcarusError
 from mazstage.tables import TableError
 
+ROOT = model.ROOT
+CASES = ROOT / "tests" / "cases"
+
+# an ideal stage swings to the supply, beyond any residue that an input within 1.2 V asks for
 IDEAL = model.StageParameters(gain=2.0, dac_gain=1.0, offset=0.0, tau_ns=3.0,
-                              threshold_hi=0.25, threshold_lo=-0.25)
+                              threshold_hi=0.25, threshold_lo=-0.25, swing=1.8)
 
 
 def ideal_decision(vin):
@@ -92,6 +99,53 @@ def test_threshold_fails_on_a_downward_or_double_flip():
         model.threshold(steps, [0.0, 1.8, 0.0, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8], 1.8)
 
 
+# ---- swing ------------------------------------------------------------------------------------
+
+# saturated residues as the tt corner gives them
+SATURATED = [(1.0, 1.778, 1), (-1.0, -1.779, -1), (1.2, 1.784, 1), (-1.2, -1.7835, -1)]
+
+
+def test_overload_shortfall_from_the_line():
+    print("shortfall of overload residues from 1.998 vin - 1.003 D + 2 mV")
+    levels = [(1.2, 1.3, 1), (-1.2, -1.4, -1)]
+    shortfalls = model.overload_shortfalls(levels, 1.998, 1.003, 2e-3)
+    assert shortfalls[0] == pytest.approx(1.998 * 1.2 - 1.003 + 2e-3 - 1.3, abs=1e-12)
+    assert shortfalls[1] == pytest.approx(1.998 * 1.2 - 1.003 - 2e-3 - 1.4, abs=1e-12)
+
+
+def test_overload_shortfall_fails_on_a_wrong_decision_or_sign():
+    with pytest.raises(model.ModelError, match="decided D = 0"):
+        model.overload_shortfalls([(1.2, 1.4, 0)], 2.0, 1.0, 0.0)
+    with pytest.raises(model.ModelError, match="against"):
+        model.overload_shortfalls([(-1.2, 0.3, -1)], 2.0, 1.0, 0.0)
+
+
+def test_saturated_swing_is_the_smaller_polarity():
+    assert model.saturated_swing(SATURATED) == pytest.approx(1.7835)
+
+
+def test_saturated_swing_fails_while_the_residue_still_grows():
+    levels = [(1.0, 1.6, 1), (-1.0, -1.75, -1), (1.2, 1.7, 1), (-1.2, -1.76, -1)]
+    with pytest.raises(model.ModelError, match="grows by 100.0 mV from 1.0 V"):
+        model.saturated_swing(levels)
+    with pytest.raises(model.ModelError, match="saturation levels"):
+        model.saturated_swing(levels[:3])
+
+
+def test_clipped_overload_levels_give_the_swing():
+    overload = [(1.2, 1.351, 1), (-1.2, -1.349, -1)]
+    assert model.stage_swing(overload, SATURATED, 2.0, 1.0, 0.0) == pytest.approx(1.349)
+
+
+def test_unclipped_overload_levels_take_the_saturated_swing():
+    print("overload residues on their line: the swing comes from the saturation levels")
+    overload = [(1.2, 1.3998, 1), (-1.2, -1.4001, -1)]
+    assert model.stage_swing(overload, SATURATED, 2.0, 1.0, 0.0) == pytest.approx(1.7835)
+    low = [(vin, vres * 0.7, d) for vin, vres, d in SATURATED]
+    with pytest.raises(model.ModelError, match="below the unclipped overload residue"):
+        model.stage_swing(overload, low, 2.0, 1.0, 0.0)
+
+
 # ---- code density -----------------------------------------------------------------------------
 
 def test_code_density_of_known_histograms():
@@ -153,6 +207,13 @@ def test_staircase_steps_in_phi2_before_each_level():
     assert model.staircase((-0.15, 0.0)) == "0n 0 270n 0 271n -0.15 370n -0.15 371n 0"
 
 
+def test_references_move_between_the_last_read_and_the_next_sample():
+    # The next stage holds level 8 once its bottom plates open at 1196.5 ns, and phi1 rises for
+    # level 9 at 1200 ns. The run stops at most one 2 ns step after the instant asked for.
+    start = model.saturation_start_ns(9)
+    assert 1196.5 < start < start + 2.0 < 1200.0
+
+
 # ---- the model's benches in Icarus ------------------------------------------------------------
 
 def model_residues(tmp_path, parameters, levels):
@@ -173,17 +234,23 @@ def test_model_residue_is_twice_vin_less_d_vref(tmp_path):
 
 
 def test_model_residue_carries_gain_reference_gain_and_offset(tmp_path):
-    parameters = model.StageParameters(gain=1.99, dac_gain=1.02, offset=3e-3, tau_ns=3.0,
-                                       threshold_hi=0.25, threshold_lo=-0.25)
+    parameters = dataclasses.replace(IDEAL, gain=1.99, dac_gain=1.02, offset=3e-3)
     levels = (-0.7, 0.1, 0.7)
     for (vin, vres), level in zip(model_residues(tmp_path, parameters, levels), levels):
         expected = 1.99 * level - 1.02 * ideal_decision(level) + 3e-3
         assert vres == pytest.approx(expected, abs=1e-5)
 
 
+def test_model_residue_clips_at_the_swing(tmp_path):
+    print("running the model with a swing of 1.1 V at two overload and two inner levels")
+    clipped = dataclasses.replace(IDEAL, swing=1.1)
+    levels = (1.2, -1.2, 0.9, 0.55)
+    residues = [vres for _, vres in model_residues(tmp_path, clipped, levels)]
+    assert residues == pytest.approx([1.1, -1.1, 0.8, 0.1], abs=1e-5)
+
+
 def test_model_residue_settles_with_tau(tmp_path):
-    slow = model.StageParameters(gain=2.0, dac_gain=1.0, offset=0.0, tau_ns=15.0,
-                                 threshold_hi=0.25, threshold_lo=-0.25)
+    slow = dataclasses.replace(IDEAL, tau_ns=15.0)
     (_, vres), = model_residues(tmp_path, slow, (0.2,))
     assert vres == pytest.approx(0.4 * (1 - math.exp(-45.5 / 15.0)), abs=2e-4)
 
@@ -201,10 +268,18 @@ def test_pipeline_dnl_of_a_known_reference_gain_error(tmp_path):
     # so the code there is hit over 1.51 LSB.
     needs_icarus()
     print("running the pipeline with a reference gain error of 0.2 %")
-    parameters = model.StageParameters(gain=2.0, dac_gain=1.002, offset=0.0, tau_ns=3.0,
-                                       threshold_hi=0.25, threshold_lo=-0.25)
+    parameters = dataclasses.replace(IDEAL, dac_gain=1.002)
     figures = model.pipeline(tmp_path, parameters, "a test")
     assert figures["dnl_lsb"] == pytest.approx(0.512, abs=0.04)
+
+
+def test_parameter_file_holds_plain_numbers_from_numpy_values():
+    # The table reader gives numpy floats, whose repr is not a SystemVerilog number.
+    parameters = model.StageParameters(*(np.float64(value) for value in (2.0, 1.0, 0.0, 2.01, 0.25, -0.25, 1.8)))
+    text = parameters.svh("a test")
+    assert "localparam real STAGE_TAU_NS = 2.01;\n" in text
+    assert "localparam real STAGE_SWING = 1.8;\n" in text
+    assert "np." not in text
 
 
 def test_pipeline_fails_on_a_missing_or_garbled_parameter_file(tmp_path):
@@ -214,3 +289,70 @@ def test_pipeline_fails_on_a_missing_or_garbled_parameter_file(tmp_path):
     (tmp_path / "stage_params.svh").write_text(IDEAL.svh("a test").replace("2.0;", "two;"))
     with pytest.raises(IcarusError, match="iverilog"):
         model.run_icarus(tmp_path, model.MODEL_SOURCES, [f"+hits={tmp_path / 'hits.txt'}"])
+
+
+# ---- overload and wrapping --------------------------------------------------------------------
+
+# swings from the supply down to just beyond the full-scale residue of 1 V
+FULL_SCALE_SWINGS = (1.8, 1.01)
+
+SWEEP = [round(-1.2 + 0.0005 * index, 4) for index in range(4801)]
+
+
+def first_decrease(codes):
+    """Index of the first code below the one before it, or None."""
+    return next((index for index in range(1, len(codes)) if codes[index] < codes[index - 1]), None)
+
+
+@pytest.mark.parametrize("swing", FULL_SCALE_SWINGS)
+def test_inputs_beyond_full_scale_give_the_end_codes(tmp_path, swing, say):
+    needs_icarus()
+    say(f"converting inputs beyond +-1 V with a swing of {swing} V")
+    inputs = [1.001, 1.05, 1.1, 1.2, -1.001, -1.05, -1.1, -1.2]
+    codes = model.convert(tmp_path, dataclasses.replace(IDEAL, swing=swing), "a test", inputs)
+    assert codes == [1023] * 4 + [0] * 4
+
+
+@pytest.mark.parametrize("swing", FULL_SCALE_SWINGS)
+def test_code_never_wraps_over_the_overload_range(tmp_path, swing, say):
+    needs_icarus()
+    say(f"sweeping -1.2 V to +1.2 V in 0.5 mV steps with a swing of {swing} V")
+    codes = model.convert(tmp_path, dataclasses.replace(IDEAL, swing=swing), "a test", SWEEP)
+    assert first_decrease(codes) is None
+    assert (codes[0], codes[-1]) == (0, model.CODES - 1)
+    assert sorted(set(codes)) == list(range(model.CODES))
+
+
+def test_swing_below_full_scale_costs_the_end_codes_and_never_wraps(tmp_path, say):
+    # A residue held at 0.9 V reads as 768 + 256 x 0.9 at the top and 256 - 256 x 0.9 at the bottom.
+    needs_icarus()
+    say("sweeping -1.2 V to +1.2 V with a swing of 0.9 V")
+    codes = model.convert(tmp_path, dataclasses.replace(IDEAL, swing=0.9), "a test", SWEEP)
+    assert first_decrease(codes) is None
+    assert (codes[0], codes[-1]) == (25, 998)
+
+
+def test_clip_to_the_wrong_rail_is_caught(tmp_path, say):
+    # Beyond 1.005 V either way the residue lands on the opposite rail, which reads 511 at the
+    # bottom and 512 at the top.
+    needs_icarus()
+    say("a clip that returns the opposite rail shows as a falling code")
+    (tmp_path / "model").mkdir()
+    shutil.copy(ROOT / "model" / "mdac_stage.sv", tmp_path / "model" / "mdac_stage.sv")
+    subprocess.run(["patch", "-p1", "-i", str(CASES / "model_clip_wraps.patch")],
+                   cwd=tmp_path, check=True, capture_output=True)
+    sources = tuple(tmp_path / source if source.startswith("model/") else source for source in model.MODEL_SOURCES)
+    codes = model.convert(tmp_path, dataclasses.replace(IDEAL, swing=1.01), "a test", SWEEP, sources)
+    assert SWEEP[first_decrease(codes)] == pytest.approx(-1.005, abs=0.001)
+    assert (codes[0], codes[-1]) == (511, 512)
+
+
+def test_converted_codes_are_read_and_checked(tmp_path):
+    text = "sample 0 of 2\ninput 0 vin 0.1 code 563\ninput 1 vin -0.2 code 409\n"
+    assert model.read_codes(text, 2) == [(0.1, 563), (-0.2, 409)]
+    with pytest.raises(model.ModelError, match="2 codes for 3 inputs"):
+        model.read_codes(text, 3)
+    with pytest.raises(model.ModelError, match="not an input line"):
+        model.read_codes(text + "input 2 vin 0.3 code x\n", 3)
+    with pytest.raises(model.ModelError, match="at most"):
+        model.convert(tmp_path, IDEAL, "a test", [0.0] * (model.MOST_INPUTS + 1))
