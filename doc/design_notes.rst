@@ -667,3 +667,89 @@ replica (see "Output common mode below vcm at ff, 95 C and 1.71 V"). With the fo
 power-up figure at ff_hot is 0.10 us on the extracted core (``signoff sim signoff/mazstage.toml
 powerup --corner ff_hot``, before the replica was redrawn in whole fingers), and the CI run gives
 it with every other row at the five sign-off corners.
+
+Overload and reset
+------------------
+
+Overload does not clip the residue
+   With D = +1 at vin = +1.2 V the residue asks for 1.4 V. At tt and at ss_cold the stage gives
+   1.40003 and 1.40002 V there, and the level 5 mV inside the threshold that follows each overload
+   reads 0.044 and 0.025 mV of error (``signoff sim signoff/mazstage.toml residue --corner tt``
+   and ``--corner ss_cold`` on the extracted core, commit 41b15f6, before the logic's register).
+   The OTA's output stage therefore never saturates at the inputs that the stage is asked to
+   take, and the recovery row measures the settling of the largest D = 0 residue after the
+   largest one of all.
+
+Output common mode wound up after an overload
+   At +-1.2 V the upper output runs to within 0.16 V of the 1.71 V supply at ff_hot, where both
+   of its loads are in triode, and the common-mode loop loses its gain. The output common mode
+   sagged to 48 mV below vcm during each overload level. The refresh capacitors, shared with the
+   sense capacitors in phi2, carried that sag into the sense capacitors as if it were an error of
+   the loop, and the next level read 16 mV above vcm after the first overload and 34.5 mV after
+   the second, which came before the first had decayed (``signoff sim signoff/mazstage.toml
+   residue --corner ff_hot`` on the extracted core, commit c2c0049). The schematic run at ss_hot
+   read 25.0 mV. The residue itself was 0.23 mV from ideal at those levels.
+
+   Cause: charge conservation on cmc. The charge that the refresh pair takes away in an overloaded
+   phi2 returns as a common-mode error of about Cr/Cs times Cgate/Ctotal of the sag in the next
+   phi1, about twice the sag with 50 fF sense and 150 fF refresh capacitors against about 1 pF of
+   load and follower gates on cmc.
+
+   Attempts, on scratch copies of the extracted core in a seven-level deck at ff_hot and ss_cold:
+   sense and refresh capacitors four times larger brought the level after the second overload to
+   14.3 mV at ff_hot, but at ss_cold the minimum switches could not settle 0.6 pF, and even with
+   switches eight times wider the first level after start-up read 19 to 23 mV below vcm. Refresh
+   in phi1 alone removed the windup but left too little common-mode gain in phi2 (25 mV at a
+   normal level at ff_hot).
+
+   Fix: a second refresh pair of the same size, charged in phi2 and shared in phi1 while the
+   outputs are shorted and no output is saturated. It takes the sag out of the sense capacitors
+   before the next phi2. The levels after the overloads now read 0.4 and 2.0 mV from vcm at
+   ff_hot, and the worst level of the residue bench 17.6 mV (a normal level at -1 V), 6.6 mV at
+   ss_hot and 10.6 mV at ss_cold (residue bench on the redrawn, extracted core). The phase
+   margins moved by less than 0.2 deg (loop bench at ff_cold and ff_hot). The core grew by
+   4 um to 65828 um2, with DRC and LVS clean.
+
+Swing measured with the references at vcm
+   The model clips its residue at the swing of the transistors, and the overload levels do not
+   reach it. The model's block simulation therefore ends in four saturation levels (vin = +-1.0 V
+   and +-1.2 V) with both references moved to vcm, so that the residue asks for 2 vin whatever
+   the decision. The input stays within the +-1.2 V at which the switch's ratings are checked,
+   the summing nodes stay within the range that the overload levels reach, and the residue grows
+   by less than 10 mV from 2.0 to 2.4 V asked, so it is saturated. The swing is 1.78 V at tt,
+   1.70 V at ss_cold, 1.69 V at ss_hot, 1.88 V at ff_cold and 1.68 V at ff_hot (model bench at
+   the five corners on the circuits of commit 36665e1). The clip never acts on the DNL ramp,
+   whose residue stays within 1.05 V.
+
+Switch stress with the overload
+   With the input at 0.3 and 1.5 V the bootstrapped switch holds 1924.5 mV at most at ss_cold,
+   across xshield, against the 1950 mV rating (bootstrap bench at the five corners, commit
+   d4bb340). That figure grows by about 0.9 mV for each mV of input above 1.4 V, so an input
+   that overshoots 1.5 V by more than about 28 mV would break the rating. The datasheet states
+   0.3 to 1.5 V as the absolute input range. The ff_cold figure (1919 mV) comes from the late
+   node's coupling at turn-on and hardly depends on the input.
+
+Release at any instant
+   The logic's register is a static master-slave flip-flop with its data tied high, cleared
+   through a NAND in the master and a NOR in the slave. It adds one unit inverter to the load on
+   p1e. In a scratch copy of the reset release deck at ss_cold, a release moved by bisection to
+   within 1 fs of the instant that decides between two periods left the slave settling 3.35 ns
+   after the edge, and cclk still rose only at the fall of phi1e, 45 ns later. One register is
+   therefore enough.
+
+Parameter file with NumPy floats
+   Once the model's readers moved to the shared table reader, the settling fit returned a NumPy
+   float, and the parameter file read ``np.float64(2.01)``, which Icarus rejects. The model and
+   agreement benches failed at every corner. The file is now written from plain floats, and a
+   test writes it from NumPy values.
+
+Clock tree on phi1e
+   With phi1e declared as a clock, the flow's clock-tree builder stopped on signal 11 while it
+   followed phi1e through the comparator clock gate toward the cclk port. Given phi1e as its only
+   net, it did not stop, but it put two 8x clock buffers into the path from phi1e to cclk, 1.32 ns
+   against the 1 ns limit at placement. ``flow/config.mk`` now names rst_n, a net with one sink,
+   as the clock net, so that no tree is built. The SDC times the release of rst_n on the rise of
+   phi1e, and the hold repair put a delay gate on rst_n to meet removal. The flow bench printed a
+   setup slack of 0.047 ns (ss, -40 C, 1.60 V, qlob to selzb), a hold slack of 0.0895 ns (ff) and
+   no routing violation (``signoff sim signoff/mazstage.toml flow`` on the circuits of commit
+   c2c0049).

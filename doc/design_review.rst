@@ -389,3 +389,84 @@ E4).
      - Follower on 20 uA with an 8/4 um mirror. The same sample reads 16.7 mV, the tail of its
        start-up, and the worst of the 40 samples in the CI run of commit d333eae is 11.1 mV.
      - ``output_cm_mismatch`` in the CI run of commit d333eae
+
+Review of overload and reset
+----------------------------
+
+The stage was then taken beyond its input range and through a reset released at any instant. The
+lines below close the reviewer's findings W3, W4, B4 and B6, and the failures that the runs of
+this change showed (E5 to E7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W3
+     - No bench applied an input beyond +-1 V, the bootstrap bench stepped its input only from 0.4
+       to 1.4 V with 1917 of the 1950 mV rating used at ff_cold, and the model never clipped.
+     - moderate
+     - Overload levels of +-1.2 V in the residue staircase, each followed by the largest D = 0
+       residue of its sign. Bootstrap bench inputs to 0.3 and 1.5 V, which the switch holds
+       unchanged (least margin 25.5 mV, xshield at ss_cold). The model clips its residue at a
+       swing measured on the transistors at each corner, and the pipeline bench converts a list
+       of inputs for a no-wrap test.
+     - ``overload_recovery``, ``switch_stress`` and ``switch_forward_bulk`` at five corners;
+       ``tests/test_model.py`` (end codes and sweeps from -1.2 to +1.2 V)
+   * - W4
+     - cclk was NOR(phi1e, rstb). A release of rst_n in the middle of phi2 made the comparators
+       latch on the input of that instant and move the selects during amplification.
+     - moderate
+     - A register set on the rise of phi1e and cleared while rst_n is low replaces rst_n inside
+       the logic, in the RTL and in the transistors. The first decision after a release is taken
+       as phi1e falls, after a whole phi1. An assertion stays asynchronous, and the datasheet says
+       what it does.
+     - ``reset_release`` (RTL and transistors, eight phases, five corners); the old function in a
+       copy counts 30 late decisions (``tests/test_release.py``)
+   * - B4
+     - The rows ``late_decision``, ``stale_select`` and ``select_margin`` were forced by a release
+       of rst_n in the middle of phi2, which the synchronised release removes.
+     - serious
+     - A short bench of the comparators, ladder, logic and clock drivers, in which only the logic's
+       phi1e pin (and so the comparators' clock) falls 1.5 ns after phi2 has risen. The residue
+       bench keeps phases that do not overlap. Nothing was added to the product.
+     - the three rows on ``benches/select_timing.sp`` at five corners
+   * - B6
+     - The truth-table bench, the comparison of every state and the flow's constraints rested on
+       a combinational block.
+     - moderate
+     - Vectors run as one sequence from a reset, covering every input state in each state of the
+       register (768 steps in the RTL and the comparison, 192 with complementary comparator
+       outputs on the transistors). The SDC puts a clock on phi1e and times the clear's
+       recovery and removal against it.
+     - ``logic_gates`` at five corners, ``logic_bench`` and ``logic_match`` at tt, the flow's
+       slack and violations
+   * - E5
+     - After the model's readers moved to the shared table reader, the settling time constant
+       came back as a NumPy float, and the parameter file read ``np.float64(2.01)``, which Icarus
+       rejects. The model and agreement benches failed at every corner.
+     - serious
+     - The parameter file is written from plain floats, and a test reads a parameter file written
+       from NumPy values.
+     - ``tests/test_model.py``; ``dnl`` and ``model_agreement``
+   * - E6
+     - With phi1e declared as a clock, the flow's clock-tree builder stopped on signal 11 while
+       following phi1e through the comparator clock gate. Given phi1e as its net, it put two
+       buffers into the 1 ns path from phi1e to cclk.
+     - moderate
+     - The flow builds no tree. phi1e clocks one register, and the buffers that drive it are the
+       stage's clock drivers. The hold repair then put a delay gate on rst_n to meet removal.
+     - ``setup_slack``, ``hold_slack`` and ``route_violations`` in the flow bench
+   * - E7
+     - At +-1.2 V the common-mode loop lost its gain with one output near the supply, and the
+       refresh capacitors carried the sag into the sense capacitors. The level after the second
+       overload read 34.5 mV from vcm at ff_hot (limit 20).
+     - serious
+     - A second refresh pair, charged in phi2 and shared in phi1 while the outputs are shorted,
+       takes the sag out before the next phi2. The core was redrawn with it.
+     - ``output_cm`` at every corner (the levels after the overloads count); LVS and DRC of the
+       core

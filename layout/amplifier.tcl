@@ -19,7 +19,7 @@ namespace eval amp {
     variable north_pins {outp sp sn outn}
     variable channel {
         VDD VSS vcm ib p1 p1b p2 p2b sensep sensen
-        rtp rbp rbn rtn vbld -
+        qtp qbp rtp rbp rbn rtn qbn qtn vbld -
         outp tail vbn xr foldp vbp foldn - - sp sn - o1p vcp o1n vcn cmc vbcm bd vbfb - outn
     }
     variable wide_nets {VDD VSS}
@@ -553,11 +553,11 @@ proc amp::bridge {net cx low high crossed column_x by_net} {
     }
 }
 
-# The cell amp is 241.58 um wide and 147.46 um high, with its lower left corner at (0, 0).
+# The cell amp is 245.58 um wide and 150.66 um high, with its lower left corner at (0, 0).
 # Its pins are metal2 pads 1 um deep at the edges, 0.5 um wide (VDD and VSS 2 um), centred at
-#   north: outp 130.17, sp 139.17, sn 140.17, outn 151.17
+#   north: outp 134.17, sp 143.17, sn 144.17, outn 155.17
 #   south: VDD 111.92, VSS 114.42, vcm 116.17, ib 117.17, p1 118.17, p1b 119.17, p2 120.17,
-#          p2b 121.17, sensep 122.17, sensen 123.17, vbcm 147.17, vbfb 149.17
+#          p2b 121.17, sensep 122.17, sensen 123.17, vbcm 151.17, vbfb 153.17
 proc draw_amp {} {
     namespace eval amp {
         set geometry [dict create]
@@ -603,18 +603,26 @@ proc draw_amp {} {
 
     # CMFB switches, where the clocks enter
     set switches {}
-    foreach {drain gate source} {rtp p1 vcm rbp p1 vbcm rtp p2 sensep rbp p2 cmc rbn p2 cmc rtn p2 sensen rbn p1 vbcm rtn p1 vcm} {
+    foreach {drain gate source} {
+        qtp p2 vcm qbp p2 vbcm qtp p1 sensep qbp p1 cmc
+        rtp p1 vcm rbp p1 vbcm rtp p2 sensep rbp p2 cmc rbn p2 cmc rtn p2 sensen rbn p1 vbcm rtn p1 vcm
+        qbn p1 cmc qtn p1 sensen qbn p2 vbcm qtn p2 vcm
+    } {
         lappend switches [amp::unit nfet_01v8 0.42 0.15 1 $gate $drain $source]
     }
-    set y [amp::row 2.0 n $switches {sensep rtp rbp vcm cmc vbcm rbn rtn sensen}]
+    set y [amp::row 2.0 n $switches {sensep qtp qbp rtp rbp vcm cmc vbcm rbn rtn qbn qtn sensen}]
     set switches {}
-    foreach {drain gate source} {rtp p1b vcm rbp p1b vbcm rtp p2b sensep rbp p2b cmc rbn p2b cmc rtn p2b sensen rbn p1b vbcm rtn p1b vcm} {
+    foreach {drain gate source} {
+        qtp p2b vcm qbp p2b vbcm qtp p1b sensep qbp p1b cmc
+        rtp p1b vcm rbp p1b vbcm rtp p2b sensep rbp p2b cmc rbn p2b cmc rtn p2b sensen rbn p1b vbcm rtn p1b vcm
+        qbn p1b cmc qtn p1b sensen qbn p2b vbcm qtn p2b vcm
+    } {
         lappend switches [amp::unit pfet_01v8_lvt 0.84 0.35 1 $gate $drain $source]
     }
     lappend switches {gap 1.0} \
         [amp::unit pfet_01v8_lvt 0.42 1 1 sensep VSS kl] \
         [amp::unit pfet_01v8_lvt 0.42 1 1 sensen kl cmc]
-    set y [amp::row $y p $switches {sensep rtp rbp vcm cmc vbcm rbn rtn sensen}]
+    set y [amp::row $y p $switches {sensep qtp qbp rtp rbp vcm cmc vbcm rbn rtn qbn qtn sensen}]
 
     # tail, the replica's tail and bias mirrors
     set units {}
@@ -690,13 +698,16 @@ proc draw_amp {} {
         [amp::unit pfet_01v8_lvt 4 0.35 6 p1b outp outn]] {o1p outn o1n outp}]
 
     # CMFB capacitors and the vbcm reservoir
+    # The two refresh pairs sit side by side, mirrored about the reservoir.
     set y [amp::passive_row $y {
         {cap 4.85 4.85 cmc sensep}
+        {cap 8.5 8.5 qtp qbp}
         {cap 8.5 8.5 rtp rbp}
         {cap 11 11 vbcm VDD}
         {cap 8.5 8.5 rtn rbn}
+        {cap 8.5 8.5 qtn qbn}
         {cap 4.85 4.85 cmc sensen}
-    } {sensep rtp rtn sensen VDD vbcm cmc rbp rbn}]
+    } {sensep qtp rtp rtn qtn sensen VDD vbcm cmc qbp rbp rbn qbn}]
 
     # vbcm follower: tail source and input pair between dummies
     # The VDD gate track of the dummies runs between the two input tracks as a shield.
