@@ -56,7 +56,7 @@ Each block is a SPICE subcircuit in ``cells/``, in the file of its name.
    * - ``ota``
      - folded-cascode first stage on an nfet_01v8_lvt pair with local CM control, common-source second stage, Miller compensation with a nulling resistor, phi1 shorts on both stages, and a unity-gain follower that holds vbcm at cmc
    * - ``cmfb``
-     - switched-capacitor CMFB, 50 fF sense and 150 fF refresh capacitors a side
+     - switched-capacitor CMFB, 50 fF sense capacitors and two 150 fF refresh pairs a side, one shared in phi2 and one in phi1
    * - ``caparray``
      - Cs+, Cf+, Cs- and Cf-, each six 11 x 11 um ``cap_mim_m3_1`` units, and a ring of 24 dummies
    * - ``core``
@@ -92,7 +92,7 @@ Pins
      - 1.71 to 1.89 V
    * - vinp, vinn
      - input
-     - differential input, each side 0.9 +- 0.5 V
+     - differential input, each side 0.9 +- 0.5 V, overload to 0.3 and 1.5 V without harm
    * - vrefp, vrefn, vcm
      - input
      - references 1.4 V and 0.4 V, common mode 0.9 V
@@ -101,7 +101,7 @@ Pins
      - sample, early sample and amplify phases
    * - rst_n
      - input
-     - active low, holds the comparators in reset and forces D = 0
+     - active low and asynchronous, holds the comparators in reset and forces D = 0; released at the next rise of phi1e
    * - voutp, voutn
      - output
      - residue, valid from the end of phi2 until phi1 rises
@@ -121,7 +121,7 @@ Pins
      - vrefn
      - vrefp
    * - 0
-     - 01 (also while rst_n is low)
+     - 01 (also in reset, until the first decision after the release)
      - vcm
      - vcm
    * - +1
@@ -158,12 +158,28 @@ timing``.
    * - phi2 falls, next stage samples, d1 d0 are read
      - 96 ns (4 ns before phi1 rises)
    * - rst_n released
-     - 98 ns of the first period, between phi2 falling and phi1 rising
+     - any instant; the benches release it at 98 ns of the first period
+   * - first decision after a release
+     - the fall of phi1e that follows the next rise of phi1e (145 ns in the benches)
 
 Each phase is driven with 0.1 ns edges through 100 ohm in the testbenches. A reference select is
 asserted only while phi2 is high and both comparators have decided in the same period, so a
 comparator that decides after phi2 has risen delays the select and never passes on the last
 period's D.
+
+A register in the logic, set on the rise of phi1e and cleared while rst_n is low, stands for
+rst_n inside the stage. A release of rst_n therefore takes effect at the next rise of phi1e, and
+the first decision is taken as that phi1e falls, after a whole phi1, whatever the instant of the
+release. An assertion acts at once. The conversion in progress is then invalid: the comparators
+are reset, d1 d0 read 01, and in phi2 the vcm select joins the Cs bottom plates to vcm, so the
+residue of that period is not 2 vin - D Vref. The ``reset_release`` row counts the decisions
+taken at any other instant over releases at eight phases of the period.
+
+An input beyond the +-1 V range is an overload. The stage decides D = +1 or -1 and amplifies
+2 vin - D Vref, which reaches 1.4 V at +-1.2 V and does not clip there at any corner. The level
+that follows an overload is converted to the residue rows' accuracy (``overload_recovery``). The
+inputs must stay within 0.3 and 1.5 V: the bootstrapped switch holds its 1.95 V rating there with
+25.5 mV to spare at ss_cold, and about 0.9 mV of that goes for each mV beyond 1.5 V.
 
 Operating conditions
 --------------------
@@ -277,7 +293,7 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - 2.42 / 2.42
      - 2.03 / 2.03
      - 2.16 / 2.16
-     - residue
+     - select_timing
    * - ``stale_select``
      - stale select time (ns)
      - at most 0
@@ -286,7 +302,7 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - 0 / 0
      - 0 / 0
      - 0 / 0
-     - residue
+     - select_timing
    * - ``select_margin``
      - select margin (ns)
      - at least 0.1
@@ -295,6 +311,15 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - 0.27 / 0.27
      - 0.17 / 0.169
      - 0.2 / 0.201
+     - select_timing
+   * - ``overload_recovery``
+     - residue error at the levels after a +-1.2 V overload (mV)
+     - at most 1.5
+     - 
+     - 
+     - 
+     - 
+     - 
      - residue
    * - ``power``
      - power at 10 MS/s (mW)
@@ -422,6 +447,15 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - 0.522 / 0.522
      - 0.59 / 0.59
      - comparator
+   * - ``reset_release``
+     - decisions away from a fall of phi1e, rst_n released at eight phases, RTL and transistors
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - 
+     - reset_release
    * - ``logic_gates``
      - transistor logic truth-table failures
      - 0
@@ -641,15 +675,19 @@ Stage model
 
 ``model/mdac_stage.sv`` is a real-number SystemVerilog model of the stage. It samples vin as phi1e
 falls, decides D with two comparators at their measured thresholds, and drives the residue
-G vin - Gd D Vref + Vos toward its value as 1 - exp(-t/tau) from the rise of phi2, held until phi1
-rises. G is 1 + Cs/Cf and Gd is Cs/Cf, each with the loop's error. The logic around it is
+G vin - Gd D Vref + Vos, limited to +-swing, toward its value as 1 - exp(-t/tau) from the rise of
+phi2, held until phi1 rises. G is 1 + Cs/Cf and Gd is Cs/Cf, each with the loop's error. The logic around it is
 ``rtl/mdac_logic.sv``.
 
 The command bench ``model`` takes the parameters from block simulations at the same corner, on
 the extracted core. The whole stage is simulated at seven levels (-0.6 to +0.6 V). G and Vos are
 fitted to the five D = 0 levels, Gd to the two outer ones, and tau is the time from 10 % to 1 % of
-the residue's step in phi2, over ln 10, the slowest of the levels that step by 0.2 V or more. The thresholds
-come from the two comparators with the ladder on 1 mV staircases. The bench then runs the 10-bit
+the residue's step in phi2, over ln 10, the slowest of the levels that step by 0.2 V or more. Two
+overload levels at +-1.2 V follow, which no fit uses. A residue that falls more than 1 mV short
+of its line there would be the swing. It never does, so the run ends with four saturation levels
+(+-1.0 and +-1.2 V) with both references moved to vcm, where the residue asks for 2 vin, and the
+swing is the smaller magnitude reached at +-1.2 V. The input never goes beyond +-1.2 V. The
+thresholds come from the two comparators with the ladder on 1 mV staircases. The bench then runs the 10-bit
 pipeline in Icarus (``benches/pipeline_tb.sv``): the modelled first stage and its logic, an ideal
 back end of seven 1.5-bit stages and a 2-bit flash, and the digital correction. A ramp of 33424
 samples from -1.02 to +1.02 V gives 32 hits a code, and the DNL and INL come from the code
@@ -720,6 +758,11 @@ copy at tt measured G = 2.0935 and Gd = 1.094, and an INL of 17.1 LSB.
 The plot is drawn by ``make plots`` from the model bench's code histogram at tt in the same CI
 run, where the DNL is 0.031 LSB. The largest DNL, 0.094 LSB, is at ff_hot.
 
+The pipeline bench also converts a list of inputs (``+inputs=FILE +count=N``). Its known-answer
+tests in ``tests/test_model.py`` run an ideal stage and one that clips at 1.01 V. Inputs of
++-1.001 to +-1.2 V give codes 1023 and 0, and a sweep from -1.2 to +1.2 V in 0.5 mV steps gives
+codes that never decrease, with every code hit. The code saturates and never wraps.
+
 The ``agreement`` bench repeats the block simulations at tt, simulates the stage on transistors
 at 32 levels evenly spread over the input range, runs the model at the same levels
 (``benches/agreement_tb.sv``), and gives the largest difference of the residues.
@@ -728,23 +771,41 @@ Logic
 -----
 
 ``rtl/mdac_logic.sv`` has the function and ports of the transistor logic in ``cells/logic.spice``.
-Each select and each complement is a module of its own (``mdac_select`` and ``mdac_zero_select``),
-kept through synthesis, so that each output is a separate cone of gates ending in its own driver.
-The command bench ``logic`` checks it three ways in one run at tt. ``benches/logic_truth_tb.sv``
-drives all 512 input states through it in Icarus, including the 384 states in which a comparator's
-complement outputs are not complementary, and counts the outputs that differ from the truth table
-of ``benches/logic_gates.sp``. ``benches/logic_reset_tb.sv`` runs the phases with rst_n low and the
-comparator outputs and decided flags unknown, from power-up and from a running stage, and counts
-every output that is X or Z in reset and for more than three periods after the comparators' first
-decision. The window from the release to that decision is not checked, because d1 and d0 then
-follow the comparators' unknown state. ``mazstage/logic.py`` drives the transistor logic in one
-ngspice run through the same 512 states and counts the outputs that differ from the RTL.
+Its one register, run, is set on the rise of phi1e while rst_n is high and cleared at once while
+rst_n is low, and it stands for rst_n in every gate of the logic. Each select and each complement
+is a module of its own (``mdac_select`` and ``mdac_zero_select``), kept through synthesis, so that
+each output is a separate cone of gates ending in its own driver. The transistor register is a
+static master-slave flip-flop with its data tied high. A release close to the rise of phi1e can
+leave it metastable, but phi1e holds cclk low for the following 45 ns, far longer than it needs
+to settle.
+
+Because the logic holds a state, its vectors run as sequences from a reset. ``benches/logic_truth_tb.sv``
+drives 768 steps through the RTL in Icarus, in six segments of 128 input states that take the
+register through reset, release and set, so that every input state appears in each state of the
+register that can hold with it. It includes the states in which a comparator's complement outputs
+are not complementary, and counts the outputs that differ from the truth table of
+``benches/logic_gates.sp``, which drives the transistor logic through 192 steps of the same
+segments with complementary comparator outputs at every corner. ``benches/logic_reset_tb.sv``
+runs the phases with rst_n low and the comparator outputs and decided flags unknown, from
+power-up and from a running stage, and counts every output that is X or Z in reset and for more
+than three periods after the comparators' first decision. The window from the release to that
+decision is not checked, because d1 and d0 then follow the comparators' unknown state.
+``mazstage/logic.py`` drives the transistor logic in one ngspice run through the same 768 steps
+and counts the outputs that differ from the RTL.
+
+The command bench ``reset_release`` (``mazstage/release.py``) asserts and releases rst_n at eight
+phases of the period, 12.5 ns apart, in the RTL (``benches/reset_release_tb.sv``) and in the
+transistor logic loaded by two comparators, at each corner. It counts the rises of cclk and of the
+comparators' decided flags that come more than 2 ns after a fall of phi1e, and fails unless every
+release is followed by decisions on time.
 
 ``flow/run.sh`` takes the RTL through the PDK's stock OpenROAD flow on sky130hd (``flow/config.mk``,
 ``flow/constraint.sdc``) with the flow's slow and fast corners at ss, -40 C, 1.60 V and ff,
--40 C, 1.95 V. The block has no register, so the constraints put a virtual clock at the sample
-period and hold every input-to-output path to 1 ns, the stage's select target, with the switch
-gates' 100 fF on each select and on cclk and a 5 % derate. OpenSTA then times the routed netlist
+-40 C, 1.95 V. The constraints put a clock of the sample period on phi1e, which clocks the
+register, time the release of rst_n against its rise, and hold every path from an input to an
+output to 1 ns, the stage's select target, with the switch gates' 100 fF on each select and on
+cclk and a 5 % derate. The flow builds no clock tree, because its buffers would stand in the path
+from phi1e to cclk, and its hold repair delays rst_n to meet the register's removal time. OpenSTA then times the routed netlist
 with its parasitics at each slow library (-40 C and 100 C) and the fast one, one at a time. The
 flow maps to NAND gates of two and three inputs and inverters, and ABC sizes each cone for an 8x
 buffer's drive and a 60 fF load. The resizer then adds a 12x buffer before each complement

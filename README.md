@@ -65,9 +65,10 @@ at fewer corners (power, loop gain), the other corners give the figure that its 
 | `residue_error_pos` | residue error at D = +1 levels (mV) | at most 1.5 | 0.173 / 0.139 | 0.108 / 0.0789 | 0.154 / 0.116 | 0.196 / 0.162 | 0.23 / 0.194 | residue |
 | `residue_error_neg` | residue error at D = -1 levels (mV) | at most 1.5 | 0.164 / 0.137 | 0.1 / 0.0847 | 0.144 / 0.121 | 0.185 / 0.161 | 0.222 / 0.191 | residue |
 | `held_residue` | residue held on the next stage (mV) | at most 1.5 | 0.142 / 0.13 | 0.205 / 0.192 | 0.137 / 0.13 | 0.189 / 0.136 | 0.172 / 0.147 | residue |
-| `late_decision` | late decision after phi2 rises (ns) | at least 1 | 2.2 / 2.2 | 2.38 / 2.38 | 2.42 / 2.42 | 2.03 / 2.03 | 2.16 / 2.16 | residue |
-| `stale_select` | stale select time (ns) | at most 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | residue |
-| `select_margin` | select margin (ns) | at least 0.1 | 0.21 / 0.21 | 0.283 / 0.283 | 0.27 / 0.27 | 0.17 / 0.169 | 0.2 / 0.201 | residue |
+| `late_decision` | late decision after phi2 rises (ns) | at least 1 | 2.2 / 2.2 | 2.38 / 2.38 | 2.42 / 2.42 | 2.03 / 2.03 | 2.16 / 2.16 | select_timing |
+| `stale_select` | stale select time (ns) | at most 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | select_timing |
+| `select_margin` | select margin (ns) | at least 0.1 | 0.21 / 0.21 | 0.283 / 0.283 | 0.27 / 0.27 | 0.17 / 0.169 | 0.2 / 0.201 | select_timing |
+| `overload_recovery` | residue error at the levels after a +-1.2 V overload (mV) | at most 1.5 |  |  |  |  |  | residue |
 | `power` | power at 10 MS/s (mW) | at most 6 at tt | 3.16 / 3.16 | 1.67 / 1.67 | 2.86 / 2.86 | 3.47 / 3.48 | 4.61 / 4.63 | residue |
 | `tracking` | tracking error, 4.7 MHz sine (mV) | at most 1.5 | 0.247 / 0.237 | 0.301 / 0.297 | 0.652 / 0.588 | 0.112 / 0.0853 | 0.346 / 0.321 | tracking |
 | `gain_sigma`, `gain_sigma_budget` | sigma of stage gain / gain, 40 samples | at most 0.08 %, and 0.0125 % | 0.008 % / 0.0099 % |  |  |  |  | mismatch |
@@ -83,6 +84,7 @@ at fewer corners (power, loop gain), the other corners give the figure that its 
 | `powerup` | whole-stage power-up, settled after the ramp (us) | at most 2 | 0.0955 / 0.0955 | 0.0955 / 0.0955 | 0.0955 / 0.0955 | 0.0955 / 0.0955 | 0.0955 / 0.0955 | powerup |
 | `noise` | input-referred noise, estimate (mV) | at most 0.2 (stretch) | 0.164 / 0.159 | 0.0928 / 0.0903 | 0.144 / 0.14 | 0.173 / 0.171 | 0.197 / 0.191 | noise |
 | `comparator_decision` | comparator decision time (ns) | at most 2 | 0.623 / 0.623 | 1.04 / 1.04 | 0.948 / 0.948 | 0.522 / 0.522 | 0.59 / 0.59 | comparator |
+| `reset_release` | decisions away from a fall of phi1e, rst_n released at eight phases, RTL and transistors | 0 |  |  |  |  |  | reset_release |
 | `logic_gates` | transistor logic truth-table failures | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | logic_gates |
 | `switch_stress` | switch stress, held (mV) | at most 1950 | 1844 / 1844 | 1833 / 1833 | 1809 / 1809 | 1917 / 1917 | 1746 / 1746 | bootstrap |
 | `switch_forward_bulk` | switch forward bulk bias (mV) | at most 300 | 141 / 141 | 126 / 126 | 134 / 134 | 165 / 165 | 152 / 152 | bootstrap |
