@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,8 @@ import numpy as np
 
 from mazstage.icarus import IcarusError
 from mazstage.icarus import run as run_bench
+from mazstage.ngspice import SpiceError
+from mazstage.ngspice import run as run_deck
 from mazstage.tables import TableError, read_columns, require
 
 INPUTS = ("qhi", "qhib", "qlo", "qlob", "dhi", "dlo", "phi1e", "phi2", "rst_n")
@@ -30,18 +31,6 @@ TABLE = "logic_outputs.txt"
 
 class LogicError(RuntimeError):
     """A logic bench could not run, or its output could not be read."""
-
-
-def run_tool(command, folder):
-    """Standard output of ngspice run in folder, which must exit with 0."""
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise LogicError(f"{command[0]} is not installed") from None
-    if result.returncode != 0:
-        tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
-        raise LogicError(f"{' '.join(command)} exited with {result.returncode}:\n{tail}")
-    return result.stdout
 
 
 def simulate_rtl(bench, rtl, folder, name):
@@ -204,14 +193,9 @@ def mismatches(rtl, transistors):
 def simulate_transistors(vectors, folder, header, netlist):
     """Digitised transistor outputs for the vectors, from one ngspice run in folder."""
     folder = Path(folder)
-    (folder / "logic_vectors.sp").write_text(transistor_deck(vectors, header, netlist))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
     table = folder / TABLE
     table.unlink(missing_ok=True)
-    log = run_tool(["ngspice", "-b", "logic_vectors.sp"], folder)
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
-    if errors:
-        raise LogicError("ngspice reported: " + "; ".join(errors[:3]))
+    run_deck(folder, "logic_vectors", transistor_deck(vectors, header, netlist))
     return digitise(read_waveforms(table), len(vectors))
 
 
@@ -241,7 +225,7 @@ def main(argv=None):
         print(f"logic: transistor logic in ngspice through the same {STATES} steps", flush=True)
         transistors = simulate_transistors(vectors, folder, header, netlist)
         differing = mismatches([outputs for _, _, outputs in vectors], transistors)
-    except (LogicError, IcarusError, TableError) as error:
+    except (LogicError, IcarusError, TableError, SpiceError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 

@@ -4,12 +4,13 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from mazstage.icarus import IcarusError, run
+from mazstage.ngspice import SpiceError
+from mazstage.ngspice import run as run_deck
 from mazstage.residue import decision
 from mazstage.tables import TableError, read_columns, read_print
 
@@ -279,17 +280,7 @@ def fill(template, **values):
 
 def run_ngspice(directory, name, deck):
     """Runs one deck in batch mode, one thread, and fails on any error that ngspice reports."""
-    (directory / ".spiceinit").write_text(SPICE_INIT)
-    (directory / f"{name}.sp").write_text(deck)
-    print(f"running ngspice on {name}.sp", flush=True)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (directory / f"{name}.log").write_text(result.stdout)
-    errors = [line for line in result.stdout.splitlines()
-              if re.search(r"\berror\b|not found|could not|failed", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit status {result.returncode}"
-        raise ModelError(f"ngspice on {name}.sp: {detail} (log in {directory / (name + '.log')})")
+    run_deck(directory, name, deck, SPICE_INIT)
 
 
 def simulation_files():
@@ -524,7 +515,7 @@ def main(argv=None):
             figures.update(pipeline(directory, parameters, origin))
         else:
             figures["error_mv"] = agreement(directory, parameters, origin, vdd)
-    except (ModelError, TableError, IcarusError) as error:
+    except (ModelError, TableError, IcarusError, SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,8 @@ import numpy as np
 
 from mazstage.icarus import IcarusError
 from mazstage.icarus import run as run_bench
+from mazstage.ngspice import SpiceError
+from mazstage.ngspice import run as run_deck
 from mazstage.tables import TableError, read_columns, require
 
 RTL = "rtl/mdac_logic.sv"
@@ -196,19 +197,8 @@ def read_edges(path, end):
 
 def run_ngspice(folder, deck):
     """Runs the deck in folder on one thread, failing on any error that ngspice reports."""
-    (folder / "release.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / TABLE).unlink(missing_ok=True)
-    try:
-        result = subprocess.run(["ngspice", "-b", "release.sp"], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise ReleaseError("ngspice is not installed") from None
-    log = result.stdout + result.stderr
-    (folder / "release.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        detail = "; ".join(errors[:3]) or f"exit status {result.returncode}"
-        raise ReleaseError(f"ngspice on release.sp: {detail} (log in {folder / 'release.log'})")
+    run_deck(folder, "release", deck)
 
 
 def main(argv=None):
@@ -243,7 +233,7 @@ def main(argv=None):
         rows, before = count(edges, pairs, end)
         transistor_late = report(rows, before, "transistors")
         require_decisions(rows, "transistors")
-    except (ReleaseError, IcarusError, TableError) as error:
+    except (ReleaseError, IcarusError, TableError, SpiceError) as error:
         print(f"release: {error}", file=sys.stderr)
         return 1
 

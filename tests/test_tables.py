@@ -48,3 +48,13 @@ def test_icarus_run_fails_on_a_reported_error(tmp_path):
     bench.write_text('module bench; initial begin $display("error: no level"); $finish(0); end endmodule\n')
     with pytest.raises(IcarusError, match="no level"):
         run([bench], tmp_path, "failing")
+
+
+def test_ngspice_run_fails_on_an_error_line(tmp_path):
+    print("a deck that ends cleanly passes, one with an unknown subcircuit fails")
+    from mazstage.ngspice import SpiceError
+    from mazstage.ngspice import run as run_deck
+    deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    assert "v(b) = 5.000000e-01" in run_deck(tmp_path, "clean", deck)
+    with pytest.raises(SpiceError, match="broken.sp"):
+        run_deck(tmp_path, "broken", deck.replace("r2 b 0 1k", "xr2 b 0 nosuchcell"))
