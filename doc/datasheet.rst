@@ -72,7 +72,7 @@ Each block is a SPICE subcircuit in ``cells/``, in the file of its name.
    * - ``ladder``
      - res_high_po string of about 0.7 Mohm with taps at 1.025 and 0.775 V
    * - ``logic``
-     - static gates for the encoder, the gated reference selects and the comparator clock
+     - static gates for the encoder, the gated reference selects and the comparator clock, and one register that synchronises the release of rst_n to phi1e
    * - ``clkbuf``
      - inverter chains for the true and complement phase drives
    * - ``mdac``
@@ -165,7 +165,10 @@ timing``.
 Each phase is driven with 0.1 ns edges through 100 ohm in the testbenches. A reference select is
 asserted only while phi2 is high and both comparators have decided in the same period, so a
 comparator that decides after phi2 has risen delays the select and never passes on the last
-period's D.
+period's D. The bench ``benches/select_timing.sp`` shows it on the comparators, the ladder, the
+logic and the clock drivers: after a level that decides D = -1, the logic's phi1e pin alone falls
+1.5 ns after phi2 has risen, and the next level decides D = +1 late (``late_decision``,
+``stale_select`` and ``select_margin``).
 
 A register in the logic, set on the rise of phi1e and cleared while rst_n is low, stands for
 rst_n inside the stage. A release of rst_n therefore takes effect at the next rise of phi1e, and
@@ -229,11 +232,14 @@ Every row of the specification and every row that the design adds is given at ea
 is judged. A cell gives the figure on the extracted core, then on the schematics, and for the
 model's rows the figure of the real-number model with its parameters from the extracted core,
 then with its parameters from the schematics. The extracted figures and the model's first figures
-come from the CI run on a fresh clone of commit d333eae (``bash .ci/run``, 1191 s wall and
-6989 s of CPU), whose stage and core sign-offs both ended SIGNOFF PASS at the five corners. The
+come from the CI run on a fresh clone of commit b074b2a (``bash .ci/run``, 1721 s wall and
+9961 s of CPU), whose stage and core sign-offs both ended SIGNOFF PASS at the five corners. The
 extracted core is simulated as its merged netlist. The schematic figures come from ``signoff sim
 signoff/mazstage.toml BENCH --corner CORNER --schematic --samples 0``, one bench at one corner, on
-the same circuits. Each figure is the worst over the levels and samples. Where a row is judged at
+the same circuits, and the schematic mismatch figures from a 40-sample run of a scratch copy of
+the mismatch deck whose two first-stage probes name the schematic's hierarchical nodes. The
+benches of the comparators, the ladder, the logic, the clock drivers and the switch hold no part
+of the core, so both of their figures come from the same netlist. Each figure is the worst over the levels and samples. Where a row is judged at
 fewer corners (power, loop gain), the other corners give the figure that its bench printed there.
 
 .. list-table::
@@ -248,50 +254,56 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - ss_hot
      - ff_cold
      - ff_hot
+     - ff_hot
      - bench
    * - ``function_tt``, ``function``, ``residue_error``
      - residue error (mV)
      - at most 1.95, and 1.5
-     - 0.173 / 0.139
-     - 0.108 / 0.0847
-     - 0.154 / 0.121
-     - 0.196 / 0.162
+     - 0.171 / 0.137
+     - 0.104 / 0.0822
+     - 0.152 / 0.119
+     - 0.193 / 0.161
+     - 0.229 / 0.192
      - 0.23 / 0.194
      - residue
    * - ``residue_error_pos``
      - residue error at D = +1 levels (mV)
      - at most 1.5
-     - 0.173 / 0.139
-     - 0.108 / 0.0789
-     - 0.154 / 0.116
-     - 0.196 / 0.162
+     - 0.171 / 0.137
+     - 0.104 / 0.0767
+     - 0.152 / 0.115
+     - 0.193 / 0.161
+     - 0.229 / 0.192
      - 0.23 / 0.194
      - residue
    * - ``residue_error_neg``
      - residue error at D = -1 levels (mV)
      - at most 1.5
-     - 0.164 / 0.137
-     - 0.1 / 0.0847
-     - 0.144 / 0.121
-     - 0.185 / 0.161
+     - 0.17 / 0.135
+     - 0.1 / 0.0822
+     - 0.148 / 0.119
+     - 0.191 / 0.16
+     - 0.226 / 0.19
      - 0.222 / 0.191
      - residue
    * - ``held_residue``
      - residue held on the next stage (mV)
      - at most 1.5
-     - 0.142 / 0.13
-     - 0.205 / 0.192
-     - 0.137 / 0.13
-     - 0.189 / 0.136
+     - 0.143 / 0.137
+     - 0.209 / 0.2
+     - 0.139 / 0.132
+     - 0.185 / 0.133
+     - 0.171 / 0.146
      - 0.172 / 0.147
      - residue
    * - ``late_decision``
      - late decision after phi2 rises (ns)
      - at least 1
-     - 2.2 / 2.2
-     - 2.38 / 2.38
+     - 2.23 / 2.23
      - 2.42 / 2.42
-     - 2.03 / 2.03
+     - 2.45 / 2.45
+     - 2.06 / 2.06
+     - 2.19 / 2.19
      - 2.16 / 2.16
      - select_timing
    * - ``stale_select``
@@ -302,23 +314,26 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - 0 / 0
      - 0 / 0
      - 0 / 0
+     - 0 / 0
      - select_timing
    * - ``select_margin``
      - select margin (ns)
      - at least 0.1
      - 0.21 / 0.21
-     - 0.283 / 0.283
-     - 0.27 / 0.27
-     - 0.17 / 0.169
+     - 0.282 / 0.282
+     - 0.269 / 0.269
+     - 0.17 / 0.17
+     - 0.2 / 0.2
      - 0.2 / 0.201
      - select_timing
    * - ``overload_recovery``
      - residue error at the levels after a +-1.2 V overload (mV)
      - at most 1.5
-     - 
-     - 
-     - 
-     - 
+     - 0.17 / 0.113
+     - 0.0259 / 0.0413
+     - 0.0487 / 0.0467
+     - 0.182 / 0.127
+     - 0.218 / 0.163
      - 
      - residue
    * - ``power``
@@ -329,47 +344,53 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - 2.86 / 2.86
      - 3.47 / 3.48
      - 4.61 / 4.63
+     - 4.61 / 4.63
      - residue
    * - ``tracking``
      - tracking error, 4.7 MHz sine (mV)
      - at most 1.5
-     - 0.247 / 0.237
-     - 0.301 / 0.297
-     - 0.652 / 0.588
-     - 0.112 / 0.0853
+     - 0.243 / 0.24
+     - 0.302 / 0.297
+     - 0.651 / 0.587
+     - 0.111 / 0.0838
+     - 0.346 / 0.322
      - 0.346 / 0.321
      - tracking
    * - ``phase_margin``
      - loop phase margin (deg)
      - at least 60
-     - 73.5 / 81.6
-     - 79.7 / 90.1
-     - 80.7 / 89.5
-     - 66.3 / 73.9
+     - 73.4 / 81.6
+     - 79.8 / 90.3
+     - 80.7 / 89.6
+     - 66.2 / 73.9
+     - 68.7 / 76.8
      - 68.8 / 76.7
      - loop
    * - ``cm_phase_margin``
      - CM loop phase margin (deg)
      - at least 45
-     - 102 / 102
-     - 96.7 / 96.9
-     - 99.3 / 99.1
-     - 105 / 104
+     - 101 / 101
+     - 94.7 / 96.2
+     - 97.7 / 98.6
+     - 104 / 104
+     - 106 / 106
      - 107 / 106
      - loop
    * - ``output_cm``
      - output common mode from vcm at the read instants, worst level (mV)
      - at most 20
-     - 6.12 / 3.48
-     - 10.1 / 6.65
-     - 5.53 / 5.36
-     - 6.49 / 4.06
+     - 5.46 / 4.85
+     - 10.6 / 7.69
+     - 6.65 / 7.11
+     - 7.91 / 6.46
+     - 17.6 / 17.5
      - 13.6 / 14.2
      - residue
    * - ``output_cm_mismatch``
      - output common mode from vcm, worst level and worst of 40 samples (mV)
      - at most 20
-     - 11.1 / 12.1
+     - 12.6 / 8.4
+     - 
      - 
      - 
      - 
@@ -378,19 +399,21 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
    * - ``vbcm_phase_margin``
      - vbcm follower phase margin (deg)
      - at least 60
-     - 84.9 / 84.0
-     - 83.8 / 82.7
-     - 84.2 / 83.3
-     - 86.0 / 85.4
+     - 92.1 / 93.7
+     - 97.4 / 102
+     - 97.2 / 99.4
+     - 88.0 / 88.7
+     - 90.3 / 91.5
      - 86.7 / 86.4
      - loop
    * - ``loop_gain``
      - DC loop gain (dB)
      - at least 80 at ss_hot (stretch)
      - 93.1 / 93.5
-     - 97.0 / 97.4
+     - 97.0 / 97.3
      - 91.1 / 91.5
-     - 93.3 / 93.9
+     - 93.2 / 93.9
+     - 79.6 / 80.0
      - 79.6 / 80.1
      - loop
    * -
@@ -405,6 +428,7 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
    * - ``startup``
      - bias start-up after the ramp (us)
      - at most 2
+     - 0 / 0
      - 0 / 0
      - 0 / 0
      - 0 / 0
@@ -428,14 +452,16 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - 0.0955 / 0.0955
      - 0.0955 / 0.0955
      - 0.0955 / 0.0955
+     - 0.0955 / 0.0955
      - powerup
    * - ``noise``
      - input-referred noise, estimate (mV)
      - at most 0.2 (stretch)
      - 0.164 / 0.159
-     - 0.0928 / 0.0903
-     - 0.144 / 0.14
+     - 0.093 / 0.0905
+     - 0.145 / 0.14
      - 0.173 / 0.171
+     - 0.198 / 0.191
      - 0.197 / 0.191
      - noise
    * - ``comparator_decision``
@@ -446,14 +472,16 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - 0.948 / 0.948
      - 0.522 / 0.522
      - 0.59 / 0.59
+     - 0.59 / 0.59
      - comparator
    * - ``reset_release``
      - decisions away from a fall of phi1e, rst_n released at eight phases, RTL and transistors
      - 0
-     - 
-     - 
-     - 
-     - 
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
      - 
      - reset_release
    * - ``logic_gates``
@@ -464,23 +492,26 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - 0 / 0
      - 0 / 0
      - 0 / 0
+     - 0 / 0
      - logic_gates
    * - ``switch_stress``
      - switch stress, held (mV)
      - at most 1950
-     - 1844 / 1844
-     - 1833 / 1833
-     - 1809 / 1809
-     - 1917 / 1917
+     - 1877 / 1877
+     - 1924 / 1924
+     - 1876 / 1876
+     - 1919 / 1919
+     - 1781 / 1781
      - 1746 / 1746
      - bootstrap
    * - ``switch_forward_bulk``
      - switch forward bulk bias (mV)
      - at most 300
-     - 141 / 141
+     - 143 / 143
      - 126 / 126
-     - 134 / 134
-     - 165 / 165
+     - 144 / 144
+     - 167 / 167
+     - 154 / 154
      - 152 / 152
      - bootstrap
    * - ``dnl``
@@ -490,6 +521,7 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - 0.0312 / 0
      - 0.0312 / 0.0312
      - 0.0625 / 0.0312
+     - 0.0938 / 0.0626
      - 0.0938 / 0.0626
      - model
    * -
@@ -513,7 +545,8 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
    * - ``model_agreement``
      - model residue against the transistors, 32 levels (mV)
      - at most 0.4 at tt
-     - 0.00627 / 0.0183
+     - 0.00543 / 0.0185
+     - 
      - 
      - 
      - 
@@ -527,11 +560,13 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - 
      - 
      - 
+     - 
      - logic
    * - ``reset_test``
      - unknown outputs after reset
      - 0 at tt
      - 0
+     - 
      - 
      - 
      - 
@@ -545,11 +580,13 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - 
      - 
      - 
+     - 
      - logic
    * - ``setup_slack``
      - worst setup slack of the routed logic (ns)
      - at least 0
-     - 0.098
+     - 0.047
+     - 
      - 
      - 
      - 
@@ -558,7 +595,8 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
    * - ``hold_slack``
      - worst hold slack of the routed logic (ns)
      - at least 0
-     - 0.033
+     - 0.0895
+     - 
      - 
      - 
      - 
@@ -568,6 +606,7 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - violations after detailed routing
      - 0
      - 0
+     - 
      - 
      - 
      - 
@@ -591,23 +630,23 @@ Mismatch, 40 samples at tt with fixed seeds:
    * - ``gain_sigma``, ``gain_sigma_budget``
      - sigma of stage gain / gain
      - at most 0.08 %, and 0.0125 %
-     - 0.0080 %
-     - 0.0099 %
+     - 0.0090 %
+     - 0.0094 %
    * - ``offset_sigma``
      - input-referred offset sigma (mV)
      - at most 2.5
-     - 1.54
-     - 1.73
+     - 1.55
+     - 1.74
    * - ``first_stage_range``
      - first-stage differential at the end of phi1, worst sample (mV)
      - at most 300
-     - 0.83
+     - 0.71
      - 0.72
    * - ``output_cm_mismatch``
      - output common mode from vcm, worst level of the worst sample (mV)
      - at most 20
-     - 11.1
-     - 12.1
+     - 12.6
+     - 8.4
 
 The schematic mismatch figures come from ``signoff sim signoff/mazstage.toml mismatch --corner tt
 --schematic --samples 40`` on a scratch copy of the mismatch deck whose two first-stage probes
@@ -617,9 +656,12 @@ name the schematic's hierarchical nodes (``xdut.xcore.xota.o1p`` for the extract
 .. image:: residue_error.png
    :alt: residue error against vin at the five corners
 
-The residue error is read 0.5 ns before phi2 falls at 38 levels over +-1 V, less the error at
-mid-scale, against 2 vin - D Vref with the stage's own D. The plot is drawn by ``make plots``
-from the residue bench's samples of the same CI run.
+The residue error is read 0.5 ns before phi2 falls at 40 levels over +-1 V, less the error at
+mid-scale, against 2 vin - D Vref with the stage's own D. Two more levels at +-1.2 V overload
+the stage, and the residue and output common-mode rows leave them out. Each is followed by a
+level 5 mV inside a threshold, which the ``overload_recovery`` row judges on its own as well. The
+plot is drawn by ``make plots`` from the residue bench's samples of the same CI run, the overload
+levels left out.
 
 .. image:: loop_gain.png
    :alt: loop gain and phase of the amplification phase at the five corners
@@ -633,7 +675,7 @@ Power and area
 
 The stage draws 3.16 mW at tt (10 MS/s, 1.8 V, 27 C), measured from the supply over the
 residue bench, against a limit of 6 mW, and 4.61 mW at most, at ff_hot. The drawn core is
-247.6 x 258.5 um (63990 um2). The
+251.6 x 261.7 um (65828 um2). The
 bias, comparators, ladder, logic, clock buffers and switches are not drawn.
 
 Capacitor sizing
@@ -694,7 +736,7 @@ samples from -1.02 to +1.02 V gives 32 hits a code, and the DNL and INL come fro
 density with the two end codes left out.
 
 The parameters that the model bench measured on the extracted core, in the CI run of commit
-d333eae:
+b074b2a:
 
 .. list-table::
    :header-rows: 1
@@ -707,28 +749,28 @@ d333eae:
      - ff_hot
    * - G
      - 1.99985
-     - 2.00013
+     - 2.00016
      - 1.99987
      - 1.99987
      - 1.99971
    * - Gd
      - 0.99980
-     - 0.99998
+     - 1.00000
      - 0.99982
-     - 0.99978
+     - 0.99979
      - 0.99971
    * - Vos (mV, at the output)
-     - 0.015
      - 0.016
-     - 0.010
-     - 0.022
-     - 0.017
+     - 0.018
+     - 0.011
+     - 0.024
+     - 0.019
    * - tau (ns)
-     - 2.01
+     - 2.00
      - 2.23
      - 2.46
-     - 1.84
-     - 1.57
+     - 1.81
+     - 1.56
    * - upper threshold (mV)
      - 242.5
      - 243.5
@@ -741,6 +783,24 @@ d333eae:
      - -244.5
      - -238.5
      - -240.5
+   * - swing (mV)
+     - 1785
+     - 1700
+     - 1690
+     - 1879
+     - 1683
+   * - residue short of its line at +-1.2 V (mV)
+     - 0.007
+     - 0.190
+     - 0.022
+     - 0.017
+     - 0.282
+   * - model against the transistors at +-1.2 V (mV)
+     - 0.007
+     - 0.190
+     - 0.022
+     - 0.017
+     - 0.282
 
 The DNL resolution of the code density is 1/32 LSB, so the DNL figures of 0.031, 0.062 and
 0.094 LSB are one, two and three hits in 32, and 0 means that every inner code had exactly 32
@@ -805,12 +865,11 @@ release is followed by decisions on time.
 register, time the release of rst_n against its rise, and hold every path from an input to an
 output to 1 ns, the stage's select target, with the switch gates' 100 fF on each select and on
 cclk and a 5 % derate. The flow builds no clock tree, because its buffers would stand in the path
-from phi1e to cclk, and its hold repair delays rst_n to meet the register's removal time. OpenSTA then times the routed netlist
-with its parasitics at each slow library (-40 C and 100 C) and the fast one, one at a time. The
-flow maps to NAND gates of two and three inputs and inverters, and ABC sizes each cone for an 8x
-buffer's drive and a 60 fF load. The resizer then adds a 12x buffer before each complement
-(selpb, selnb and selzb). The figures below were printed by the flow bench of the CI run named
-under Performance.
+from phi1e to cclk, and its hold repair delays rst_n to meet the register's removal time. OpenSTA
+then times the routed netlist with its parasitics at each slow library (-40 C and 100 C) and the
+fast one, one at a time. The flow maps to NAND gates of two and three inputs and inverters, and
+ABC sizes each cone for an 8x buffer's drive and a 60 fF load. The figures below were printed by
+the flow bench of the CI run named under Performance.
 
 .. list-table::
    :header-rows: 1
@@ -818,20 +877,24 @@ under Performance.
    * - library
      - setup slack (ns)
      - hold slack (ns)
+     - removal slack of run (ns)
    * - ss, -40 C, 1.60 V
-     - 0.098
-     - 0.086
+     - 0.047
+     - 0.236
+     - 0.260
    * - ss, 100 C, 1.60 V
-     - 0.105
-     - 0.093
+     - 0.047
+     - 0.201
+     - 0.365
    * - ff, -40 C, 1.95 V
-     - 0.664
-     - 0.033
+     - 0.649
+     - 0.089
+     - 0.174
 
 The detailed router left no violation. The slow libraries lie 110 mV below the stage's lowest
 supply (the PDK has none between 1.60 and 1.76 V), so the setup slack there is a conservative
-bound. The worst path runs from qhib through four NAND gates and a 12x buffer into selzb (0.90 ns
-with the derate).
+bound. The worst path runs from qlob into selzb (0.95 ns with the derate). The recovery of run's
+clear has the whole period, 99.3 ns of slack and more.
 
 Layout
 ------
@@ -918,29 +981,31 @@ array's centre.
 matches it against ``cells/core.spice`` with its three subcircuits, and runs ``benches/core_loop.sp``
 on Magic's finger-level extraction at the five corners. In the CI run named under Performance it
 ended SIGNOFF PASS, with a loop phase margin of 72.4, 80.3, 79.8, 65.2 and 64.3 deg at tt, ss_cold, ss_hot, ff_cold and
-ff_hot (at least 60). The core is 247.6 x 258.5 um (64 000 um2). Magic counts the metal4 top
+ff_hot (at least 60). The core is 251.6 x 261.7 um (65828 um2). Magic counts the metal4 top
 plate over the metal3 bottom plate of each MIM unit as wiring capacitance, about 4.6 % on every
 unit alike, so Cs/Cf keeps its ratio. The planted fault ``tests/faults/layout_cf_on_cs_bus.patch``
 moves one Cf+ unit's bottom-plate tap onto the Cs+ bus, and LVS fails on it.
 
-Magic extracts 506 MOS fingers (6 of them shorted dummies), 57 MIM units and 458 wiring
+Magic extracts 522 MOS fingers (6 of them shorted dummies), 59 MIM units and 555 wiring
 capacitances. ``make extract`` merges each group of parallel fingers into one device with nf = N
-and the total width (``python3 -m mazstage.merge_extracted``), which gives the schematic's 66 MOS
+and the total width (``python3 -m mazstage.merge_extracted``), which gives the schematic's 82 MOS
 devices, and the stage's benches simulate that netlist. Signoff checks it against the schematic
 and against Magic's capacitance. ``tests/test_extracted_core.py`` checks that Magic's netlist
-keeps all 57 MIM units and every finger as an instance of its own, and
+keeps every MIM unit and every finger as an instance of its own, and
 ``tests/test_merge_extracted.py`` checks the merge on small netlists with known answers and on
 the core itself.
 
-The CMFB's sense and refresh capacitors and their switches are routed with track orders mirrored
-about the sense node cmc, so that it couples alike to both outputs (0.25 fF apart in the
-extraction). The load replica's fingers stand in the rows of the fingers that they copy.
+The CMFB's sense capacitors, its two refresh pairs and their switches are routed with track
+orders mirrored about the sense node cmc, so that it couples nearly alike to both outputs. In
+Magic's extraction cmc couples 10.0 fF to outp and sensep together and 11.4 fF to outn and
+sensen (9.8 and 11.0 fF before the second refresh pair). The load replica's fingers stand in the rows of the fingers that they copy.
 
 Unmet figures
 -------------
 
-Every row is met at the five corners, on the extracted core and on the schematics. The DC loop
-gain at ff_hot is 79.6 dB, below the 80 dB that its stretch row asks at ss_hot only (91.1 dB
+Every row is met at the five corners, on the extracted core and on the schematics. The output
+common mode at ff_hot (17.6 mV against 20 mV) and the switch stress at ss_cold (1924.5 mV against
+1950 mV) hold with the least margin. The DC loop gain at ff_hot is 79.6 dB, below the 80 dB that its stretch row asks at ss_hot only (91.1 dB
 there). ``signoff/pending`` holds one tool item: ``signoff extract signoff/mazstage.toml core``
 writes the merged netlist over ``build/extracted/core.spice``, which ``make extract`` avoids by
 never running it. The crossing corners that no sign-off corner covers are in

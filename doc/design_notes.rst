@@ -294,12 +294,12 @@ Transient options
    move at tt is 0.010 mV of held residue, against a tenth of its margin of 0.134 mV.
 
 Time of each bench
-   The table gives the time of each run in the CI run of commit d333eae (``bash .ci/run`` on a
-   fresh clone, 1191 s wall and 6989 s of CPU), read from the first and last file times of each
+   The table gives the time of each run in the CI run of commit b074b2a (``bash .ci/run`` on a
+   fresh clone, 1721 s wall and 9961 s of CPU), read from the first and last file times of each
    run's folder. Signoff ran eight at a time on the eight cores, so each time stands for the CPU
    time of one ngspice thread. The mismatch cell is the sum of its 40 samples, and the model and
-   agreement cells include their Icarus runs. The rows come to 6386 s and the three planted faults
-   to about 360 s of CPU.
+   agreement cells include their Icarus runs. The rows come to 8927 s and the three planted
+   faults to 468 s of wall time.
 
    .. list-table::
       :header-rows: 1
@@ -311,98 +311,110 @@ Time of each bench
         - ff_cold
         - ff_hot
       * - powerup
-        - 388
-        - 350
-        - 344
-        - 402
-        - 373
+        - 484
+        - 501
+        - 468
+        - 543
+        - 498
+      * - mismatch, 40 samples
+        - 1914
+        - 
+        - 
+        - 
+        - 
       * - residue
-        - 145
-        - 146
-        - 136
-        - 157
-        - 145
+        - 223
+        - 243
+        - 209
+        - 248
+        - 218
       * - tracking
-        - 142
-        - 145
-        - 122
-        - 140
-        - 119
+        - 194
+        - 169
+        - 209
+        - 204
+        - 207
       * - model
-        - 102
-        - 110
-        - 90
+        - 138
+        - 138
         - 122
-        - 112
+        - 135
+        - 129
       * - noise
-        - 93
-        - 104
-        - 86
-        - 102
-        - 106
+        - 69
+        - 77
+        - 62
+        - 82
+        - 69
+      * - agreement
+        - 333
+        - 
+        - 
+        - 
+        - 
       * - loop
+        - 60
+        - 79
+        - 62
+        - 72
         - 58
-        - 58
-        - 50
-        - 75
+      * - select_timing
+        - 52
+        - 43
+        - 47
+        - 47
         - 49
-      * - comparator
-        - 18
-        - 18
-        - 18
-        - 17
-        - 17
       * - logic_gates
-        - 16
-        - 17
-        - 16
-        - 19
-        - 17
-      * - bootstrap
+        - 30
+        - 33
+        - 27
+        - 30
+        - 27
+      * - comparator
+        - 23
+        - 24
+        - 25
+        - 33
+        - 27
+      * - flow
+        - 64
+        - 
+        - 
+        - 
+        - 
+      * - reset_release
         - 9
-        - 7
         - 8
+        - 8
+        - 12
+        - 6
+      * - logic
+        - 41
+        - 
+        - 
+        - 
+        - 
+      * - bootstrap
+        - 7
+        - 7
+        - 7
         - 7
         - 7
       * - startup
-        - 1
-        - 1
-        - 1
-        - 1
-        - 1
-      * - mismatch, 40 samples
-        - 1199
-        - 
-        - 
-        - 
-        - 
-      * - agreement
-        - 293
-        - 
-        - 
-        - 
-        - 
-      * - flow
-        - 72
-        - 
-        - 
-        - 
-        - 
-      * - logic
-        - 35
-        - 
-        - 
-        - 
-        - 
+        - 3
+        - 2
+        - 2
+        - 2
+        - 3
 
-   Projected to the rows that the overload, reset and power-down issues add, each on the bench
-   that they name: four more periods in the residue staircase add about 10 % to it (about 75 s
-   over the five corners), wider bootstrap levels and the model's clipping swing about 150 s, a
-   short bench of the comparators, ladder, logic and clock drivers at five corners and the reset
-   release at eight phases about 250 s, and a power-down spell with its wake-up in the power-up
-   bench, taken as 6 us more of its 14 us, about 800 s. With a current row at every corner, that
-   is about 1400 s more, or about 140 CPU minutes in all, against the 200 that a 2-core machine
-   can run within CI's limit.
+   Against the CI run of commit d333eae, the residue bench grew by 57 %, the tracking bench by
+   46 %, the power-up bench by 35 % and the mismatch samples by 60 %. Four periods of the residue
+   staircase account for 10 %. The rest came with the circuits of this change, the second refresh
+   pair in the core and the register in the logic, and how it splits between them was not
+   measured. The new benches and the longer truth-table sequence (``select_timing``,
+   ``reset_release``, ``logic_gates``) add about 340 s. The power-down issue's estimate of about 800 s more
+   would bring the whole run to about 180 CPU minutes, against the 200 that a 2-core machine can
+   run within CI's limit.
 
 Stage benches
 -------------
@@ -706,9 +718,10 @@ Output common mode wound up after an overload
    outputs are shorted and no output is saturated. It takes the sag out of the sense capacitors
    before the next phi2. The levels after the overloads now read 0.4 and 2.0 mV from vcm at
    ff_hot, and the worst level of the residue bench 17.6 mV (a normal level at -1 V), 6.6 mV at
-   ss_hot and 10.6 mV at ss_cold (residue bench on the redrawn, extracted core). The phase
-   margins moved by less than 0.2 deg (loop bench at ff_cold and ff_hot). The core grew by
-   4 um to 65828 um2, with DRC and LVS clean.
+   ss_hot and 10.6 mV at ss_cold (residue bench on the redrawn, extracted core of commit
+   d353086), and the CI run of commit b074b2a gives the same figures. The phase margins moved by
+   less than 0.2 deg (loop bench at ff_cold and ff_hot). The core grew by 4.0 x 3.2 um to
+   251.6 x 261.7 um (65828 um2), with DRC and LVS clean.
 
 Swing measured with the references at vcm
    The model clips its residue at the swing of the transistors, and the overload levels do not
@@ -716,9 +729,9 @@ Swing measured with the references at vcm
    and +-1.2 V) with both references moved to vcm, so that the residue asks for 2 vin whatever
    the decision. The input stays within the +-1.2 V at which the switch's ratings are checked,
    the summing nodes stay within the range that the overload levels reach, and the residue grows
-   by less than 10 mV from 2.0 to 2.4 V asked, so it is saturated. The swing is 1.78 V at tt,
-   1.70 V at ss_cold, 1.69 V at ss_hot, 1.88 V at ff_cold and 1.68 V at ff_hot (model bench at
-   the five corners on the circuits of commit 36665e1). The clip never acts on the DNL ramp,
+   by less than 10 mV from 2.0 to 2.4 V asked, so it is saturated. The swing is 1.79 V at tt,
+   1.70 V at ss_cold, 1.69 V at ss_hot, 1.88 V at ff_cold and 1.68 V at ff_hot (model bench in
+   the CI run of commit b074b2a). The clip never acts on the DNL ramp,
    whose residue stays within 1.05 V.
 
 Switch stress with the overload

@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 from mazstage.model import ModelError, code_density, read_hits
-from mazstage.residue import errors_mv, read_samples
+from mazstage.residue import errors_mv, in_range, read_samples
 from mazstage.tables import TableError, read_columns
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "mazstage.limits.toml"
@@ -19,8 +19,9 @@ def corner_supplies(path=LIMITS):
 
 
 def residue_error_curve(levels):
-    """Levels in order of vin, with the residue error less the mid-scale error, in mV."""
-    ordered = sorted(levels, key=lambda level: level.vin)
+    """Levels within the input range in order of vin, with the residue error less the mid-scale
+    error, in mV. Overload levels are left out, as the residue rows leave them out."""
+    ordered = sorted((level for level in levels if in_range(level)), key=lambda level: level.vin)
     return [level.vin for level in ordered], errors_mv(ordered, lambda level: level.vres)
 
 

@@ -55,46 +55,48 @@ a fresh clone. The schematic figures come from `signoff sim signoff/mazstage.tom
 CORNER --schematic --samples 0`, one bench at one corner, and the schematic mismatch figures from
 `signoff sim signoff/mazstage.toml mismatch --corner tt --schematic --samples 40` on a scratch
 copy of the mismatch deck whose two first-stage probes name the schematic's hierarchical nodes,
-all on the circuits of that commit. The cells' figures are the worst over the levels and samples, as
-`python3 -m mazstage.results` prints them from the runs' `spec/values.csv`. Where a row is judged
-at fewer corners (power, loop gain), the other corners give the figure that its bench printed.
+all on the circuits of that commit. The benches of the comparators, the ladder, the logic, the
+clock drivers and the switch hold no part of the core, so both of their figures come from the same
+netlist. The cells' figures are the worst over the levels and samples, as `python3 -m
+mazstage.results` prints them from the runs' `spec/values.csv`. Where a row is judged at fewer
+corners (power, loop gain), the other corners give the figure that its bench printed.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|---|
-| `function_tt`, `function`, `residue_error` | residue error (mV) | at most 1.95, and 1.5 | 0.173 / 0.139 | 0.108 / 0.0847 | 0.154 / 0.121 | 0.196 / 0.162 | 0.23 / 0.194 | residue |
-| `residue_error_pos` | residue error at D = +1 levels (mV) | at most 1.5 | 0.173 / 0.139 | 0.108 / 0.0789 | 0.154 / 0.116 | 0.196 / 0.162 | 0.23 / 0.194 | residue |
-| `residue_error_neg` | residue error at D = -1 levels (mV) | at most 1.5 | 0.164 / 0.137 | 0.1 / 0.0847 | 0.144 / 0.121 | 0.185 / 0.161 | 0.222 / 0.191 | residue |
-| `held_residue` | residue held on the next stage (mV) | at most 1.5 | 0.142 / 0.13 | 0.205 / 0.192 | 0.137 / 0.13 | 0.189 / 0.136 | 0.172 / 0.147 | residue |
-| `late_decision` | late decision after phi2 rises (ns) | at least 1 | 2.2 / 2.2 | 2.38 / 2.38 | 2.42 / 2.42 | 2.03 / 2.03 | 2.16 / 2.16 | select_timing |
+| `function_tt`, `function`, `residue_error` | residue error (mV) | at most 1.95, and 1.5 | 0.171 / 0.137 | 0.104 / 0.0822 | 0.152 / 0.119 | 0.193 / 0.161 | 0.229 / 0.192 | residue |
+| `residue_error_pos` | residue error at D = +1 levels (mV) | at most 1.5 | 0.171 / 0.137 | 0.104 / 0.0767 | 0.152 / 0.115 | 0.193 / 0.161 | 0.229 / 0.192 | residue |
+| `residue_error_neg` | residue error at D = -1 levels (mV) | at most 1.5 | 0.17 / 0.135 | 0.1 / 0.0822 | 0.148 / 0.119 | 0.191 / 0.16 | 0.226 / 0.19 | residue |
+| `held_residue` | residue held on the next stage (mV) | at most 1.5 | 0.143 / 0.137 | 0.209 / 0.2 | 0.139 / 0.132 | 0.185 / 0.133 | 0.171 / 0.146 | residue |
+| `late_decision` | late decision after phi2 rises (ns) | at least 1 | 2.23 / 2.23 | 2.42 / 2.42 | 2.45 / 2.45 | 2.06 / 2.06 | 2.19 / 2.19 | select_timing |
 | `stale_select` | stale select time (ns) | at most 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | select_timing |
-| `select_margin` | select margin (ns) | at least 0.1 | 0.21 / 0.21 | 0.283 / 0.283 | 0.27 / 0.27 | 0.17 / 0.169 | 0.2 / 0.201 | select_timing |
-| `overload_recovery` | residue error at the levels after a +-1.2 V overload (mV) | at most 1.5 |  |  |  |  |  | residue |
+| `select_margin` | select margin (ns) | at least 0.1 | 0.21 / 0.21 | 0.282 / 0.282 | 0.269 / 0.269 | 0.17 / 0.17 | 0.2 / 0.2 | select_timing |
+| `overload_recovery` | residue error at the levels after a +-1.2 V overload (mV) | at most 1.5 | 0.17 / 0.113 | 0.0259 / 0.0413 | 0.0487 / 0.0467 | 0.182 / 0.127 | 0.218 / 0.163 | residue |
 | `power` | power at 10 MS/s (mW) | at most 6 at tt | 3.16 / 3.16 | 1.67 / 1.67 | 2.86 / 2.86 | 3.47 / 3.48 | 4.61 / 4.63 | residue |
-| `tracking` | tracking error, 4.7 MHz sine (mV) | at most 1.5 | 0.247 / 0.237 | 0.301 / 0.297 | 0.652 / 0.588 | 0.112 / 0.0853 | 0.346 / 0.321 | tracking |
-| `gain_sigma`, `gain_sigma_budget` | sigma of stage gain / gain, 40 samples | at most 0.08 %, and 0.0125 % | 0.008 % / 0.0099 % |  |  |  |  | mismatch |
-| `offset_sigma` | input-referred offset sigma, 40 samples (mV) | at most 2.5 | 1.54 / 1.73 |  |  |  |  | mismatch |
-| `first_stage_range` | first-stage differential at the end of phi1, worst of 40 samples (mV) | at most 300 | 0.831 / 0.723 |  |  |  |  | mismatch |
-| `phase_margin` | loop phase margin (deg) | at least 60 | 73.5 / 81.6 | 79.7 / 90.1 | 80.7 / 89.5 | 66.3 / 73.9 | 68.8 / 76.7 | loop |
-| `cm_phase_margin` | CM loop phase margin (deg) | at least 45 | 102 / 102 | 96.7 / 96.9 | 99.3 / 99.1 | 105 / 104 | 107 / 106 | loop |
-| `output_cm` | output common mode from vcm at the read instants, worst level (mV) | at most 20 | 6.12 / 3.48 | 10.1 / 6.65 | 5.53 / 5.36 | 6.49 / 4.06 | 13.6 / 14.2 | residue |
-| `output_cm_mismatch` | output common mode from vcm, worst level and worst of 40 samples (mV) | at most 20 | 11.1 / 12.1 |  |  |  |  | mismatch |
-| `vbcm_phase_margin` | vbcm follower phase margin (deg) | at least 60 | 84.9 / 84.0 | 83.8 / 82.7 | 84.2 / 83.3 | 86.0 / 85.4 | 86.7 / 86.4 | loop |
-| `loop_gain` | DC loop gain (dB) | at least 80 at ss_hot (stretch) | 93.1 / 93.5 | 97.0 / 97.4 | 91.1 / 91.5 | 93.3 / 93.9 | 79.6 / 80.1 | loop |
+| `tracking` | tracking error, 4.7 MHz sine (mV) | at most 1.5 | 0.243 / 0.24 | 0.302 / 0.297 | 0.651 / 0.587 | 0.111 / 0.0838 | 0.346 / 0.322 | tracking |
+| `gain_sigma`, `gain_sigma_budget` | sigma of stage gain / gain, 40 samples | at most 0.08 %, and 0.0125 % | 0.009 % / 0.0094 % |  |  |  |  | mismatch |
+| `offset_sigma` | input-referred offset sigma, 40 samples (mV) | at most 2.5 | 1.55 / 1.74 |  |  |  |  | mismatch |
+| `first_stage_range` | first-stage differential at the end of phi1, worst of 40 samples (mV) | at most 300 | 0.712 / 0.722 |  |  |  |  | mismatch |
+| `phase_margin` | loop phase margin (deg) | at least 60 | 73.4 / 81.6 | 79.8 / 90.3 | 80.7 / 89.6 | 66.2 / 73.9 | 68.7 / 76.8 | loop |
+| `cm_phase_margin` | CM loop phase margin (deg) | at least 45 | 101 / 101 | 94.7 / 96.2 | 97.7 / 98.6 | 104 / 104 | 106 / 106 | loop |
+| `output_cm` | output common mode from vcm at the read instants, worst level (mV) | at most 20 | 5.46 / 4.85 | 10.6 / 7.69 | 6.65 / 7.11 | 7.91 / 6.46 | 17.6 / 17.5 | residue |
+| `output_cm_mismatch` | output common mode from vcm, worst level and worst of 40 samples (mV) | at most 20 | 12.6 / 8.4 |  |  |  |  | mismatch |
+| `vbcm_phase_margin` | vbcm follower phase margin (deg) | at least 60 | 92.1 / 93.7 | 97.4 / 102 | 97.2 / 99.4 | 88.0 / 88.7 | 90.3 / 91.5 | loop |
+| `loop_gain` | DC loop gain (dB) | at least 80 at ss_hot (stretch) | 93.1 / 93.5 | 97.0 / 97.3 | 91.1 / 91.5 | 93.2 / 93.9 | 79.6 / 80.0 | loop |
 | `startup` | bias start-up after the ramp (us) | at most 2 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | startup |
 | `powerup` | whole-stage power-up, settled after the ramp (us) | at most 2 | 0.0955 / 0.0955 | 0.0955 / 0.0955 | 0.0955 / 0.0955 | 0.0955 / 0.0955 | 0.0955 / 0.0955 | powerup |
-| `noise` | input-referred noise, estimate (mV) | at most 0.2 (stretch) | 0.164 / 0.159 | 0.0928 / 0.0903 | 0.144 / 0.14 | 0.173 / 0.171 | 0.197 / 0.191 | noise |
+| `noise` | input-referred noise, estimate (mV) | at most 0.2 (stretch) | 0.164 / 0.159 | 0.093 / 0.0905 | 0.145 / 0.14 | 0.173 / 0.171 | 0.198 / 0.191 | noise |
 | `comparator_decision` | comparator decision time (ns) | at most 2 | 0.623 / 0.623 | 1.04 / 1.04 | 0.948 / 0.948 | 0.522 / 0.522 | 0.59 / 0.59 | comparator |
-| `reset_release` | decisions away from a fall of phi1e, rst_n released at eight phases, RTL and transistors | 0 |  |  |  |  |  | reset_release |
+| `reset_release` | decisions away from a fall of phi1e, rst_n released at eight phases, RTL and transistors | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | reset_release |
 | `logic_gates` | transistor logic truth-table failures | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | logic_gates |
-| `switch_stress` | switch stress, held (mV) | at most 1950 | 1844 / 1844 | 1833 / 1833 | 1809 / 1809 | 1917 / 1917 | 1746 / 1746 | bootstrap |
-| `switch_forward_bulk` | switch forward bulk bias (mV) | at most 300 | 141 / 141 | 126 / 126 | 134 / 134 | 165 / 165 | 152 / 152 | bootstrap |
+| `switch_stress` | switch stress, held (mV) | at most 1950 | 1877 / 1877 | 1924 / 1924 | 1876 / 1876 | 1919 / 1919 | 1781 / 1781 | bootstrap |
+| `switch_forward_bulk` | switch forward bulk bias (mV) | at most 300 | 143 / 143 | 126 / 126 | 144 / 144 | 167 / 167 | 154 / 154 | bootstrap |
 | `dnl` | DNL of the 10-bit pipeline, model (LSB) | at most 0.5 | 0.0312 / 0.0312 | 0.0312 / 0 | 0.0312 / 0.0312 | 0.0625 / 0.0312 | 0.0938 / 0.0626 | model |
-| `model_agreement` | model residue against the transistors, 32 levels (mV) | at most 0.4 at tt | 0.00627 / 0.0183 |  |  |  |  | agreement |
+| `model_agreement` | model residue against the transistors, 32 levels (mV) | at most 0.4 at tt | 0.00543 / 0.0185 |  |  |  |  | agreement |
 | `logic_bench` | RTL truth-table failures | 0 at tt | 0 |  |  |  |  | logic |
 | `reset_test` | unknown outputs after reset | 0 at tt | 0 |  |  |  |  | logic |
 | `logic_match` | RTL outputs that differ from the transistor logic | 0 at tt | 0 |  |  |  |  | logic |
-| `setup_slack` | worst setup slack of the routed logic (ns) | at least 0 | 0.098 |  |  |  |  | flow |
-| `hold_slack` | worst hold slack of the routed logic (ns) | at least 0 | 0.033 |  |  |  |  | flow |
+| `setup_slack` | worst setup slack of the routed logic (ns) | at least 0 | 0.047 |  |  |  |  | flow |
+| `hold_slack` | worst hold slack of the routed logic (ns) | at least 0 | 0.0895 |  |  |  |  | flow |
 | `route_violations` | violations after detailed routing | 0 | 0 |  |  |  |  | flow |
 
 The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and
@@ -140,25 +142,23 @@ plan in `doc/design_review.rst`.
 CI runs `.ci/run`, which installs numpy, scipy, matplotlib and pytest (and ngspice, Magic, Netgen,
 KLayout and Icarus Verilog where they are missing), checks for OpenROAD-flow-scripts, and then runs
 `make test`, which prints the wall and CPU time of each part and `.ci/run` those of the whole. The
-last whole CI run on a fresh clone with an empty HOME, of commit d333eae on this 8-core machine,
+last whole CI run on a fresh clone with an empty HOME, of commit b074b2a on this 8-core machine,
 ended SIGNOFF PASS on the core and on the stage at the five corners.
 
 | part | wall (s) | CPU, user + system (s) |
 |---|---|---|
-| `make layout` | 1.4 | 1.4 |
-| `make extract` | 5.0 | 5.6 |
-| `make pytest` (160 tests) | 81 | 82 |
-| `signoff run signoff/core.toml` | 30 | 88 |
-| `signoff run signoff/mazstage.toml` (rows 833 s, three planted faults 239 s) | 1073 | 6812 |
-| whole `.ci/run` | 1191 | 6989 |
+| `make layout` | 1.3 | 1.3 |
+| `make extract` | 3.3 | 4.0 |
+| `make pytest` (196 tests) | 80 | 82 |
+| `signoff run signoff/core.toml` | 36 | 97 |
+| `signoff run signoff/mazstage.toml` (rows 1132 s, three planted faults 468 s) | 1600 | 9776 |
+| whole `.ci/run` | 1721 | 9961 |
 
-The whole run took 19.9 minutes and 116.5 CPU minutes, so a 2-core machine needs about an hour,
-within CI's 120 minutes. The design notes give the time of each bench at each corner. The commits
-after d333eae change the documents, the number format of `mazstage/results.py` with its test,
-`signoff/pending`, the order of the Makefile's file names (so that `make` draws and extracts the
-core on a fresh clone, which CI's explicit `make layout extract` did not need), and shared names
-in the merge script and the tests. They were checked with pytest and `make extract`, not with a
-second whole CI run.
+The whole run took 28.7 minutes and 166.0 CPU minutes, so a 2-core machine needs about 83
+minutes, within CI's 120. The design notes give the time of each bench at each corner. The
+commits after b074b2a change the documents and the plots, which `make plots` redrew from that
+run, and the residue plot now leaves out the overload levels as the residue rows do
+(`mazstage/plots.py`, checked with pytest).
 
 ## Pending
 
