@@ -10,7 +10,7 @@ import numpy as np
 
 from mazstage.icarus import IcarusError
 from mazstage.icarus import run as run_bench
-from mazstage.ngspice import SpiceError
+from mazstage.ngspice import SpiceError, simulation_files
 from mazstage.ngspice import run as run_deck
 from mazstage.tables import TableError, read_columns, require
 
@@ -208,10 +208,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        header = os.environ.get("SIGNOFF_HEADER")
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not header or not netlist:
-            raise LogicError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: run through signoff sim")
+        header, netlist = simulation_files()
 
         # run the truth table in Icarus
         print(f"logic: truth table of {arguments.rtl} in Icarus, {STATES} steps from a reset", flush=True)

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from mazstage.icarus import IcarusError, run
-from mazstage.ngspice import SpiceError
+from mazstage.ngspice import SpiceError, simulation_files
 from mazstage.ngspice import run as run_deck
 from mazstage.residue import decision
 from mazstage.tables import TableError, read_columns, read_print
@@ -281,17 +281,6 @@ def fill(template, **values):
 def run_ngspice(directory, name, deck):
     """Runs one deck in batch mode, one thread, and fails on any error that ngspice reports."""
     run_deck(directory, name, deck, SPICE_INIT)
-
-
-def simulation_files():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
-    for path in (header, netlist):
-        if not Path(path).is_file():
-            raise ModelError(f"{path}: no such file")
-    return header, netlist
 
 
 def saturation_start_ns(count):

@@ -1,5 +1,6 @@
 """ngspice runs of the command benches."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -12,6 +13,19 @@ FAILED = re.compile(r"\berror\b|not found|could not|failed", re.IGNORECASE)
 
 class SpiceError(RuntimeError):
     """ngspice could not run a deck, or reported an error while it ran."""
+
+
+def simulation_files():
+    """The models header and the cells netlist that signoff gives a command bench."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SpiceError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells: "
+                         "run through signoff sim")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise SpiceError(f"{path}: no such file")
+    return header, netlist
 
 
 def run(folder, name, deck, init=SPICE_INIT):

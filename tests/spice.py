@@ -1,8 +1,11 @@
-"""Running ngspice on a small deck for the measurement tests."""
+"""Test helpers: ngspice on a small deck, and a patched copy of the RTL."""
 
 import re
+import shutil
 import subprocess
 from pathlib import Path
+
+from mazstage.logic import RTL
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -19,3 +22,11 @@ def run_deck(folder, text, timeout=120):
     for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M):
         figures[name] = float(value)
     return figures
+
+
+def patched_rtl(folder, patch):
+    """Copy of the RTL with a patch applied."""
+    (folder / "rtl").mkdir(parents=True)
+    shutil.copy(ROOT / RTL, folder / RTL)
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, check=True, capture_output=True)
+    return folder / RTL

@@ -1,7 +1,5 @@
 """Known answers for the logic benches and the transistor comparison."""
 
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
@@ -10,18 +8,10 @@ from mazstage.logic import (OUTPUTS, RESET_BENCH, RTL, STATE_NS, TRUTH_BENCH, Lo
                             mismatches, pwl, read_reset, read_truth, read_waveforms, simulate_rtl)
 from mazstage.icarus import IcarusError
 from mazstage.tables import TableError
-from spice import ROOT
+from spice import ROOT, patched_rtl
 
 CASES = ROOT / "tests" / "cases"
 VDD = 1.8
-
-
-def patched_rtl(folder, patch):
-    """Copy of the RTL with a patch applied."""
-    (folder / "rtl").mkdir(parents=True)
-    shutil.copy(ROOT / RTL, folder / RTL)
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, check=True, capture_output=True)
-    return folder / RTL
 
 
 def truth(folder, rtl):

@@ -1,7 +1,5 @@
 """Known answers for the reset release bench."""
 
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
@@ -10,18 +8,10 @@ from mazstage.icarus import run as run_bench
 from mazstage.release import (BENCH, RTL, TABLE, ReleaseError, count, crossings, main, pwl, read_edges,
                               read_events, require_decisions, schedule)
 from mazstage.tables import TableError
-from spice import ROOT
+from spice import ROOT, patched_rtl
 
 CASES = ROOT / "tests" / "cases"
 LATE_PHASES = (47.5, 60.0, 72.5, 85.0, 97.5)
-
-
-def patched_rtl(folder, patch):
-    """Copy of the RTL with a patch applied."""
-    (folder / "rtl").mkdir(parents=True)
-    shutil.copy(ROOT / RTL, folder / RTL)
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, check=True, capture_output=True)
-    return folder / RTL
 
 
 def released(folder, rtl):
