@@ -158,7 +158,9 @@ The whole run took 28.7 minutes and 166.0 CPU minutes, so a 2-core machine needs
 minutes, within CI's 120. The design notes give the time of each bench at each corner. The
 commits after b074b2a change the documents and the plots, which `make plots` redrew from that
 run, and the residue plot now leaves out the overload levels as the residue rows do
-(`mazstage/plots.py`, checked with pytest).
+(`mazstage/plots.py`, checked with pytest). Commit 2b7a03e moves the lookup of signoff's netlist
+files into the ngspice module and a test helper into `tests/spice.py`, checked with pytest and
+with the model, logic and reset release benches at tt, not with a second whole CI run.
 
 ## Pending
 
