@@ -27,12 +27,29 @@ agreement: $(MERGED)
 	signoff sim $(CONFIG) agreement --corner tt
 
 # what CI runs: layout and extraction, tests and sign-off, then the list of what is not met yet
+# The tests and the core's sign-off run beside the stage's sign-off, whose planted faults leave
+# cores idle, and their logs are printed once all three have ended.
 test:
 	@status=0; \
-	for part in layout extract pytest signoff; do \
+	for part in layout extract; do \
 	  TIMEFORMAT="time of $$part: %R s wall, %U s user, %S s system"; \
 	  time $(MAKE) --no-print-directory $$part || status=1; \
 	done; \
+	mkdir -p build/ci; \
+	logs=build/ci/pytest.log; \
+	( TIMEFORMAT="time of pytest: %R s wall, %U s user, %S s system"; \
+	  time $(MAKE) --no-print-directory pytest ) > build/ci/pytest.log 2>&1 & jobs_started="$$!"; \
+	for config in $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)); do \
+	  log=build/ci/$$(basename $$config .toml).log; logs="$$logs $$log"; \
+	  ( echo "signoff run $$config"; \
+	    TIMEFORMAT="time of signoff run $$config: %R s wall, %U s user, %S s system"; \
+	    time signoff run $$config ) > $$log 2>&1 & jobs_started="$$jobs_started $$!"; \
+	done; \
+	echo "signoff run $(CONFIG)"; \
+	TIMEFORMAT="time of signoff run $(CONFIG): %R s wall, %U s user, %S s system"; \
+	time signoff run $(CONFIG) || status=1; \
+	for job in $$jobs_started; do wait $$job || status=1; done; \
+	for log in $$logs; do echo "---- $$log"; cat $$log; done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

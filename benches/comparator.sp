@@ -10,7 +10,7 @@ vrefp_source vrefp_in 0 {vrefp}
 vrefn_source vrefn_in 0 {vrefn}
 rrefp vrefp_in vrefp 25
 rrefn vrefn_in vrefn 25
-xladder vrefp vrefn thp thn 0 ladder
+xladder vrefp vrefn thp thn 0 VDD 0 VDD ladder
 
 * supply
 vsupply vdd_in 0 {vdd}

@@ -31,7 +31,7 @@ rinn vcm amp_vinn 50
 * core alone
 * The sense inputs sit on the load side of the probes, so one probe a side breaks both loops.
 xdut VDD 0 amp_sp amp_sn amp_bsp amp_bfp amp_bsn amp_bfn amp_outp amp_outn amp_fp amp_fn
-+ vcm amp_ib amp_p1 amp_p1b amp_p2 amp_p2b amp_vbcm amp_vbcm core
++ vcm amp_ib amp_p1 amp_p1b amp_p2 amp_p2b amp_vbcm amp_vbcm 0 vdd core
 
 * switch network in the amplification phase: feedback closed, Cs on vcm, the rest open
 xswitches VDD 0 amp_vinp amp_vinn vrefp vrefn vcm amp_sp amp_sn amp_bsp amp_bfp amp_bsn amp_bfn amp_fp amp_fn

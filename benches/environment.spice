@@ -21,6 +21,10 @@ rphi2 phi2_line phi2 100
 vrst_source rst_line 0 dc {vdd} pwl(0 0 98n 0 98.1n {vdd})
 rrst rst_line rst_n 100
 
+* power-down held low, a bench raises it with alter
+vpd_source pd_line 0 0
+rpd pd_line pd 100
+
 * next stage: samples as phi2 falls, top plates opened by phi2 itself and bottom plates 0.5 ns later
 * Its comparators latch on the same edge, so the residue must still be valid after phi2 has fallen.
 vload_p2 load_p2_line 0 dc {vdd} pulse(0 {vdd} 50n 0.1n 0.1n 46.4n {1/fs})
@@ -65,7 +69,7 @@ xcn7 ltn lbn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcn8 ltn lbn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcn9 ltn lbn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcn10 ltn lbn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xladder vrefp vrefn thhi thlo VSS ladder
+xladder vrefp vrefn thhi thlo VSS VDD VSS VDD ladder
 xcmphi VDD VSS inp inn thhi thlo clk qhi qhib dhi comparator
 xcmplo VDD VSS inp inn thlo thhi clk qlo qlob dlo comparator
 cw_lbp lbp VSS 15f

@@ -11,7 +11,7 @@
 
 * whole stage at vin = 0
 * Its transient to the end of the fourth phi2 gives the operating point of the held circuit below.
-xdut VDD 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 rst_n voutp voutn d1 d0 mdac
+xdut VDD 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 rst_n pd voutp voutn d1 d0 mdac
 vinp_source vinp_line 0 {vcm}
 rinp vinp_line vinp 50
 vinn_source vinn_line 0 {vcm}
@@ -39,12 +39,12 @@ bamp_high amp_high 0 v = {vdd} * v(amp_power)
 vamp_low amp_low 0 0
 
 * bias, copy of xbias
-xamp_bias amp_vdd 0 amp_ib1 bias
+xamp_bias amp_vdd 0 amp_ib1 0 amp_vdd bias
 
 * core, copy of xcore with p1 low and p2 high
 * The sense inputs sit on the load side of the probes, so one probe a side breaks both loops.
 xamp_core amp_vdd 0 amp_sp amp_sn amp_bsp amp_bfp amp_bsn amp_bfn amp_outp amp_outn amp_fp amp_fn
-+ amp_vcm amp_ib1 amp_low amp_high amp_high amp_low amp_vbcm amp_vbfb core
++ amp_vcm amp_ib1 amp_low amp_high amp_high amp_low amp_vbcm amp_vbfb 0 amp_vdd core
 
 * switch network in phi2 with D = 0: feedback switches and Cs to vcm on, the rest off
 xamp_switches amp_vdd 0 amp_vinp amp_vinn amp_vrefp amp_vrefn amp_vcm amp_sp amp_sn amp_bsp amp_bfp amp_bsn amp_bfn amp_fp amp_fn

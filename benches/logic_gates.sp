@@ -7,10 +7,12 @@ logic truth table on transistors
 vsupply vdd_in 0 {vdd}
 rsupply vdd_in vdd 0.5
 
-* inputs run as one sequence from a reset, in six segments of 32 states
-* The five data inputs count through each segment, phi2 fastest. phi1e and rst_n set the segment:
-* reset with phi1e high, released with phi1e high, phi1e low, run set by phi1e rising, phi1e low,
-* and reset asserted again with phi1e low, so the register is cleared without a clock edge.
+* inputs run as one sequence from a reset, in twelve segments of 32 states
+* The five data inputs count through each segment, phi2 fastest. phi1e, rst_n and pd set the
+* segment: reset with phi1e low, released, run set by phi1e rising, phi1e low, pd asserted, phi1e
+* rising in power-down, pd released with phi1e high, phi1e low, run set by the next rise, reset
+* asserted with phi1e high, pd asserted in reset, and phi1e falling in both. The register is thus
+* cleared by pd and by rst_n without a clock edge, and pd holds it clear across one.
 vphi2 phi2_src 0 pulse(0 {vdd} {state} {edge} {edge} {state-edge} {2*state})
 vdhi dhi_src 0 pulse(0 {vdd} {2*state} {edge} {edge} {2*state-edge} {4*state})
 vdlo dlo_src 0 pulse(0 {vdd} {4*state} {edge} {edge} {4*state-edge} {8*state})
@@ -18,9 +20,12 @@ vqhi qhi_src 0 pulse(0 {vdd} {8*state} {edge} {edge} {8*state-edge} {16*state})
 vqhib qhib_src 0 pulse({vdd} 0 {8*state} {edge} {edge} {8*state-edge} {16*state})
 vqlo qlo_src 0 pulse(0 {vdd} {16*state} {edge} {edge} {16*state-edge} {32*state})
 vqlob qlob_src 0 pulse({vdd} 0 {16*state} {edge} {edge} {16*state-edge} {32*state})
-vphi1e phi1e_src 0 pwl(0 {vdd} {64*state} {vdd} {64*state+edge} 0 {96*state} 0 {96*state+edge} {vdd}
-+ {128*state} {vdd} {128*state+edge} 0)
-vrst rst_src 0 pwl(0 0 {32*state} 0 {32*state+edge} {vdd} {160*state} {vdd} {160*state+edge} 0)
+vphi1e phi1e_src 0 pwl(0 0 {64*state} 0 {64*state+edge} {vdd} {96*state} {vdd} {96*state+edge} 0
++ {160*state} 0 {160*state+edge} {vdd} {224*state} {vdd} {224*state+edge} 0
++ {256*state} 0 {256*state+edge} {vdd} {352*state} {vdd} {352*state+edge} 0)
+vrst rst_src 0 pwl(0 0 {32*state} 0 {32*state+edge} {vdd} {288*state} {vdd} {288*state+edge} 0)
+vpd pd_src 0 pwl(0 0 {128*state} 0 {128*state+edge} {vdd} {192*state} {vdd} {192*state+edge} 0
++ {320*state} 0 {320*state+edge} {vdd})
 rphi2 phi2_src phi2 100
 rdhi dhi_src dhi 100
 rdlo dlo_src dlo 100
@@ -30,9 +35,10 @@ rqlo qlo_src qlo 100
 rqlob qlob_src qlob 100
 rphi1e phi1e_src phi1e 100
 rrst rst_src rst_n 100
+rpd pd_src pd 100
 
 * logic under test
-xlogic vdd 0 qhi qhib qlo qlob dhi dlo phi1e phi2 rst_n cclk d1 d0 selp selpb selz selzb seln selnb logic
+xlogic vdd 0 qhi qhib qlo qlob dhi dlo phi1e phi2 rst_n cclk d1 d0 selp selpb selz selzb seln selnb pd logic
 
 * loads: two comparator clocks, the reference switch gates and the code outputs
 vcm_load cm_load 0 {vcm}
@@ -47,11 +53,11 @@ cselnb selnb 0 100f
 cd1 d1 0 10f
 cd0 d0 0 10f
 
-.save v(phi2) v(dhi) v(dlo) v(qhi) v(qlo) v(phi1e) v(rst_n) v(cclk) v(d1) v(d0)
+.save v(phi2) v(dhi) v(dlo) v(qhi) v(qlo) v(phi1e) v(rst_n) v(pd) v(cclk) v(d1) v(d0)
 + v(selp) v(selpb) v(selz) v(selzb) v(seln) v(selnb) v(vdd_in)
 * Allow 1 ns steps between edges, which makes the run three times faster. The levels are read
 * 3.5 ns after each edge and listed the same failures as with 0.05 ns steps.
-.tran 0.05n 768n 0 1n
+.tran 0.05n 1536n 0 1n
 
 .control
 run
@@ -61,14 +67,14 @@ let low = 0.2 * v(vdd_in)[0]
 let failures = 0
 
 * compare every output with its expected level near the end of each state
-* The expected register follows the inputs: cleared while rst_n is low, set when phi1e rises with
-* rst_n high. Each state also marks its input and register code, so that a sequence that misses a
-* reachable state fails.
-let seen = vector(256) * 0
+* The expected register follows the inputs: cleared while rst_n is low or pd high, set when phi1e
+* rises with rst_n high and pd low. Each state also marks its input and register code, so that a
+* sequence that misses a reachable state fails.
+let seen = vector(512) * 0
 let run = 0
 let p1e_before = 1
 let k = 0
-while k < 192
+while k < 384
   let i = (k * 4 + 3.5) / 0.05
   let p2 = v(phi2)[i] gt 0.5 * v(vdd_in)[0]
   let dh = v(dhi)[i] gt 0.5 * v(vdd_in)[0]
@@ -77,9 +83,10 @@ while k < 192
   let ql = v(qlo)[i] gt 0.5 * v(vdd_in)[0]
   let p1e = v(phi1e)[i] gt 0.5 * v(vdd_in)[0]
   let rst = v(rst_n)[i] gt 0.5 * v(vdd_in)[0]
-  let run = rst * (run + (1 - run) * p1e * (1 - p1e_before))
+  let down = v(pd)[i] gt 0.5 * v(vdd_in)[0]
+  let run = rst * (1 - down) * (run + (1 - run) * p1e * (1 - p1e_before))
   let p1e_before = p1e
-  let code = p2 + 2 * dh + 4 * dl + 8 * qh + 16 * ql + 32 * p1e + 64 * rst + 128 * run
+  let code = p2 + 2 * dh + 4 * dl + 8 * qh + 16 * ql + 32 * p1e + 64 * rst + 128 * down + 256 * run
   let seen[code] = 1
   let plus = qh * ql
   let minus = (1 - qh) * (1 - ql)
@@ -90,7 +97,7 @@ while k < 192
   let e_d0 = 1 - run * (1 - zero)
   let e_selp = p2 * decided * run * plus
   let e_seln = p2 * decided * run * minus
-  let e_selz = p2 * (1 - run * (1 - decided * zero))
+  let e_selz = 1 - (1 - down) * (1 - p2 * (1 - run * (1 - decided * zero)))
   let o_cclk = v(cclk)[i]
   let o_d1 = v(d1)[i]
   let o_d0 = v(d0)[i]
@@ -117,14 +124,20 @@ while k < 192
   let k = k + 1
 end
 
-* count the reachable states that the sequence missed, 128 with run low and 64 with run and rst_n high
+* count the reachable states that the sequence missed, 256 with run low and 64 with run set
+* The register can be set only with rst_n high and pd low, codes 320 to 383.
 let reached = 0
 let c = 0
 while c < 256
-  let reached = reached + seen[c] * (1 - (c ge 128) * (c lt 192))
+  let reached = reached + seen[c]
   let c = c + 1
 end
-let missed = 192 - reached
+let c = 320
+while c < 384
+  let reached = reached + seen[c]
+  let c = c + 1
+end
+let missed = 320 - reached
 if missed gt 0
   echo "$&missed reachable states not visited"
 end

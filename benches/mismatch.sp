@@ -5,7 +5,7 @@ MDAC gain and offset at three levels, for mismatch samples
 .include cells/mdac.spice
 
 * device under test
-xdut VDD 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 rst_n voutp voutn d1 d0 mdac
+xdut VDD 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 rst_n pd voutp voutn d1 d0 mdac
 
 * levels -0.15, 0 and +0.15 V in periods 4 to 6 after a 0.3 us lead-in, then one period of readout
 vdiff vdiff 0 pwl(0 0 270n 0 271n -0.15 370n -0.15 371n 0 470n 0 471n 0.15 750n 0.15)

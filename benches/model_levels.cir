@@ -6,7 +6,7 @@ stage residue at a list of levels, for the stage model
 .include @ROOT@/benches/environment.spice
 
 * device under test
-xdut VDD 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 rst_n voutp voutn d1 d0 mdac
+xdut VDD 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 rst_n pd voutp voutn d1 d0 mdac
 
 * one level a period from period 4 on, each stepping in the phi2 before it
 vdiff vdiff 0 pwl(@LEVELS@)

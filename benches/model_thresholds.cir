@@ -9,7 +9,7 @@ vrefp_source vrefp_in 0 {vrefp}
 rrefp vrefp_in vrefp 25
 vrefn_source vrefn_in 0 {vrefn}
 rrefn vrefn_in vrefn 25
-xladder vrefp vrefn thhi thlo 0 ladder
+xladder vrefp vrefn thhi thlo 0 VDD 0 VDD ladder
 
 * staircases across the two thresholds, stepping while the comparators reset
 vhi vd_hi 0 pwl(@HIGH@)

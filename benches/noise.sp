@@ -23,9 +23,9 @@ vsample_low sample_low 0 0
 
 * bias and core in phi1, copy of xbias and xcore
 * The core is there for the summing nodes' real load: the input pair's gates and the off switches.
-xsample_bias sample_vdd 0 sample_ib1 bias
+xsample_bias sample_vdd 0 sample_ib1 0 sample_vdd bias
 xsample_core sample_vdd 0 sample_sp sample_sn sample_bsp sample_bfp sample_bsn sample_bfn sample_outp sample_outn
-+ sample_outp sample_outn sample_vcm sample_ib1 sample_high sample_low sample_low sample_high sample_vbcm sample_vbcm core
++ sample_outp sample_outn sample_vcm sample_ib1 sample_high sample_low sample_low sample_high sample_vbcm sample_vbcm 0 sample_vdd core
 
 * switch network in phi1: input and summing-node switches on, the rest off
 xsample_switches sample_vdd 0 sample_vinp sample_vinn sample_vrefp sample_vrefn sample_vcm sample_sp sample_sn

@@ -1,11 +1,11 @@
-MDAC power-up from a dead supply with the clocks running
+MDAC power-up from a dead supply and wake-up from power-down, with the clocks running
 .include benches/environment.spice
 .include cells/core.spice
 .include cells/switches.spice
 .include cells/mdac.spice
 
 * device under test
-xdut VDD 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 rst_n voutp voutn d1 d0 mdac
+xdut VDD 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 rst_n pd voutp voutn d1 d0 mdac
 
 * input alternating between mid-scale and +0.6 V, stepping in the previous phi2
 * Its common mode and swing follow the common-mode line, which ramps with the supply.
@@ -31,9 +31,15 @@ alter @vsupply[pwl] = [ 0 0 10u $&vdd_level ]
 alter @vrefp_source[pwl] = [ 0 0 10u $&vrefp_level ]
 alter @vrefn_source[pwl] = [ 0 0 10u $&vrefn_level ]
 alter @vcm_source[pwl] = [ 0 0 10u $&vcm_level ]
-tran 0.5n 14u 0 2n
 
-set periods = 140
+* power down for 0.45 us after 2.5 us of settled samples, rising in the middle of phi2 and falling
+* in the middle of phi1
+let pd_rise = 12.573u
+let pd_fall = 13.023u
+alter @vpd_source[pwl] = [ 0 0 12.573u 0 12.5731u $&vdd_level 13.023u $&vdd_level 13.0231u 0 ]
+tran 0.5n 15.6u 0 2n
+
+set periods = 156
 .endc
 .include benches/powerup_samples.control
 .end

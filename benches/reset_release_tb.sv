@@ -1,4 +1,4 @@
-// Reset release at eight phases of the period
+// Reset and power-down release at eight phases of the period
 `timescale 1ns / 1ps
 
 module reset_release_tb;
@@ -8,9 +8,9 @@ module reset_release_tb;
   localparam real ASSERT_NS = 70.0;
   localparam real FIRST_RELEASE_NS = 110.0;
   localparam real RELEASE_STEP_NS = 12.5;
-  localparam real END_NS = 1700.0;
+  localparam real END_NS = 3300.0;
 
-  logic qhi, qhib, qlo, qlob, dhi, dlo, phi1e, phi2, rst_n;
+  logic qhi, qhib, qlo, qlob, dhi, dlo, phi1e, phi2, rst_n, pd;
   logic cclk, d1, d0, selp, selpb, selz, selzb, seln, selnb;
 
   mdac_logic dut (.*);
@@ -47,8 +47,9 @@ module reset_release_tb;
 
   // Hold rst_n from power-up, then in each slot of two periods assert it in phi2 of the first
   // period and release it in the second, 12.5 ns later in the period than in the slot before, from
-  // 10 ns to 97.5 ns.
+  // 10 ns to 97.5 ns. Eight slots of pd follow at the same phases, with rst_n high.
   initial begin
+    pd = 1'b0;
     for (int slot = 0; slot < RELEASES; slot++) begin
       #(slot * SLOT_NS + (slot > 0 ? ASSERT_NS : 0.0) - $realtime);
       rst_n = 1'b0;
@@ -56,6 +57,14 @@ module reset_release_tb;
       #(slot * SLOT_NS + FIRST_RELEASE_NS + slot * RELEASE_STEP_NS - $realtime);
       rst_n = 1'b1;
       $display("rst_n rises at %.3f", $realtime);
+    end
+    for (int slot = 0; slot < RELEASES; slot++) begin
+      #((RELEASES + slot) * SLOT_NS + ASSERT_NS - $realtime);
+      pd = 1'b1;
+      $display("pd rises at %.3f", $realtime);
+      #((RELEASES + slot) * SLOT_NS + FIRST_RELEASE_NS + slot * RELEASE_STEP_NS - $realtime);
+      pd = 1'b0;
+      $display("pd falls at %.3f", $realtime);
     end
     #(END_NS - $realtime);
     $display("end at %.3f", $realtime);

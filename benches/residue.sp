@@ -5,7 +5,7 @@ MDAC residue over a 42-level staircase
 .include cells/mdac.spice
 
 * device under test
-xdut VDD 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 rst_n voutp voutn d1 d0 mdac
+xdut VDD 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 rst_n pd voutp voutn d1 d0 mdac
 
 * input staircase, one level a period from the fourth on, stepping in the previous phi2
 * Levels near +-Vref/4 follow full-scale ones, so a stale decision from the last cycle shows.

@@ -31,11 +31,11 @@ rinn vinn_source vinn 50
 
 * comparators, ladder, logic and clock drivers of the stage
 .subckt select_path VDD VSS vinp vinn vrefp vrefn phi1 phi1e phi2 rst_n
-xclk VDD VSS phi1 phi1e phi2 p1 p1b p1e p1eb p2 p2b clkbuf
-xladder vrefp vrefn thhi thlo VSS ladder
+xclk VDD VSS phi1 phi1e phi2 p1 p1b p1e p1eb p2 p2b VSS pdh pdhb clkbuf
+xladder vrefp vrefn thhi thlo VSS VDD pdh pdhb ladder
 xcmphi VDD VSS vinp vinn thhi thlo cclk qhi qhib dhi comparator
 xcmplo VDD VSS vinp vinn thlo thhi cclk qlo qlob dlo comparator
-xlogic VDD VSS qhi qhib qlo qlob dhi dlo p1e p2 rst_n cclk d1 d0 selp selpb selz selzb seln selnb logic
+xlogic VDD VSS qhi qhib qlo qlob dhi dlo p1e p2 rst_n cclk d1 d0 selp selpb selz selzb seln selnb pdh logic
 
 * switch gates on the selects and the phases, as the clock drivers' comments give them
 cselp selp VSS 100f

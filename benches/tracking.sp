@@ -5,7 +5,7 @@ MDAC tracking a full-scale sine near half the sample rate
 .include cells/mdac.spice
 
 * device under test
-xdut VDD 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 rst_n voutp voutn d1 d0 mdac
+xdut VDD 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 rst_n pd voutp voutn d1 d0 mdac
 
 * coherent sine, 15 periods over 32 samples after a lead-in of three clock periods
 * The amplitude stays 20 mV inside the +-1 V range, so every sample has a residue within +-1 V.

@@ -1,9 +1,9 @@
 * MDAC core
-.subckt core VDD VSS sp sn bsp bfp bsn bfn outp outn sensep sensen vcm ib p1 p1b p2 p2b vbcm vbfb
+.subckt core VDD VSS sp sn bsp bfp bsn bfn outp outn sensep sensen vcm ib p1 p1b p2 p2b vbcm vbfb pd pdb
 
 * amplifier
 * The + half's summing node goes to the inverting input, so Cf+ from outp closes negative feedback.
-xota VDD VSS sn sp outp outn cmc vbcm vbfb ib p1 p1b ota
+xota VDD VSS sn sp outp outn cmc vbcm vbfb ib p1 p1b pd pdb ota
 
 * common-mode feedback
 * The sense inputs are pins of their own, joined to the outputs one level up, so that a loop

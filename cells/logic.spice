@@ -1,9 +1,15 @@
 * encoder, reference selects and comparator clock
-.subckt logic VDD VSS qhi qhib qlo qlob dhi dlo phi1e phi2 rst_n cclk d1 d0 selp selpb selz selzb seln selnb
+.subckt logic VDD VSS qhi qhib qlo qlob dhi dlo phi1e phi2 rst_n cclk d1 d0 selp selpb selz selzb seln selnb pd
 
-* reset complement
-xrstbp rstb rst_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit inverter
-xrstbn rstb rst_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit inverter
+* register clear, high in reset or power-down
+xpdbp pdb pd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit inverter
+xpdbn pdb pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit inverter
+xclrp1 clear rst_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand
+xclrp2 clear pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand
+xclrn1 clear rst_n clr_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
+xclrn2 clr_m pdb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
+xclrbp clear_n clear VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit inverter
+xclrbn clear_n clear VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit inverter
 
 * register clock, one unit inverter on phi1e
 xckip ckb phi1e VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit inverter, the only register load on p1e
@@ -11,27 +17,27 @@ xckin ckb phi1e VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 p
 xckp ck ckb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit inverter, drives four gate pairs
 xckn ck ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit inverter, drives four gate pairs
 
-* run register, set on a rising edge of phi1e and cleared while rst_n is low
+* run register, set on a rising edge of phi1e and cleared while clear is high
 * The master is open while phi1e is low and the slave while it is high, and each closes its loop
-* through a gate that rst_n forces. One stage is enough. A release close to the edge can leave the
+* through a gate that clear forces. One stage is enough. A release close to the edge can leave the
 * slave metastable, but phi1e holds cclk low for the next 45 ns, and a release 1 fs from the
 * boundary at ss_cold settled within 3.4 ns of the edge.
 xmtgn m ckb VDD VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit transmission gate, data tied high
 xmtgp m ck VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit transmission gate, data tied high
-xmnap1 mb m VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand, mb high in reset
-xmnap2 mb rst_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand, mb high in reset
+xmnap1 mb m VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand, mb high while cleared
+xmnap2 mb clear_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand, mb high while cleared
 xmnan1 mb m mna_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
-xmnan2 mna_m rst_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
+xmnan2 mna_m clear_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
 xmfp mf mb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit inverter, master feedback
 xmfn mf mb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit inverter, master feedback
 xmfgn m ck mf VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit transmission gate, closes the master
 xmfgp m ckb mf VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit transmission gate, closes the master
 xstgn s ck mb VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit transmission gate into the slave
 xstgp s ckb mb VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit transmission gate into the slave
-xsnop1 snor_m rstb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series pmos pair, twice the unit
+xsnop1 snor_m clear VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series pmos pair, twice the unit
 xsnop2 run s snor_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series pmos pair, twice the unit
-xsnon1 run rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit nor, run low in reset
-xsnon2 run s VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit nor, run low in reset
+xsnon1 run clear VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit nor, run low while cleared
+xsnon2 run s VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit nor, run low while cleared
 xsfp sf run VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit inverter, slave feedback
 xsfn sf run VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit inverter, slave feedback
 xsfgn s ckb sf VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ unit transmission gate, closes the slave
@@ -112,14 +118,14 @@ xzdecp1 zdecb zero VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps
 xzdecp2 zdecb decided VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand
 xzdecn1 zdecb zero zdec_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
 xzdecn2 zdec_m decided VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
-xzrstp1 zsel zdecb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand, D = 0 decided or out of run
+xzrstp1 zsel zdecb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ wider than the unit, drives the widened selza pair on the decision path
 xzrstp2 zsel run VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand, D = 0 decided or out of run
 xzrstn1 zsel zdecb zrst_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
 xzrstn2 zrst_m run VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
 xselzap1 selza phi2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand
 xselzap2 selza zsel VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit nand
-xselzan1 selza phi2 selza_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
-xselzan2 selza_m zsel VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ series pair, twice the unit nmos
+xselzan1 selza phi2 selza_m VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ series pair, three times the unit for the nand gate behind it
+xselzan2 selza_m zsel VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ series pair, three times the unit for the nand gate behind it
 
 * selp drivers
 xselpm1p selpt selpa VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ quarter of the driver
@@ -131,9 +137,14 @@ xselpobn selpb selpt VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 
 xselpop selp selpc VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 100 fF in under 0.3 ns at ss_cold
 xselpon selp selpc VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 100 fF in under 0.3 ns at ss_cold
 
-* selz drivers
-xselzm1p selzt selza VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ quarter of the driver
-xselzm1n selzt selza VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ quarter of the driver
+* selz drivers, selz forced high in power-down
+* pd enters at the first stage of the drivers rather than at the phi2 gate, so the paths from phi2
+* and the decisions keep their gate count. The wider selza pair and zsel pull-up carry the extra
+* load, and phi2 to selz and selzb stays within 10 ps of the cell without pd at ss_cold.
+xselzm1p1 selzt selza VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ quarter of the driver
+xselzm1p2 selzt pdb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ quarter of the driver
+xselzm1n1 selzt selza selzm_m VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series pair, twice the quarter driver's nmos
+xselzm1n2 selzm_m pdb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ series pair, twice the quarter driver's nmos
 xselzm2p selzc selzt VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ quarter of the driver
 xselzm2n selzc selzt VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ quarter of the driver
 xselzobp selzb selzt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 100 fF in under 0.3 ns at ss_cold

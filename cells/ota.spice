@@ -1,5 +1,5 @@
 * Fully differential two-stage OTA
-.subckt ota VDD VSS inp inn outp outn cmc vbcm vbfb ib sh shb
+.subckt ota VDD VSS inp inn outp outn cmc vbcm vbfb ib sh shb pd pdb
 
 * bias input and mirrors
 xmpi ib ib VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ low threshold keeps ib within 1.1 V of VDD at ss_cold
@@ -92,4 +92,16 @@ xmbm vbcm bd VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 as=2.32 ad=2.32 ps=8.5
 * vbcm reservoir
 * The refresh capacitors draw on vbcm every phi1. The reservoir also sets the follower's dominant pole.
 xcbcm vbcm VDD sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 0.25 pF, 84 deg phase margin at 43 MHz unity gain
+* power-down
+* Hold every bias line off, the first-stage outputs and the replica's level at VSS, and both outputs at
+* VDD. With the outputs at VDD the start-up clamps and the loads on cmc carry no current, whereas
+* outputs held low would let the p clamps pull a cmc tied high towards VSS.
+xpdib ib pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ small, only holds the mirror gates at VDD
+xpdvbp vbp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ as xpdib
+xpdvbn vbn pd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ as xpdib
+xpdo1p o1p pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ long and narrow, little leakage and capacitance on the high-gain node
+xpdo1n o1n pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ matched to xpdo1p
+xpdxr xr pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ as xpdo1p, keeps the replica's driver off
+xpdoutp outp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ outweighs the drivers' leakage at ff_hot many times
+xpdoutn outn pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ matched to xpdoutp
 .ends ota

@@ -12,12 +12,14 @@ set_input_delay 0 -clock phi1e [get_ports {qhi qhib qlo qlob dhi dlo phi2}]
 set_max_delay 1.0 -from [get_ports {qhi qhib qlo qlob dhi dlo phi2 phi1e}] -to [all_outputs]
 set_min_delay 0 -from [get_ports {qhi qhib qlo qlob dhi dlo phi2 phi1e}] -to [all_outputs]
 
-# Time the release of rst_n against the rise of phi1e
-# rst_n reaches only the register's asynchronous clear. An input delay of 0 places the release on
-# the rise of phi1e, the worst case for removal, and recovery is timed against the next rise. A
-# release that the system makes at any other instant can leave the register metastable, which
-# the logic tolerates because phi1e holds cclk low for the whole of phi1.
-set_input_delay 0 -clock phi1e [get_ports rst_n]
+# Time the release of rst_n and pd against the rise of phi1e
+# Both reach the register's asynchronous clear. An input delay of 0 places the release on the rise
+# of phi1e, the worst case for removal, and recovery is timed against the next rise. A release
+# that the system makes at any other instant can leave the register metastable, which the logic
+# tolerates because phi1e holds cclk low for the whole of phi1. pd also reaches selz and selzb
+# without the register. Those paths keep the period, as the paths of rst_n through the clear do,
+# because power-down waits for no phase and pd falls only as phi2 rises, when selz is already high.
+set_input_delay 0 -clock phi1e [get_ports {rst_n pd}]
 
 # Drive from the comparators and clock buffers
 set_input_transition 0.1 [all_inputs]

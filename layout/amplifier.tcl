@@ -15,10 +15,10 @@ namespace eval amp {
     # The outputs stand well apart from the summing nodes, because any coupling between them
     # closes a loop round the probe of the loop-gain bench and adds to the feedback capacitors.
     # The columns between them end below the input pair.
-    variable south_pins {VDD VSS vcm ib p1 p1b p2 p2b sensep sensen vbcm vbfb}
+    variable south_pins {VDD VSS vcm ib p1 p1b p2 p2b sensep sensen pd pdb vbcm vbfb}
     variable north_pins {outp sp sn outn}
     variable channel {
-        VDD VSS vcm ib p1 p1b p2 p2b sensep sensen
+        VDD VSS vcm ib p1 p1b p2 p2b sensep sensen pd pdb
         qtp qbp rtp rbp rbn rtn qbn qtn vbld -
         outp tail vbn xr foldp vbp foldn - - sp sn - o1p vcp o1n vcn cmc vbcm bd vbfb - outn
     }
@@ -553,11 +553,11 @@ proc amp::bridge {net cx low high crossed column_x by_net} {
     }
 }
 
-# The cell amp is 245.58 um wide and 150.66 um high, with its lower left corner at (0, 0).
+# The cell amp is 247.58 um wide and 152.26 um high, with its lower left corner at (0, 0).
 # Its pins are metal2 pads 1 um deep at the edges, 0.5 um wide (VDD and VSS 2 um), centred at
-#   north: outp 134.17, sp 143.17, sn 144.17, outn 155.17
+#   north: outp 136.17, sp 145.17, sn 146.17, outn 157.17
 #   south: VDD 111.92, VSS 114.42, vcm 116.17, ib 117.17, p1 118.17, p1b 119.17, p2 120.17,
-#          p2b 121.17, sensep 122.17, sensen 123.17, vbcm 151.17, vbfb 153.17
+#          p2b 121.17, sensep 122.17, sensen 123.17, pd 124.17, pdb 125.17, vbcm 153.17, vbfb 155.17
 proc draw_amp {} {
     namespace eval amp {
         set geometry [dict create]
@@ -624,7 +624,7 @@ proc draw_amp {} {
         [amp::unit pfet_01v8_lvt 0.42 1 1 sensen kl cmc]
     set y [amp::row $y p $switches {sensep qtp qbp rtp rbp vcm cmc vbcm rbn rtn qbn qtn sensen}]
 
-    # tail, the replica's tail and bias mirrors
+    # tail, the replica's tail, bias mirrors and their power-down switches
     set units {}
     for {set i 0} {$i < 5} {incr i} {
         lappend units [amp::unit nfet_01v8 4 1 4 vbn tail VSS]
@@ -633,8 +633,10 @@ proc draw_amp {} {
         [amp::unit nfet_01v8 4 1 2 vbn xr VSS] \
         [amp::unit nfet_01v8 4 1 2 vbn vbn VSS] \
         [amp::unit nfet_01v8 4 1 2 vbn vbp VSS] \
-        [amp::unit nfet_01v8 1 1 1 vcn vcn VSS]
-    set y [amp::row $y n $units {tail vbn vbp vcn xr} {vbn vcn}]
+        [amp::unit nfet_01v8 1 1 1 vcn vcn VSS] \
+        [amp::unit nfet_01v8 0.42 0.5 1 pd xr VSS] \
+        [amp::unit nfet_01v8 1 0.15 1 pd vbn VSS]
+    set y [amp::row $y n $units {tail vbn vbp vcn xr} {vbn vcn pd}]
 
     # sinks, sense devices, n cascodes and the replica's n side
     set y [amp::row $y n $sinks {srcp xr o1p sr o1n srcn} {o1p vbn xr vcn o1n}]
@@ -642,6 +644,8 @@ proc draw_amp {} {
     # folded-cascode sources in four rows around a common centroid
     # Swap the two drain tracks from row to row, so that both sides see the same wiring.
     # The replica's two units end the outer rows, which puts its centroid at the array's mid-height.
+    # In the third row the vbp power-down switch and a gap fill the sixth unit's place, so that its
+    # units stand over those of the other rows.
     set order {foldp VDD xr vbp foldn}
     set swapped {foldn VDD xr vbp foldp}
     set top_replica [amp::unit pfet_01v8 5 2 6 vbp xr VDD]
@@ -651,7 +655,11 @@ proc draw_amp {} {
     set units [amp::pattern BABAB $sources]
     lappend units [amp::unit pfet_01v8 5 2 6 vbp vbp VDD]
     set y [amp::row $y p $units $swapped]
-    set y [amp::row $y p [amp::pattern BABAB $sources] $order]
+    set pull_up [amp::unit pfet_01v8 1 0.15 1 pdb vbp VDD]
+    set gap [expr {[amp::units_width [list $top_p]] - [amp::units_width [list $pull_up]]}]
+    set units [amp::pattern BABAB $sources]
+    lappend units [list gap $gap] $pull_up
+    set y [amp::row $y p $units $order {vbp pdb}]
     set units [amp::pattern ABABA $sources]
     lappend units $top_replica
     set y [amp::row $y p $units $swapped]
@@ -677,11 +685,14 @@ proc draw_amp {} {
     set amp::row_x [expr {$channel_x + [amp::channel_width] + 3.5}]
     set amp::row_end 0.0
 
-    # start-up clamps, phi1 shorts and the vcp diode
+    # start-up clamps, power-down switches, phi1 shorts and the vcp diode
+    # The first-stage switches stand drain to drain west of the shorts, within the span of both tracks.
     set units [list \
         [amp::unit nfet_01v8_lvt 0.42 1 1 sensep VDD kh] \
         [amp::unit nfet_01v8_lvt 0.42 1 1 sensen kh cmc] \
-        {gap 1.0}]
+        {gap 1.0} \
+        {nfet_01v8 0.42 0.5 1 pd {VSS o1p}} \
+        {nfet_01v8 0.42 0.5 1 pd {o1n VSS}}]
     for {set i 0} {$i < 2} {incr i} {
         lappend units [amp::unit nfet_01v8_lvt 3 0.15 1 p1 o1p o1n]
     }
@@ -692,7 +703,7 @@ proc draw_amp {} {
     for {set i 0} {$i < 4} {incr i} {
         lappend units [amp::unit nfet_01v8_lvt 5 1 4 vcp vcp VSS]
     }
-    set y [amp::row 2.0 n $units {o1p kh o1n VDD outp cmc outn vcp}]
+    set y [amp::row 2.0 n $units {o1p kh o1n VDD outp cmc outn vcp} {sensep sensen p1 vcp pd}]
     set y [amp::row $y p [list \
         [amp::unit pfet_01v8_lvt 4 0.35 2 p1b o1p o1n] \
         [amp::unit pfet_01v8_lvt 4 0.35 6 p1b outp outn]] {o1p outn o1n outp}]
@@ -738,16 +749,18 @@ proc draw_amp {} {
     set units [amp::pattern ABBAABBAABBAABBAABBA [list A $load_p B $load_n]]
     set y [amp::row $y p $units {outp outn}]
 
-    # fixed loads and the bias sources on ib
+    # output power-down switches drain to drain, fixed loads, the bias sources on ib and its switch
+    set units {{pfet_01v8 1 0.15 1 pdb {VDD outp}} {pfet_01v8 1 0.15 1 pdb {outn VDD}}}
     set load_p [amp::unit pfet_01v8_lvt 5 1 4 vbld outp VDD]
     set load_n [amp::unit pfet_01v8_lvt 5 1 4 vbld outn VDD]
-    set units [amp::pattern ABBAABBA [list A $load_p B $load_n]]
+    lappend units {*}[amp::pattern ABBAABBA [list A $load_p B $load_n]]
     lappend units [amp::unit pfet_01v8_lvt 5 1 2 vbld vbld VDD] {gap 1.0} \
+        [amp::unit pfet_01v8 1 0.15 1 pdb ib VDD] \
         [amp::unit pfet_01v8_lvt 4 1 1 ib ib VDD] \
         [amp::unit pfet_01v8_lvt 4 1 1 ib vbn VDD] \
         [amp::unit pfet_01v8_lvt 4 1 1 ib vcn VDD] \
         [amp::unit pfet_01v8_lvt 0.8 1 1 ib vcp VDD]
-    set y [amp::row $y p $units {outp vbld ib vbn vcn vcp outn}]
+    set y [amp::row $y p $units {outp vbld ib vbn vcn vcp outn} {vbld ib pdb}]
 
     # Miller capacitors and zero resistors
     set east_top [amp::passive_row [expr {$y + 0.5}] {

@@ -192,7 +192,7 @@ proc amp_pin {name} {
 # place the amplifier under the array and wire the core
 proc draw_core {} {
     global trunk_x unit_pitch_x unit_pitch_y south_inner south_outer
-    foreach name {outp sp sn outn VDD VSS vcm ib p1 p1b p2 p2b sensep sensen vbcm vbfb} {
+    foreach name {outp sp sn outn VDD VSS vcm ib p1 p1b p2 p2b sensep sensen pd pdb vbcm vbfb} {
         set amp($name) [amp_pin $name]
     }
     load amp
@@ -242,7 +242,7 @@ proc draw_core {} {
     rect metal2 [expr {$vss_x - 0.4}] [expr {$south_y - 0.4}] [expr {$vss_x + 0.4}] [lindex $amp(VSS) 3]
 
     # label the amplifier's own ports in the top cell
-    foreach name {outp outn VDD VSS vcm ib p1 p1b p2 p2b sensep sensen vbcm vbfb} {
+    foreach name {outp outn VDD VSS vcm ib p1 p1b p2 p2b sensep sensen pd pdb vbcm vbfb} {
         pin $name metal2 {*}$amp($name)
     }
 

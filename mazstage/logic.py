@@ -14,9 +14,10 @@ from mazstage.ngspice import SpiceError, simulation_files
 from mazstage.ngspice import run as run_deck
 from mazstage.tables import TableError, read_columns, require
 
-INPUTS = ("qhi", "qhib", "qlo", "qlob", "dhi", "dlo", "phi1e", "phi2", "rst_n")
+INPUTS = ("qhi", "qhib", "qlo", "qlob", "dhi", "dlo", "phi1e", "phi2", "rst_n", "pd")
 OUTPUTS = ("cclk", "d1", "d0", "selp", "selpb", "selz", "selzb", "seln", "selnb")
-STATES = 768
+STATES = 1536
+REACHABLE = 1280
 STATE_NS = 4.0
 EDGE_NS = 0.1
 SAMPLE_NS = 3.5
@@ -46,7 +47,7 @@ def read_truth(text):
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
-        match = re.fullmatch(r"vector (\d+) ([01]{9}) ([01]) ([01xz]{9})", line)
+        match = re.fullmatch(r"vector (\d+) ([01]{10}) ([01]) ([01xz]{9})", line)
         if match:
             step = int(match.group(1))
             if step >= STATES or step in vectors:
@@ -64,8 +65,8 @@ def read_truth(text):
         raise LogicError(f"line {number}: not a line of the truth-table bench: {line!r}")
 
     # check the count and the coverage
-    # The register is set only while rst_n is high, so 512 input states with it clear and 256 with it
-    # set are all the states that can be reached, and each must appear once.
+    # The register is set only while rst_n is high and pd low, so 1024 input states with it clear
+    # and 256 with it set are all the states that can be reached, and each must appear.
     if failures is None:
         raise LogicError("the truth-table bench printed no failure count")
     if failures != listed:
@@ -73,24 +74,26 @@ def read_truth(text):
     if len(vectors) != STATES:
         raise LogicError(f"the truth-table bench printed {len(vectors)} of {STATES} steps")
     ordered = [vectors[step] for step in range(STATES)]
-    if len({(inputs, register) for inputs, register, _ in ordered}) != STATES:
-        raise LogicError("the truth-table bench repeats a state of inputs and register")
     rst_n = INPUTS.index("rst_n")
+    pd = INPUTS.index("pd")
     for step, (inputs, register, _) in enumerate(ordered):
-        if register == "1" and inputs[rst_n] == "0":
-            raise LogicError(f"step {step}: the register is set while rst_n is low")
+        if register == "1" and (inputs[rst_n] == "0" or inputs[pd] == "1"):
+            raise LogicError(f"step {step}: the register is set while rst_n is low or pd high")
+    missed = REACHABLE - len({(inputs, register) for inputs, register, _ in ordered})
+    if missed:
+        raise LogicError(f"the truth-table bench misses {missed} of the {REACHABLE} reachable states")
     return ordered, failures
 
 
 def read_reset(text):
-    """Unknown output count of the reset test, which must have checked both windows."""
+    """Unknown output count of the reset test, which must have checked all three windows."""
     unknown = None
     listed = 0
     checked = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
-        match = re.fullmatch(r"checked (\d+) samples (in reset|after the first decision)", line)
+        match = re.fullmatch(r"checked (\d+) samples (in reset|in power-down|after the first decision)", line)
         if match and match.group(2) not in checked:
             checked[match.group(2)] = int(match.group(1))
             continue
@@ -104,12 +107,12 @@ def read_reset(text):
             continue
         raise LogicError(f"line {number}: not a line of the reset test: {line!r}")
 
-    # check the count and both windows
+    # check the count and every window
     if unknown is None:
         raise LogicError("the reset test printed no unknown count")
     if unknown != listed:
         raise LogicError(f"the reset test counts {unknown} unknown outputs but lists {listed}")
-    for window in ("in reset", "after the first decision"):
+    for window in ("in reset", "in power-down", "after the first decision"):
         if not checked.get(window):
             raise LogicError(f"the reset test checked no sample {window}")
     return unknown
@@ -139,8 +142,9 @@ def transistor_deck(vectors, header, netlist):
         lines.append(f"r{name} {name}_src {name} 100")
     end = len(vectors) * STATE_NS
     saved = " ".join(f"v({name})" for name in ("vdd_in",) + OUTPUTS)
-    lines += ["", "* logic under test",
-              f"xlogic vdd 0 {' '.join(INPUTS)} {' '.join(OUTPUTS)} logic", "",
+    ports = INPUTS[:-1] + OUTPUTS + INPUTS[-1:]
+    lines += ["", "* logic under test, pd last as in the cell",
+              f"xlogic vdd 0 {' '.join(ports)} logic", "",
               "* loads: two comparator clocks, the reference switch gates and the code outputs",
               "vcm_load cm_load 0 {vcm}",
               "xload_hi vdd 0 cm_load cm_load cm_load cm_load cclk hi_q hi_qb hi_dec comparator",

@@ -1,6 +1,7 @@
-"""Settling time of the MDAC after a supply ramp."""
+"""Settling of the MDAC after a supply ramp and after a power-down pulse."""
 
 import argparse
+import math
 import os
 import sys
 from dataclasses import dataclass
@@ -8,12 +9,12 @@ from dataclasses import dataclass
 from mazstage.residue import VREF, decision
 from mazstage.tables import TableError, read_print
 
-PARAMETERS = ("ramp_end", "vcm_level", "vdd_level")
+PARAMETERS = ("ramp_end", "vcm_level", "vdd_level", "pd_rise", "pd_fall")
 COLUMNS = ("read_time", "vin_sample", "vres_sample", "cm_sample", "d1_sample", "d0_sample")
 CM_TOLERANCE_V = 20e-3
 LEVEL_TOLERANCE_V = 1.5e-3
 LEVEL_V = 0.6
-MIN_AFTER_RAMP = 10
+MIN_IN_WINDOW = 10
 
 
 @dataclass
@@ -42,21 +43,35 @@ class Sample:
 class Record:
     ramp_end: float
     vcm: float
+    pd_rise: float
+    pd_fall: float
     samples: list
+
+    def window(self, start, stop):
+        """Indices of the samples read after start and before stop."""
+        return [index for index, sample in enumerate(self.samples) if start < sample.time < stop]
 
 
 def read_record(path):
-    """Ramp parameters and period samples from the file that the bench's control block wrote."""
+    """Ramp and power-down times and the period samples from the file that the bench wrote."""
     parameters, rows = read_print(path, COLUMNS, PARAMETERS)
     threshold = parameters["vdd_level"] / 2
     samples = [Sample(row["read_time"], row["vin_sample"], row["vres_sample"], row["cm_sample"],
                       decision(row["d1_sample"], row["d0_sample"], threshold)) for row in rows]
-    after = [sample for sample in samples if sample.time > parameters["ramp_end"]]
-    if len(after) < MIN_AFTER_RAMP:
-        raise TableError(f"{path}: {len(after)} samples after the ramp, at least {MIN_AFTER_RAMP} needed")
-    if not any(abs(sample.vin - LEVEL_V) < 1e-3 for sample in after):
-        raise TableError(f"{path}: no sample at the known level of {LEVEL_V} V after the ramp")
-    return Record(parameters["ramp_end"], parameters["vcm_level"], samples)
+    record = Record(parameters["ramp_end"], parameters["vcm_level"], parameters["pd_rise"],
+                    parameters["pd_fall"], samples)
+    if not record.ramp_end < record.pd_rise < record.pd_fall:
+        raise TableError(f"{path}: the ramp must end before pd rises, and pd must rise before it falls")
+
+    # check that each window holds enough samples and the known level
+    for name, start, stop in (("after the ramp", record.ramp_end, record.pd_rise),
+                              ("after power-down", record.pd_fall, math.inf)):
+        indices = record.window(start, stop)
+        if len(indices) < MIN_IN_WINDOW:
+            raise TableError(f"{path}: {len(indices)} samples {name}, at least {MIN_IN_WINDOW} needed")
+        if not any(abs(samples[index].vin - LEVEL_V) < 1e-3 for index in indices):
+            raise TableError(f"{path}: no sample at the known level of {LEVEL_V} V {name}")
+    return record
 
 
 def good(record, index):
@@ -79,16 +94,35 @@ def good(record, index):
     return abs(error) <= LEVEL_TOLERANCE_V
 
 
-def settled_us(record):
-    """Time after the ramp's end from which every sample is good, or the run's length after the ramp."""
-    flags = [good(record, index) for index in range(len(record.samples))]
-    last = record.samples[-1].time - record.ramp_end
+def settling_us(record, start, stop=math.inf):
+    """Time after start from which every sample up to stop is good, or the window's length."""
+    indices = record.window(start, stop)
+    flags = [good(record, index) for index in indices]
     if not flags[-1]:
-        return last * 1e6
+        return (record.samples[indices[-1]].time - start) * 1e6
     first = len(flags) - 1
     while first > 0 and flags[first - 1]:
         first -= 1
-    return max(0.0, record.samples[first].time - record.ramp_end) * 1e6
+    return max(0.0, record.samples[indices[first]].time - start) * 1e6
+
+
+def settled_us(record):
+    """Settling after the supply ramp, judged up to the power-down pulse."""
+    return settling_us(record, record.ramp_end, record.pd_rise)
+
+
+def wakeup_us(record):
+    """Settling after pd falls, judged to the end of the run."""
+    return settling_us(record, record.pd_fall)
+
+
+def wake_code_errors(record):
+    """Conversions after the first one that follows pd's fall whose code is not their input's decision.
+
+    The first conversion after pd falls runs with the logic's register still clear and reads D = 0.
+    """
+    indices = record.window(record.pd_fall, math.inf)[1:]
+    return sum(record.samples[index].decision != record.samples[index].expected_decision for index in indices)
 
 
 def main(argv=None):
@@ -100,11 +134,13 @@ def main(argv=None):
     try:
         record = read_record(path)
         print(f"read {len(record.samples)} periods from {path}")
-        figure = settled_us(record)
+        figures = {"settled_us": settled_us(record), "wakeup_us": wakeup_us(record),
+                   "wake_code_errors": wake_code_errors(record)}
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"settled_us = {figure:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -18,6 +18,7 @@ module mdac_stage #(
   input  logic phi1,
   input  logic phi1e,
   input  logic phi2,
+  input  logic pd,
   input  logic cclk,
   input  logic selp,
   input  logic selz,
@@ -28,16 +29,41 @@ module mdac_stage #(
   output logic qlob,
   output logic dhi,
   output logic dlo,
+  output logic pdh,
+  output logic p1e,
+  output logic p2,
   output real  vres
 );
 
   real held;
   real start_ns;
+  logic p1;
 
-  initial vres = 0.0;
+  initial begin
+    vres = 0.0;
+    pdh = 1'b0;
+  end
 
-  // sample on Cs and Cf as phi1e opens the top plates
-  always @(negedge phi1e) held = vin;
+  // power-down, held from pd's rise to the first rise of phi2 after its fall, as the clock drivers hold it
+  always @(pd or phi2)
+    if (pd)
+      pdh = 1'b1;
+    else if (phi2)
+      pdh = 1'b0;
+
+  // phases as the clock drivers give them, all low in power-down
+  assign p1 = phi1 & ~pdh;
+  assign p1e = phi1e & ~pdh;
+  assign p2 = phi2 & ~pdh;
+
+  // both outputs sit at VDD in power-down, a residue of zero, and the sampled charge is lost
+  always @(posedge pdh) begin
+    held = 0.0;
+    vres = 0.0;
+  end
+
+  // sample on Cs and Cf as p1e opens the top plates
+  always @(negedge p1e) if (!pdh) held = vin;
 
   // comparators: reset while cclk is low, latch on its rise
   always @(negedge cclk) begin
@@ -72,17 +98,17 @@ module mdac_stage #(
     return target() * (1.0 - $exp(-elapsed_ns / TAU_NS));
   endfunction
 
-  always @(posedge phi2) begin
+  always @(posedge p2) begin
     start_ns = $realtime;
-    while (phi2) begin
+    while (p2) begin
       vres = settled($realtime - start_ns);
       #(STEP_NS);
     end
   end
 
   // hold through the gap, then the outputs are shorted in phi1
-  always @(negedge phi2) vres = settled($realtime - start_ns);
+  always @(negedge p2) if (!pdh) vres = settled($realtime - start_ns);
 
-  always @(posedge phi1) vres = 0.0;
+  always @(posedge p1) vres = 0.0;
 
 endmodule

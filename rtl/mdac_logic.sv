@@ -10,6 +10,7 @@ module mdac_logic (
   input  logic phi1e,
   input  logic phi2,
   input  logic rst_n,
+  input  logic pd,
   output logic cclk,
   output logic d1,
   output logic d0,
@@ -21,14 +22,17 @@ module mdac_logic (
   output logic selnb
 );
 
-  logic run, up_hi, up_lo, down_hi, down_lo;
+  logic clear_n, run, up_hi, up_lo, down_hi, down_lo, phi2_pd, run_pd;
 
-  // leave reset on a rising edge of phi1e, so that the first decision is taken as phi1e falls
-  // One register is enough. A release close to the edge can leave run metastable, but cclk is held
-  // low by phi1e for the whole of phi1 (45 ns) after that edge, which is far longer than run needs
-  // to settle. Assertion stays asynchronous.
-  always_ff @(posedge phi1e or negedge rst_n)
-    if (!rst_n)
+  // hold the register clear in reset and in power-down
+  assign clear_n = rst_n & ~pd;
+
+  // leave reset and power-down on a rising edge of phi1e
+  // The first decision is then taken as phi1e falls. One register is enough. A release close to the
+  // edge can leave run metastable, but cclk is held low by phi1e for the whole of phi1 (45 ns) after
+  // that edge, which is far longer than run needs to settle. Assertion stays asynchronous.
+  always_ff @(posedge phi1e or negedge clear_n)
+    if (!clear_n)
       run <= 1'b0;
     else
       run <= 1'b1;
@@ -61,11 +65,17 @@ module mdac_logic (
   mdac_select #(.INVERT(1'b1)) u_selnb (
     .phi2, .run, .dhi, .dlo, .qa(down_hi), .qb(down_lo), .sel(selnb)
   );
+
+  // vcm select, also closed in power-down
+  // pd holds the cone's phi2 high and its run low rather than adding a gate after the cone, so
+  // the paths from the decisions keep their depth. The result is pd | (phi2 & (~run | ...)).
+  assign phi2_pd = phi2 | pd;
+  assign run_pd = run & ~pd;
   mdac_zero_select #(.INVERT(1'b0)) u_selz (
-    .phi2, .run, .dhi, .dlo, .up_hi, .up_lo, .down_hi, .down_lo, .sel(selz)
+    .phi2(phi2_pd), .run(run_pd), .dhi, .dlo, .up_hi, .up_lo, .down_hi, .down_lo, .sel(selz)
   );
   mdac_zero_select #(.INVERT(1'b1)) u_selzb (
-    .phi2, .run, .dhi, .dlo, .up_hi, .up_lo, .down_hi, .down_lo, .sel(selzb)
+    .phi2(phi2_pd), .run(run_pd), .dhi, .dlo, .up_hi, .up_lo, .down_hi, .down_lo, .sel(selzb)
   );
 
 endmodule

@@ -23,31 +23,37 @@ def reset(folder, rtl):
 
 
 def test_rtl_meets_the_truth_table(tmp_path):
-    print("RTL through 768 steps from a reset: no failure, D = +1 and D = -1 selected the right way, "
-          "and neither clock nor select between the release and the next rise of phi1e")
+    print("RTL through 1536 steps from a reset: no failure, D = +1 and D = -1 selected the right way, "
+          "run cleared as pd rises, vcm selected in power-down with phi2 low, and neither clock nor "
+          "select between the release of pd and the next rise of phi1e")
     vectors, failures = truth(tmp_path, ROOT / RTL)
     assert failures == 0
-    assert vectors[543] == ("101011011", "1", "110100101")
-    assert vectors[519] == ("010111011", "1", "100010110")
-    assert vectors[287] == ("101011011", "0", "001011001")
+    assert vectors[415] == ("1010110110", "1", "110100101")
+    assert vectors[391] == ("0101110110", "1", "100010110")
+    assert vectors[543] == ("1010110111", "0", "001011001")
+    assert vectors[542] == ("1010110011", "0", "001011001")
+    assert vectors[927] == ("1010110110", "0", "001011001")
+    assert vectors[1055] == ("1010111110", "1", "010100101")
 
 
-def test_unsynchronised_release_fails_556_outputs(tmp_path):
-    print("release not synchronised: every output that the register holds back in the 256 steps "
-          "after the release")
+def test_unsynchronised_release_fails_898_outputs(tmp_path):
+    print("release not synchronised: every output that the register holds back in the 384 steps "
+          "after the releases of rst_n and pd")
     rtl = patched_rtl(tmp_path, CASES / "release_unsynchronised.patch")
     vectors, failures = truth(tmp_path, rtl)
-    assert failures == 556
-    assert vectors[287][2] == "110100101"
+    assert failures == 898
+    assert vectors[927][2] == "110100101"
+    assert vectors[543][2] == "001011001"
     assert reset(tmp_path, rtl) == 0
 
 
-def test_swapped_encoder_fails_144_outputs(tmp_path):
-    print("planted fault: up and down swapped, 6 comparator states x 24 outputs")
+def test_swapped_encoder_fails_216_outputs(tmp_path):
+    print("planted fault: up and down swapped, 6 comparator states x 36 outputs in the three running "
+          "segments")
     rtl = patched_rtl(tmp_path, ROOT / "tests" / "faults" / "logic_up_down_swapped.patch")
     vectors, failures = truth(tmp_path, rtl)
-    assert failures == 144
-    assert vectors[543][2] == "100010110"
+    assert failures == 216
+    assert vectors[415][2] == "100010110"
     assert reset(tmp_path, rtl) == 0
 
 
@@ -57,10 +63,11 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 
 
 def test_d1_out_of_reset_is_unknown_at_every_reset_sample(tmp_path):
-    print("d1 not cleared in reset: unknown at all 590 samples in reset, 128 truth-table failures")
+    print("d1 not cleared in reset: unknown at all 590 samples in reset and 302 in power-down, "
+          "288 truth-table failures")
     rtl = patched_rtl(tmp_path, CASES / "logic_d1_without_reset.patch")
-    assert reset(tmp_path, rtl) == 590
-    assert truth(tmp_path, rtl)[1] == 128
+    assert reset(tmp_path, rtl) == 892
+    assert truth(tmp_path, rtl)[1] == 288
 
 
 def test_compile_error_and_missing_tool_fail(tmp_path, monkeypatch):
@@ -74,46 +81,53 @@ def test_compile_error_and_missing_tool_fail(tmp_path, monkeypatch):
         simulate_rtl(ROOT / TRUTH_BENCH, ROOT / RTL, tmp_path, "truth")
 
 
-def truth_text(steps=768, failures=0, extra=()):
-    """Every input state with the register clear, then every one with rst_n high and the register set."""
+def truth_text(steps=1536, failures=0, extra=()):
+    """Every input state with the register clear, then every one with rst_n high, pd low and the
+    register set, twice."""
     lines = []
     for step in range(steps):
-        inputs, register = (step, 0) if step < 512 else (2 * (step - 512) + 1, 1)
-        lines.append(f"vector {step} {inputs:09b} {register} 001010101")
+        inputs, register = (step, 0) if step < 1024 else (4 * ((step - 1024) % 256) + 2, 1)
+        lines.append(f"vector {step} {inputs:010b} {register} 001010101")
     return "\n".join(lines + list(extra) + [f"failures = {failures}"]) + "\n"
 
 
 def test_truth_output_is_read_and_checked():
-    print("truth-table output: counts read, a missing step, a stray line, an unlisted count, a repeated "
-          "state or a register set in reset fail")
+    print("truth-table output: counts read, a missing step, a stray line, an unlisted count, a missed "
+          "state or a register set in reset or power-down fail")
     vectors, failures = read_truth(truth_text(failures=3, extra=["state 4: 3 wrong outputs"]))
     assert failures == 3
-    assert vectors[513] == ("000000011", "1", "001010101")
-    with pytest.raises(LogicError, match="767 of 768"):
-        read_truth(truth_text(steps=767))
+    assert vectors[1025] == ("0000000110", "1", "001010101")
+    with pytest.raises(LogicError, match="1535 of 1536"):
+        read_truth(truth_text(steps=1535))
     with pytest.raises(LogicError, match="not a line"):
         read_truth(truth_text(extra=["vvp: out of memory"]))
     with pytest.raises(LogicError, match="lists 0"):
         read_truth(truth_text(failures=2))
     with pytest.raises(LogicError, match="no failure count"):
         read_truth(truth_text().replace("failures = 0", ""))
-    repeated = truth_text().replace("vector 7 000000111 0", "vector 7 000000110 0")
-    with pytest.raises(LogicError, match="repeats a state of inputs and register"):
-        read_truth(repeated)
-    in_reset = truth_text().replace("vector 6 000000110 0", "vector 6 000000110 1")
-    with pytest.raises(LogicError, match="step 6: the register is set while rst_n is low"):
+    missed = truth_text().replace("vector 7 0000000111 0", "vector 7 0000000110 0")
+    with pytest.raises(LogicError, match="misses 1 of the 1280 reachable states"):
+        read_truth(missed)
+    in_reset = truth_text().replace("vector 5 0000000101 0", "vector 5 0000000101 1")
+    with pytest.raises(LogicError, match="step 5: the register is set while rst_n is low or pd high"):
         read_truth(in_reset)
+    in_power_down = truth_text().replace("vector 7 0000000111 0", "vector 7 0000000111 1")
+    with pytest.raises(LogicError, match="step 7: the register is set while rst_n is low or pd high"):
+        read_truth(in_power_down)
 
 
 def test_reset_output_is_read_and_checked():
     print("reset output: two listed unknowns, a stray line or an empty window fail")
-    assert read_reset((CASES / "logic_reset_two_unknown.log").read_text()) == 2
+    two_unknown = (CASES / "logic_reset_two_unknown.log").read_text()
+    assert read_reset(two_unknown) == 2
     with pytest.raises(LogicError, match="not a line"):
         read_reset((CASES / "logic_reset_garbled.log").read_text())
     with pytest.raises(LogicError, match="after the first decision"):
         read_reset((CASES / "logic_reset_no_decision.log").read_text())
+    with pytest.raises(LogicError, match="no sample in power-down"):
+        read_reset(two_unknown.replace("checked 302 samples in power-down\n", ""))
     with pytest.raises(LogicError, match="no unknown count"):
-        read_reset("checked 570 samples in reset\n")
+        read_reset("checked 590 samples in reset\n")
 
 
 def waveforms(levels, supply=VDD):

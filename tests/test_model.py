@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import re
 import shutil
 import subprocess
 
@@ -356,3 +357,34 @@ def test_converted_codes_are_read_and_checked(tmp_path):
         model.read_codes(text + "input 2 vin 0.3 code x\n", 3)
     with pytest.raises(model.ModelError, match="at most"):
         model.convert(tmp_path, IDEAL, "a test", [0.0] * (model.MOST_INPUTS + 1))
+
+
+def model_power_down(tmp_path, level, pd_rise, pd_fall):
+    """Period reads of the model through one power-down pulse: (held pd, residue, code) a period."""
+    needs_icarus()
+    (tmp_path / "stage_params.svh").write_text(IDEAL.svh("a test"))
+    sources = ("benches/model_power_down_tb.sv", "model/mdac_stage.sv", "rtl/mdac_logic.sv")
+    output = model.run_icarus(tmp_path, sources, [f"+pd_rise={pd_rise}", f"+pd_fall={pd_fall}", f"+level={level}"])
+    reads = []
+    for line in output.splitlines():
+        match = re.fullmatch(r"period (\d+) pd (\d) vres (\S+) code (\d\d)", line.strip())
+        if match:
+            assert int(match.group(1)) == len(reads)
+            reads.append((int(match.group(2)), float(match.group(3)), match.group(4)))
+    assert len(reads) == 12
+    return reads
+
+
+def test_model_power_down_holds_zero_and_wakes_after_a_reset_conversion(tmp_path):
+    print("level 0.6 V, pd rising in the phi2 of period 3 and falling in the phi1 of period 6")
+    reads = model_power_down(tmp_path, 0.6, 373.0, 623.0)
+    assert [held for held, _, _ in reads] == [0, 0, 0, 1, 1, 1, 0, 0, 0, 0, 0, 0]
+    for held, vres, code in reads[3:6]:
+        assert (vres, code) == (0.0, "01")
+
+    # the first conversion after the release runs with the register clear and reads D = 0
+    _, vres, code = reads[6]
+    assert code == "01"
+    for _, vres, code in reads[7:]:
+        assert code == "10"
+        assert vres == pytest.approx(2 * 0.6 - 1.0, abs=1e-5)

@@ -1,19 +1,25 @@
-"""Known answers for the power-up settling measurement."""
+"""Known answers for the power-up and wake-up settling measurements."""
 
 import pytest
 
-from mazstage.powerup import main, read_record, settled_us
+from mazstage.powerup import main, read_record, settled_us, wake_code_errors, wakeup_us
 from mazstage.tables import TableError
 
 RAMP_END = 10e-6
-PERIODS = 140
+PERIODS = 156
+PD_RISE = 12.573e-6
+PD_FALL = 13.023e-6
 VCM = 0.9
 
 
 def table(cm=lambda time: VCM, residue_error=lambda time: 0.0, offset=0.0, code=lambda time, vin: None,
-          parameters=("ramp_end", "vcm_level", "vdd_level"), columns=None):
-    """Samples file text for a stage alternating 0 and 0.6 V, with the given faults in time."""
-    values = {"ramp_end": RAMP_END, "vcm_level": VCM, "vdd_level": 1.8}
+          parameters=("ramp_end", "vcm_level", "vdd_level", "pd_rise", "pd_fall"), columns=None, values=None):
+    """Samples file text for a stage alternating 0 and 0.6 V, with the given faults in time.
+
+    In power-down both outputs sit at VDD and the code reads D = 0.
+    """
+    values = values or {"ramp_end": RAMP_END, "vcm_level": VCM, "vdd_level": 1.8, "pd_rise": PD_RISE,
+                        "pd_fall": PD_FALL}
     lines = [f"{name} = {values[name]:.6e}" for name in parameters]
     names = columns or ["read_time", "vin_sample", "vres_sample", "cm_sample", "d1_sample", "d0_sample"]
     lines.append("Index   " + "   ".join(names))
@@ -24,6 +30,8 @@ def table(cm=lambda time: VCM, residue_error=lambda time: 0.0, offset=0.0, code=
         bits = code(time, vin) or ((1.8, 0.0) if vin else (0.0, 1.8))
         row = {"read_time": time, "vin_sample": vin, "vres_sample": ideal + offset + residue_error(time) * (vin > 0),
                "cm_sample": cm(time), "d1_sample": bits[0], "d0_sample": bits[1]}
+        if PD_RISE < time < PD_FALL:
+            row.update(vres_sample=0.0, cm_sample=1.8, d1_sample=0.0, d0_sample=1.8)
         lines.append(f"{index}\t" + "\t".join(f"{row[name]:.9e}" for name in names))
     return "\n".join(lines) + "\n"
 
@@ -50,20 +58,20 @@ def test_later_of_the_two_conditions(tmp_path, cm_until, residue_until, expected
 
 def test_residue_just_inside_and_outside_the_tolerance(tmp_path):
     print("known level 1.4 mV off: settled; 1.6 mV off: never")
-    assert settled(tmp_path, table(residue_error=lambda time: 1.4e-3)) == 0
-    assert settled(tmp_path, table(residue_error=lambda time: 1.6e-3)) == pytest.approx(3.9955, abs=1e-3)
+    assert settled(tmp_path, table(residue_error=lambda time: 1.4e-3)) == pytest.approx(0.0955, abs=1e-3)
+    assert settled(tmp_path, table(residue_error=lambda time: 1.6e-3)) == pytest.approx(2.4955, abs=1e-3)
 
 
 def test_offset_is_removed_and_sign_is_kept(tmp_path):
     print("10 mV offset on every level settles; the known level with the wrong sign does not")
-    assert settled(tmp_path, table(offset=10e-3)) == 0
-    assert settled(tmp_path, table(residue_error=lambda time: -0.4)) == pytest.approx(3.9955, abs=1e-3)
+    assert settled(tmp_path, table(offset=10e-3)) == pytest.approx(0.0955, abs=1e-3)
+    assert settled(tmp_path, table(residue_error=lambda time: -0.4)) == pytest.approx(2.4955, abs=1e-3)
 
 
 def test_stage_that_never_settles_reads_the_run_length(tmp_path):
     print("common mode off to the end of the run")
     figure = settled(tmp_path, table(cm=lambda time: VCM + 0.1 * (time > 12e-6)))
-    assert figure == pytest.approx(3.9955, abs=1e-3)
+    assert figure == pytest.approx(2.4955, abs=1e-3)
 
 
 def test_wrong_decision_is_not_settled(tmp_path):
@@ -73,8 +81,9 @@ def test_wrong_decision_is_not_settled(tmp_path):
 
 
 @pytest.mark.parametrize("parameters, columns", [
-    (("vcm_level", "vdd_level"), None),
-    (("ramp_end", "vcm_level", "vdd_level"), ["read_time", "vin_sample", "vres_sample", "d1_sample", "d0_sample"]),
+    (("vcm_level", "vdd_level", "pd_rise", "pd_fall"), None),
+    (("ramp_end", "vcm_level", "vdd_level", "pd_rise"), None),
+    (("ramp_end", "vcm_level", "vdd_level", "pd_rise", "pd_fall"), ["read_time", "vin_sample", "vres_sample", "d1_sample", "d0_sample"]),
 ])
 def test_missing_input_fails(tmp_path, parameters, columns):
     print(f"parameters {parameters}, columns {columns}")
@@ -90,3 +99,50 @@ def test_garbled_and_absent_files_fail(tmp_path):
     path.write_text(table().replace("\t6.000000000e-01", "\tsix", 1))
     assert main([str(path)]) == 1
     assert main([str(tmp_path / "absent.txt")]) == 1
+
+
+def wake(tmp_path, text):
+    path = tmp_path / "powerup_samples.txt"
+    path.write_text(text)
+    record = read_record(path)
+    return wakeup_us(record), wake_code_errors(record)
+
+
+def test_power_down_pulse_is_outside_both_windows(tmp_path):
+    print("outputs at VDD and D = 0 during power-down only: both times are the first read, no code error")
+    assert settled(tmp_path, table()) == pytest.approx(0.0955, abs=1e-3)
+    figure, errors = wake(tmp_path, table())
+    assert figure == pytest.approx(13.0955 - 13.023, abs=1e-3)
+    assert errors == 0
+
+
+def test_wakeup_counts_from_the_fall_of_pd(tmp_path):
+    print("output common mode 40 mV off until 14.1 us")
+    figure, errors = wake(tmp_path, table(cm=lambda time: VCM - (0.04 if time < 14.1e-6 else 0.0)))
+    assert figure == pytest.approx(14.1955 - 13.023, abs=1e-3)
+    assert errors == 0
+
+
+def test_stage_that_never_wakes_reads_the_run_length(tmp_path):
+    print("known level 3 mV off after power-down to the end of the run")
+    figure, _ = wake(tmp_path, table(residue_error=lambda time: 3e-3 if time > PD_FALL else 0.0))
+    assert figure == pytest.approx(15.5955 - 13.023, abs=1e-3)
+
+
+def test_first_conversion_after_pd_reads_zero_and_later_codes_count(tmp_path):
+    print("D = 0 at the first conversion after pd falls is expected; a stale code at the next is an error")
+    first = 13.0955e-6
+    second = 13.1955e-6
+    reset_code = table(code=lambda time, vin: (0.0, 1.8) if abs(time - first) < 1e-9 else None)
+    assert wake(tmp_path, reset_code)[1] == 0
+    stale = table(code=lambda time, vin: (0.0, 1.8) if abs(time - second) < 1e-9 else None)
+    assert wake(tmp_path, stale)[1] == 1
+
+
+def test_power_down_before_the_ramp_ends_fails(tmp_path):
+    print("pd rising before the ramp's end")
+    values = {"ramp_end": RAMP_END, "vcm_level": VCM, "vdd_level": 1.8, "pd_rise": 9e-6, "pd_fall": PD_FALL}
+    path = tmp_path / "powerup_samples.txt"
+    path.write_text(table(values=values))
+    with pytest.raises(TableError):
+        read_record(path)

@@ -1,7 +1,7 @@
 * behavioural logic and comparators, comparator clock stuck low
 
 * logic whose comparator clock never rises
-.subckt logic VDD VSS qhi qhib qlo qlob dhi dlo phi1e phi2 rst_n cclk d1 d0 selp selpb selz selzb seln selnb
+.subckt logic VDD VSS qhi qhib qlo qlob dhi dlo phi1e phi2 rst_n cclk d1 d0 selp selpb selz selzb seln selnb pd
 bclk clk_level VSS v = 0
 rclk clk_level cclk 1k
 cclk cclk VSS 0.1p

@@ -1,8 +1,8 @@
 * behavioural logic and comparators, release not synchronised
 
-* logic whose comparator clock follows rst_n at once
-.subckt logic VDD VSS qhi qhib qlo qlob dhi dlo phi1e phi2 rst_n cclk d1 d0 selp selpb selz selzb seln selnb
-bclk clk_level VSS v = v(VDD) * (v(rst_n) > 0.5 * v(VDD)) * (v(phi1e) < 0.5 * v(VDD))
+* logic whose comparator clock follows rst_n and pd at once
+.subckt logic VDD VSS qhi qhib qlo qlob dhi dlo phi1e phi2 rst_n cclk d1 d0 selp selpb selz selzb seln selnb pd
+bclk clk_level VSS v = v(VDD) * (v(rst_n) > 0.5 * v(VDD)) * (v(pd) < 0.5 * v(VDD)) * (v(phi1e) < 0.5 * v(VDD))
 rclk clk_level cclk 1k
 cclk cclk VSS 0.1p
 rd1 d1 VSS 1meg
