@@ -13,7 +13,7 @@ vphi1e_source phi1e_line 0 pulse(0 {vdd} 0 0.1n 0.1n 44.9n {1/fs})
 rphi1e phi1e_line phi1e 100
 vphi2_source phi2_line 0 pulse(0 {vdd} 50n 0.1n 0.1n 45.9n {1/fs})
 rphi2 phi2_line phi2 100
-xclk VDD 0 phi1 phi1e phi2 p1 p1b p1e p1eb p2 p2b 0 pdh pdhb clkbuf
+xclk VDD 0 phi1 phi1e phi2 p1 p1b p1e p1eb p2 p2b 0 0 pdh pdhb clkbuf
 
 * input side at the middle and at the overload ends, stepping while the switch is off
 * A 1.2 V differential overload takes each input from 0.3 V to 1.5 V. The top sets the boosted gate's

@@ -31,7 +31,7 @@ rinn vinn_source vinn 50
 
 * comparators, ladder, logic and clock drivers of the stage
 .subckt select_path VDD VSS vinp vinn vrefp vrefn phi1 phi1e phi2 rst_n
-xclk VDD VSS phi1 phi1e phi2 p1 p1b p1e p1eb p2 p2b VSS pdh pdhb clkbuf
+xclk VDD VSS phi1 phi1e phi2 p1 p1b p1e p1eb p2 p2b VSS rst_n pdh pdhb clkbuf
 xladder vrefp vrefn thhi thlo VSS VDD pdh pdhb ladder
 xcmphi VDD VSS vinp vinn thhi thlo cclk qhi qhib dhi comparator
 xcmplo VDD VSS vinp vinn thlo thhi cclk qlo qlob dlo comparator

@@ -14,7 +14,7 @@
     .GAIN(STAGE_GAIN), .DAC_GAIN(STAGE_DAC_GAIN), .OFFSET(STAGE_OFFSET), .TAU_NS(STAGE_TAU_NS),
     .THRESHOLD_HI(STAGE_THRESHOLD_HI), .THRESHOLD_LO(STAGE_THRESHOLD_LO), .SWING(STAGE_SWING), .VREF(VREF)
   ) stage (
-    .vin(vin), .phi1(phi1), .phi1e(phi1e), .phi2(phi2), .pd(pd), .cclk(cclk),
+    .vin(vin), .phi1(phi1), .phi1e(phi1e), .phi2(phi2), .rst_n(rst_n), .pd(pd), .cclk(cclk),
     .selp(selp), .selz(selz), .seln(seln),
     .qhi(qhi), .qhib(qhib), .qlo(qlo), .qlob(qlob), .dhi(dhi), .dlo(dlo),
     .pdh(pdh), .p1e(p1e), .p2(p2), .vres(vres)

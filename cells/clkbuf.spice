@@ -1,18 +1,21 @@
 * Phase drivers
-.subckt clkbuf VDD VSS phi1 phi1e phi2 p1 p1b p1e p1eb p2 p2b pd pdh pdhb
+.subckt clkbuf VDD VSS phi1 phi1e phi2 p1 p1b p1e p1eb p2 p2b pd rst_n pdh pdhb
 
 * power-down held until phi2 rises
 * pd sets the held level at once, and its release waits for the next rise of phi2, so the phases
-* always resume with a whole phi2 and never with a rising p1e that races the logic's clear. The NAND
-* gates below hold every phase net low and every complement high, which opens every switch. A NOR
-* in their place would hold the phases high and join the inputs to vcm.
+* always resume with a whole phi2 and never with a rising p1e that races the logic's clear. A low
+* rst_n releases it too, which gives the latch a defined state once a stage starts in reset. The
+* NAND gates below hold every phase net low and every complement high, which opens every switch.
+* A NOR in their place would hold the phases high and join the inputs to vcm.
 xhold_phi2 VDD VSS phi2 phi2n inv_drive wn=0.5 wp=1  $ minimum, the only load that phi2 adds in power-down
-xhold_p1 hold_m1 pdh VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ series pmos, twice the unit
+xhold_p1 hold_m1 pdh VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ parallel pmos, twice the unit for the series pd device
 xhold_p2 hold_m1 phi2n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ parallel to xhold_p1
+xhold_p4 hold_m1 rst_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ parallel to xhold_p1
 xhold_p3 pdhn pd hold_m1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ series pmos, twice the unit
 xhold_n1 pdhn pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ unit, sets at once
-xhold_n2 pdhn pdh hold_m2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ series pair, twice the unit
-xhold_n3 hold_m2 phi2n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ series pair, twice the unit
+xhold_n2 pdhn pdh hold_m2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  $ series stack of three, three times the unit
+xhold_n3 hold_m2 phi2n hold_m3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  $ series stack of three, three times the unit
+xhold_n4 hold_m3 rst_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58  $ series stack of three, three times the unit
 xhold_out VDD VSS pdhn pdh inv_drive wn=1 wp=2  $ drives the bias, core and logic n gates, about 20 fF
 xhold_outb VDD VSS pdh pdhb inv_drive wn=1 wp=2  $ drives the nand gates, ladder and p pull-ups, about 30 fF
 

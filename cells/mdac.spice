@@ -2,7 +2,7 @@
 .subckt mdac VDD VSS vinp vinn vrefp vrefn vcm phi1 phi1e phi2 rst_n pd voutp voutn d1 d0
 
 * phase drivers
-xclk VDD VSS phi1 phi1e phi2 p1 p1b p1e p1eb p2 p2b pd pdh pdhb clkbuf
+xclk VDD VSS phi1 phi1e phi2 p1 p1b p1e p1eb p2 p2b pd rst_n pdh pdhb clkbuf
 
 * bias
 xbias VDD VSS ib1 pdh pdhb bias

@@ -18,6 +18,7 @@ module mdac_stage #(
   input  logic phi1,
   input  logic phi1e,
   input  logic phi2,
+  input  logic rst_n,
   input  logic pd,
   input  logic cclk,
   input  logic selp,
@@ -44,11 +45,12 @@ module mdac_stage #(
     pdh = 1'b0;
   end
 
-  // power-down, held from pd's rise to the first rise of phi2 after its fall, as the clock drivers hold it
-  always @(pd or phi2)
+  // power-down, held from pd's rise to the first rise of phi2 after its fall, or to a low rst_n,
+  // as the clock drivers hold it
+  always @(pd or phi2 or rst_n)
     if (pd)
       pdh = 1'b1;
-    else if (phi2)
+    else if (phi2 || !rst_n)
       pdh = 1'b0;
 
   // phases as the clock drivers give them, all low in power-down
