@@ -48,8 +48,9 @@ save v(vd_hi) v(vd_lo) v(qhi) v(qlo) v(dhi) v(dlo)
 tran 0.1n @STOP@
 linearize v(vd_hi) v(vd_lo) v(qhi) v(qlo) v(dhi) v(dlo)
 
-* read each period's input at the latch edge and its decision 40 ns later
+* read each period's input at the latch edge and its decision 40 ns later, after the lead periods
 let count = @COUNT@
+let lead = @LEAD@
 let step_hi = vector(count)
 let step_lo = vector(count)
 let decision_hi = vector(count)
@@ -57,8 +58,8 @@ let decision_lo = vector(count)
 let decided = vector(count)
 let period = 0
 while period < count
-  let at_latch = period * 1000 + 440
-  let at_read = period * 1000 + 850
+  let at_latch = (period + lead) * 1000 + 440
+  let at_read = (period + lead) * 1000 + 850
   let step_hi[period] = v(vd_hi)[at_latch]
   let step_lo[period] = v(vd_lo)[at_latch]
   let decision_hi[period] = v(qhi)[at_read]

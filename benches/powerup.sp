@@ -32,14 +32,14 @@ alter @vrefp_source[pwl] = [ 0 0 10u $&vrefp_level ]
 alter @vrefn_source[pwl] = [ 0 0 10u $&vrefn_level ]
 alter @vcm_source[pwl] = [ 0 0 10u $&vcm_level ]
 
-* power down for 0.45 us after 2.5 us of settled samples, rising in the middle of phi2 and falling
-* in the middle of phi1
-let pd_rise = 12.573u
-let pd_fall = 13.023u
-alter @vpd_source[pwl] = [ 0 0 12.573u 0 12.5731u $&vdd_level 13.023u $&vdd_level 13.0231u 0 ]
-tran 0.5n 15.6u 0 2n
+* power down for 0.45 us after 2.1 us of settled samples, rising in the middle of phi2 and falling
+* in the middle of phi1, then 2.1 us of wake-up samples
+let pd_rise = 12.173u
+let pd_fall = 12.623u
+alter @vpd_source[pwl] = [ 0 0 12.173u 0 12.1731u $&vdd_level 12.623u $&vdd_level 12.6231u 0 ]
+tran 0.5n 14.75u 0 2n
 
-set periods = 156
+set periods = 147
 .endc
 .include benches/powerup_samples.control
 .end

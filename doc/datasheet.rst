@@ -32,7 +32,7 @@ Block diagram
      |     cmfb <--+  vbcm follower  |               |
      +------^------------------------+     reference switches: Cs bottom
             | ib                           plates to vrefp, vcm or vrefn
-          bias            clkbuf: phi1 phi1e phi2 -> p1 p1e p2 and complements
+          bias            clkbuf: phi1 phi1e phi2 pd -> p1 p1e p2, complements, held pd
 
 While phi1 is high the bottom plates of Cs and Cf track the input through bootstrapped NMOS
 switches and the summing nodes are held at vcm. The summing-node switches open as phi1e falls,
@@ -52,9 +52,9 @@ Each block is a SPICE subcircuit in ``cells/``, in the file of its name.
    * - cell
      - content
    * - ``bias``
-     - beta multiplier with a res_high_po resistor and a start-up leg that turns off, one sink of 22.8 uA at tt (15.3 to 32.8 uA over the corners)
+     - beta multiplier with a res_high_po resistor and a start-up leg that turns off, one sink of 22.8 uA at tt (15.3 to 32.8 uA over the corners), held at zero current in power-down
    * - ``ota``
-     - folded-cascode first stage on an nfet_01v8_lvt pair with local CM control, common-source second stage, Miller compensation with a nulling resistor, phi1 shorts on both stages, and a unity-gain follower that holds vbcm at cmc
+     - folded-cascode first stage on an nfet_01v8_lvt pair with local CM control, common-source second stage, Miller compensation with a nulling resistor, phi1 shorts on both stages, a unity-gain follower that holds vbcm at cmc, and eight small devices that switch it off in power-down
    * - ``cmfb``
      - switched-capacitor CMFB, 50 fF sense capacitors and two 150 fF refresh pairs a side, one shared in phi2 and one in phi1
    * - ``caparray``
@@ -70,11 +70,11 @@ Each block is a SPICE subcircuit in ``cells/``, in the file of its name.
    * - ``comparator``
      - StrongARM with a signal pair and a threshold pair, SR latch and a decided output that rises once the latch agrees with the StrongARM
    * - ``ladder``
-     - res_high_po string of about 0.7 Mohm with taps at 1.025 and 0.775 V
+     - res_high_po string of about 0.7 Mohm with taps at 1.025 and 0.775 V, opened at both ends in power-down
    * - ``logic``
-     - static gates for the encoder, the gated reference selects and the comparator clock, and one register that synchronises the release of rst_n to phi1e
+     - static gates for the encoder, the gated reference selects and the comparator clock, and one register that synchronises the release of rst_n and of power-down to phi1e
    * - ``clkbuf``
-     - inverter chains for the true and complement phase drives
+     - NAND and inverter chains for the true and complement phase drives, which hold every phase low in power-down, and the latch that holds power-down until phi2 rises
    * - ``mdac``
      - the whole stage
 
@@ -102,6 +102,9 @@ Pins
    * - rst_n
      - input
      - active low and asynchronous, holds the comparators in reset and forces D = 0; released at the next rise of phi1e
+   * - pd
+     - input
+     - power-down, active high and asynchronous, 1.8 V logic; released at the next rise of phi2, or at once while rst_n is low
    * - voutp, voutn
      - output
      - residue, valid from the end of phi2 until phi1 rises
@@ -121,7 +124,7 @@ Pins
      - vrefn
      - vrefp
    * - 0
-     - 01 (also in reset, until the first decision after the release)
+     - 01 (also in reset and in power-down, until the first decision after the release)
      - vcm
      - vcm
    * - +1
@@ -161,6 +164,10 @@ timing``.
      - any instant; the benches release it at 98 ns of the first period
    * - first decision after a release
      - the fall of phi1e that follows the next rise of phi1e (145 ns in the benches)
+   * - pd released
+     - any instant; the phases resume at the next rise of phi2
+   * - first decision after pd falls
+     - the fall of phi1e that follows the first whole phi1 after that rise of phi2
 
 Each phase is driven with 0.1 ns edges through 100 ohm in the testbenches. A reference select is
 asserted only while phi2 is high and both comparators have decided in the same period, so a
@@ -183,6 +190,49 @@ An input beyond the +-1 V range is an overload. The stage decides D = +1 or -1 a
 that follows an overload is converted to the residue rows' accuracy (``overload_recovery``). The
 inputs must stay within 0.3 and 1.5 V: the bootstrapped switch holds its 1.95 V rating there with
 25.5 mV to spare at ss_cold, and about 0.9 mV of that goes for each mV beyond 1.5 V.
+
+Modes
+-----
+
+rst_n and pd set one of three modes. The currents are from the CI run named under Performance,
+except the one in reset, which a scratch copy of the residue deck with rst_n held low measured
+over 0.4 us at tt (3.15 mW against 3.16 mW converting, at commit dfbc3d8 on the extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - pins
+     - what the stage does
+     - current
+     - back to conversion
+   * - conversion
+     - rst_n high, pd low
+     - samples, decides and amplifies every period
+     - @CONV@
+     - -
+   * - reset
+     - rst_n low, pd low
+     - bias, OTA and clock drivers run, comparators held in precharge, d1 d0 read 01, Cs to vcm in
+       phi2
+     - 1.75 mA from VDD at tt, as in conversion
+     - first decision at the fall of phi1e after the next whole phi1
+   * - power-down
+     - pd high
+     - bias, OTA, replica, ladder current, comparator clock and clock drivers off; every switch of
+       the signal path open except the vcm selects; voutp and voutn at VDD; d1 d0 read 01
+     - @PDCUR@
+     - @WAKE@
+
+An assertion of pd acts at once, and the conversion in progress is lost. Its release is held
+until the next rise of phi2, which runs with the logic's register still clear, so that phi2 reads
+D = 0 and joins Cs to vcm. The register is set by the whole phi1 that follows, and the first
+decision is taken as it ends. The wake-up time runs from the fall of pd until the output common
+mode stays within 20 mV of vcm and a known level's residue within 1.5 mV. Conversions after the
+first one read their input's decision (``wake_code``). A low rst_n releases a held power-down at
+once, but never overrides pd itself. The clocks may run or stop in power-down, and must run for
+the stage to wake. The current is the sum of the magnitudes of the average currents from VDD,
+vrefp, vrefn, vcm and both inputs, with the clocks running and a full-scale input of either sign.
 
 Operating conditions
 --------------------
@@ -719,7 +769,11 @@ Stage model
 falls, decides D with two comparators at their measured thresholds, and drives the residue
 G vin - Gd D Vref + Vos, limited to +-swing, toward its value as 1 - exp(-t/tau) from the rise of
 phi2, held until phi1 rises. G is 1 + Cs/Cf and Gd is Cs/Cf, each with the loop's error. The logic around it is
-``rtl/mdac_logic.sv``.
+``rtl/mdac_logic.sv``. The model also carries the clock drivers' power-down: pd sets a held level
+that the next rise of phi2 or a low rst_n releases, its phases and the logic's pd follow that
+level, and in power-down the residue is zero (both outputs at VDD) and the sampled charge is lost.
+The model wakes at once. Its known-answer test in ``tests/test_model.py`` runs it through a pulse
+that rises in phi2 and falls in phi1 (``benches/model_power_down_tb.sv``).
 
 The command bench ``model`` takes the parameters from block simulations at the same corner, on
 the extracted core. The whole stage is simulated at seven levels (-0.6 to +0.6 V). G and Vos are
@@ -831,8 +885,9 @@ Logic
 -----
 
 ``rtl/mdac_logic.sv`` has the function and ports of the transistor logic in ``cells/logic.spice``.
-Its one register, run, is set on the rise of phi1e while rst_n is high and cleared at once while
-rst_n is low, and it stands for rst_n in every gate of the logic. Each select and each complement
+Its one register, run, is set on the rise of phi1e while rst_n is high and pd low, and cleared at
+once while rst_n is low or pd high, and it stands for rst_n in every gate of the logic. pd also
+closes the vcm select whatever phi2 does. Each select and each complement
 is a module of its own (``mdac_select`` and ``mdac_zero_select``), kept through synthesis, so that
 each output is a separate cone of gates ending in its own driver. The transistor register is a
 static master-slave flip-flop with its data tied high. A release close to the rise of phi1e can
@@ -840,21 +895,21 @@ leave it metastable, but phi1e holds cclk low for the following 45 ns, far longe
 to settle.
 
 Because the logic holds a state, its vectors run as sequences from a reset. ``benches/logic_truth_tb.sv``
-drives 768 steps through the RTL in Icarus, in six segments of 128 input states that take the
-register through reset, release and set, so that every input state appears in each state of the
-register that can hold with it. It includes the states in which a comparator's complement outputs
+drives 1536 steps through the RTL in Icarus, in twelve segments of 128 input states that take the
+register through reset, power-down, release and set, so that every input state appears in each
+state of the register that can hold with it, and each of rst_n and pd clears a set register. It includes the states in which a comparator's complement outputs
 are not complementary, and counts the outputs that differ from the truth table of
-``benches/logic_gates.sp``, which drives the transistor logic through 192 steps of the same
+``benches/logic_gates.sp``, which drives the transistor logic through 384 steps of the same
 segments with complementary comparator outputs at every corner. ``benches/logic_reset_tb.sv``
 runs the phases with rst_n low and the comparator outputs and decided flags unknown, from
 power-up and from a running stage, and counts every output that is X or Z in reset and for more
 than three periods after the comparators' first decision. The window from the release to that
 decision is not checked, because d1 and d0 then follow the comparators' unknown state.
-``mazstage/logic.py`` drives the transistor logic in one ngspice run through the same 768 steps
+``mazstage/logic.py`` drives the transistor logic in one ngspice run through the same 1536 steps
 and counts the outputs that differ from the RTL.
 
-The command bench ``reset_release`` (``mazstage/release.py``) asserts and releases rst_n at eight
-phases of the period, 12.5 ns apart, in the RTL (``benches/reset_release_tb.sv``) and in the
+The command bench ``reset_release`` (``mazstage/release.py``) asserts and releases rst_n, and then
+pd, at eight phases of the period each, 12.5 ns apart, in the RTL (``benches/reset_release_tb.sv``) and in the
 transistor logic loaded by two comparators, at each corner. It counts the rises of cclk and of the
 comparators' decided flags that come more than 2 ns after a fall of phi1e, and fails unless every
 release is followed by decisions on time.
@@ -862,8 +917,9 @@ release is followed by decisions on time.
 ``flow/run.sh`` takes the RTL through the PDK's stock OpenROAD flow on sky130hd (``flow/config.mk``,
 ``flow/constraint.sdc``) with the flow's slow and fast corners at ss, -40 C, 1.60 V and ff,
 -40 C, 1.95 V. The constraints put a clock of the sample period on phi1e, which clocks the
-register, time the release of rst_n against its rise, and hold every path from an input to an
-output to 1 ns, the stage's select target, with the switch gates' 100 fF on each select and on
+register, time the releases of rst_n and pd against its rise, and hold every path from an input
+to an output to 1 ns, the stage's select target (the paths from pd to the vcm select to the
+period, because pd falls in the stage only as phi2 rises), with the switch gates' 100 fF on each select and on
 cclk and a 5 % derate. The flow builds no clock tree, because its buffers would stand in the path
 from phi1e to cclk, and its hold repair delays rst_n to meet the register's removal time. OpenSTA
 then times the routed netlist with its parasitics at each slow library (-40 C and 100 C) and the

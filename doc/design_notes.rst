@@ -766,3 +766,108 @@ Clock tree on phi1e
    setup slack of 0.047 ns (ss, -40 C, 1.60 V, qlob to selzb), a hold slack of 0.0895 ns (ff) and
    no routing violation (``signoff sim signoff/mazstage.toml flow`` on the circuits of commit
    c2c0049).
+
+Power-down
+----------
+
+Every phase held low
+   The first inverter of each phase chain in the clock drivers is a NAND with the complement of
+   the held power-down level, so in power-down every true phase is low and every complement high,
+   with the clocks running or stopped. A NOR in the same place would hold p1, p1e and p2 high
+   together and join each input to vcm through its sampling switch and the vcm select. The table
+   gives the level of every phase net and select while pd is high.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - net
+        - level in power-down
+        - effect
+      * - p1, p1e, p2
+        - VSS
+        - OTA shorts, CMFB switches, feedback switches and summing-node NMOS gates open
+      * - p1b, p1eb, p2b
+        - VDD
+        - bootstrapped input and summing-node switches off (boost plate charged to VDD, gate at
+          VSS), CMFB and feedback PMOS gates open
+      * - cclk
+        - VSS
+        - both comparators in precharge, no tail current
+      * - selp, seln (selpb, selnb)
+        - VSS (VDD)
+        - reference selects to vrefp and vrefn open
+      * - selz (selzb)
+        - VDD (VSS)
+        - Cs bottom plates held at vcm, the only closed switch of the signal path
+      * - pdh (pdhb)
+        - VDD (VSS)
+        - held power-down level and its complement, from the clock drivers
+
+Power-down held until phi2 rises
+   pd goes straight to an asynchronous set of a latch in the clock drivers, whose output pdh
+   drives every power-down device and the logic. Its release waits for the next rise of phi2.
+   Released at once in the middle of phi1, pd would let p1e rise at that instant, and that edge
+   would race the release of the logic's clear, so the register could be set or not in that
+   period. With the hold, the phases resume with a whole phi2 in which the register is still
+   clear (D = 0, the vcm select), and the register is set by the next whole phi1.
+
+Outputs at VDD
+   In power-down the OTA's bias lines are pulled off (ib and vbp to VDD, vbn to VSS), both
+   first-stage outputs and the replica's level xr go to VSS, and both outputs go to VDD. With the
+   outputs low instead, the p-type start-up clamps of the CMFB would conduct from cmc to VSS, and
+   cmc would have to be held high against them. With the outputs at VDD the clamps pull cmc only
+   up, and the loads on cmc see no drain-source voltage. The bias holds ng at VSS and pg at VDD,
+   and a series PMOS opens its start-up leg, where the 20 um long device alone would still draw
+   about 0.6 uA from a low ng. Both ends of the ladder open, and its taps hold their levels on
+   their capacitors.
+
+Start held down from an operating point
+   The first cut released the held level on phi2 alone. A bench that starts from an operating
+   point with phi2 low has two solutions for the latch, and the model bench's deck found the held
+   one: the stage sat in power-down until the first rise of phi2 and was still waking at its first
+   level, with the output common mode 335 mV from vcm and the residue at vin = -0.2 V at -0.18 V.
+   The model's fit then gave a gain of 1.56 and a DNL of 1 LSB (``signoff sim
+   signoff/mazstage.toml model --corner tt`` on the extracted core, commit df48ac0). The operating
+   point itself had not changed: the deck of the CI run of commit b074b2a found the same outputs
+   at 0.097 V. A low rst_n now releases the held level as well, and every stage bench starts in
+   reset, so the latch starts released. The model bench then gave a DNL of 0.031 LSB and the
+   residue bench the figures of before (``signoff sim`` at tt, commit dfbc3d8).
+
+Ladder switches
+   With 2/0.15 um at the top and 1/0.15 um at the bottom, the ladder's power-down switches dropped
+   3.9 and 1.3 mV of the string's current, and the comparator bench's threshold error at tt rose
+   from 2.54 to 5.08 mV. At 8/0.15 and 2/0.15 um it reads 3.05 mV at tt and ss_cold and 4.06 mV at
+   ff_hot, about 0.5 to 1 mV above the figures before (``signoff sim signoff/mazstage.toml
+   comparator``, commit dfbc3d8 against the schematic runs of commit b074b2a).
+
+First comparator decision from the operating point
+   The CI run of commit dfbc3d8 stopped the model bench at ff_cold: the upper comparator read its
+   first step, 12.5 mV below its threshold there, as high, and the staircase flipped twice. Each
+   clock edge of the two comparators kicks the ladder's taps, down by about 46 mV at the latch and
+   up again at the precharge, and the taps recover with 30 ns. In the running stage the precharge
+   kick is still decaying when the next latch comes. The first decision from the operating point
+   had no precharge before it, so its threshold sat lower. The staircase now holds its first step
+   for two periods before the periods that are read. In the stage, the first decision after a
+   reset or a wake-up may sit some 10 mV off its threshold, which the 250 mV of redundancy absorbs.
+
+Vcm select path in the flow
+   With pd ORed inside the vcm select's cone, the flow's setup slack fell to -0.012 ns at the slow
+   library (qhi to selz through five gates), and a separate final NAND gave -0.019 ns. The RTL now
+   forms phi2 | pd and run & ~pd ahead of the unchanged cone, so the decision paths keep their
+   depth. In the stage pd falls only as phi2 rises, with selz already high, so the paths from pd
+   to selz and selzb are held to the period like those of rst_n.
+
+Wake-up
+   After pd falls, the output common mode sits near 1.2 V for four periods and swings below vcm
+   once before it settles, while the residue follows its input within about 13 mV from the second
+   conversion. The sense capacitors hold cmc minus VDD from power-down, and the two refresh pairs
+   take several periods to bring them back. A power-down of 4.45 us gave the same wake-up, 0.6725
+   us, and the same samples within 28 mV as one of 0.45 us (``signoff sim`` of the power-up bench
+   and of a scratch copy with the longer pulse, schematic, tt, commit df48ac0).
+
+Current in power-down
+   The power-down bench starts in power-down from an operating point, runs the clocks with a
+   full-scale input of +1 V and then -1 V, and sums the magnitudes of the average currents from
+   VDD, vrefp, vrefn, vcm and both inputs over three periods of each half. A current from an input
+   into vcm therefore counts twice rather than cancelling. Nearly all of it comes from VDD, and
+   from vcm at ff_hot.

@@ -470,3 +470,63 @@ this change showed (E5 to E7).
        takes the sag out before the next phi2. The core was redrawn with it.
      - ``output_cm`` at every corner (the levels after the overloads count); LVS and DRC of the
        core
+
+Review of power-down
+--------------------
+
+The stage then got a power-down pin. The lines below close the reviewer's finding B5 and the
+failures that the runs of this change showed (E8 to E11).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B5
+     - Power-down by a NOR in the clock drivers holds p1, p1e and p2 high together, which joins
+       each input to vcm through the sampling switch and the vcm select (0.5 to 1 mA a side), and a
+       current row on VDD alone would not see it.
+     - serious
+     - The first stage of each phase chain is a NAND with the held power-down's complement, so
+       every phase is low and every switch of the signal path open, except the vcm selects. The
+       level of every phase net in power-down is listed in the design notes. The bias, OTA,
+       replica, ladder current and comparator clock are off, and both outputs sit at VDD. The
+       current row sums the magnitudes of the currents from VDD, vrefp, vrefn, vcm and both
+       inputs with a full-scale input of either sign.
+     - ``pd_current_tt`` and ``pd_current`` on ``benches/powerdown.sp``; the planted fault
+       ``bias_running_in_power_down`` fails ``pd_current``
+   * - E8
+     - The held power-down latch, released only by phi2, has two solutions at an operating point
+       with phi2 low. The model bench's deck found the held one, the stage was still waking at its
+       first level, and the fitted gain of 1.56 gave a DNL of 1 LSB at tt.
+     - serious
+     - A low rst_n releases the held level too, and every stage bench starts in reset. The model
+       carries the same release.
+     - ``dnl`` and the residue rows at five corners; ``tests/test_model.py`` (the model through a
+       power-down pulse)
+   * - E9
+     - With pd ORed inside the vcm select's cone, the routed logic's setup slack fell to
+       -0.012 ns at the slow library.
+     - moderate
+     - phi2 | pd and run & ~pd are formed ahead of the unchanged cone, and the paths from pd are
+       held to the period, since pd falls in the stage only as phi2 rises.
+     - ``setup_slack``, ``hold_slack`` and ``route_violations``
+   * - E10
+     - The first ladder switches (2/0.15 and 1/0.15 um) moved a threshold by about 2.5 mV.
+     - minor
+     - 8/0.15 um at vrefp and 2/0.15 um at vrefn, about 0.5 to 1 mV.
+     - ``comparator`` bench's threshold error, printed at every corner
+   * - E11
+     - The model bench's comparator staircase read its first step from the operating point, whose
+       decision lacks the kick of an earlier precharge on the ladder's taps. At ff_cold it read
+       high 12.5 mV below the threshold, and the bench stopped on a double flip.
+     - minor
+     - The staircase holds its first step for two periods before the periods that it reads.
+     - ``dnl`` at ff_cold; ``tests/test_model.py`` (the staircase's lead)
+
+The logic benches now run 1536 steps in the RTL and the comparison and 384 on the transistors,
+because pd and rst_n each need a segment in which they clear a set register.

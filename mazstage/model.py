@@ -49,6 +49,10 @@ AGREEMENT_LEVELS = tuple((2 * k - 31) / 32 for k in range(32))
 THRESHOLD_SPAN = 0.025
 THRESHOLD_STEP = 0.001
 
+# The first decision from the operating point comes without the kick that each precharge leaves on
+# the ladder's taps, so the staircase holds its first step for this many periods before it is read.
+THRESHOLD_LEAD = 2
+
 # code density: 32 hits a code resolve 1/32 LSB, and fewer than 20 would not resolve 0.05 LSB
 LEAST_HITS_PER_CODE = 20
 
@@ -257,12 +261,15 @@ def staircase(levels, step_at_ns=71.0, edge_ns=1.0):
     return " ".join(f"{time:g}n {volts:.6g}" for time, volts in points)
 
 
-def comparator_staircase(centre, count, step_at_ns=10.0, edge_ns=0.1):
-    """PWL points for a staircase of count steps of THRESHOLD_STEP across centre, one a period."""
+def comparator_staircase(centre, count, step_at_ns=10.0, edge_ns=0.1, lead=THRESHOLD_LEAD):
+    """PWL points for a staircase of count steps of THRESHOLD_STEP across centre, one a period.
+
+    The first step starts lead periods late, and the input holds the first step's value until then.
+    """
     points = []
     for index in range(count):
         value = centre - THRESHOLD_SPAN + index * THRESHOLD_STEP
-        at = index * PERIOD_NS + step_at_ns
+        at = (index + lead) * PERIOD_NS + step_at_ns
         points += [(at, value), (at + PERIOD_NS - edge_ns, value)]
     points = [(0.0, points[0][1])] + points
     return " ".join(f"{time:g}n {volts:.6g}" for time, volts in points)
@@ -335,7 +342,7 @@ def comparator_thresholds(directory, vdd):
     count = int(round(2 * THRESHOLD_SPAN / THRESHOLD_STEP)) + 1
     deck = fill("benches/model_thresholds.cir", HEADER=header, NETLIST=netlist,
                 HIGH=comparator_staircase(VREF / 4, count), LOW=comparator_staircase(-VREF / 4, count),
-                STOP=f"{count * PERIOD_NS:g}n", COUNT=count)
+                STOP=f"{(count + THRESHOLD_LEAD) * PERIOD_NS:g}n", COUNT=count, LEAD=THRESHOLD_LEAD)
     run_ngspice(directory, "thresholds", deck)
     _, rows = read_print(directory / "threshold_samples.txt",
                          ("step_hi", "decision_hi", "step_lo", "decision_lo", "decided"))

@@ -388,3 +388,13 @@ def test_model_power_down_holds_zero_and_wakes_after_a_reset_conversion(tmp_path
     for _, vres, code in reads[7:]:
         assert code == "10"
         assert vres == pytest.approx(2 * 0.6 - 1.0, abs=1e-5)
+
+
+def test_comparator_staircase_holds_its_first_step_through_the_lead():
+    print("staircase of three steps across 0.25 V after two lead periods")
+    points = model.comparator_staircase(0.25, 3, lead=2).split()
+    pairs = [(float(points[k].rstrip("n")), float(points[k + 1])) for k in range(0, len(points), 2)]
+    first = 0.25 - model.THRESHOLD_SPAN
+    assert pairs[0] == (0.0, pytest.approx(first))
+    assert pairs[1] == (pytest.approx(210.0), pytest.approx(first))
+    assert pairs[3] == (pytest.approx(310.0), pytest.approx(first + model.THRESHOLD_STEP))

@@ -6,9 +6,9 @@ from mazstage.powerup import main, read_record, settled_us, wake_code_errors, wa
 from mazstage.tables import TableError
 
 RAMP_END = 10e-6
-PERIODS = 156
-PD_RISE = 12.573e-6
-PD_FALL = 13.023e-6
+PERIODS = 147
+PD_RISE = 12.173e-6
+PD_FALL = 12.623e-6
 VCM = 0.9
 
 
@@ -48,7 +48,7 @@ def test_common_mode_sets_the_time(tmp_path):
     assert figure == pytest.approx(1.2955, abs=1e-3)
 
 
-@pytest.mark.parametrize("cm_until, residue_until, expected", [(10.5e-6, 12.0e-6, 2.0955), (12.0e-6, 10.5e-6, 2.0955)])
+@pytest.mark.parametrize("cm_until, residue_until, expected", [(10.5e-6, 11.6e-6, 1.6955), (11.6e-6, 10.5e-6, 1.6955)])
 def test_later_of_the_two_conditions(tmp_path, cm_until, residue_until, expected):
     print(f"common mode off until {cm_until * 1e6} us, residue off until {residue_until * 1e6} us")
     text = table(cm=lambda time: VCM - (0.03 if time < cm_until else 0.0),
@@ -59,19 +59,19 @@ def test_later_of_the_two_conditions(tmp_path, cm_until, residue_until, expected
 def test_residue_just_inside_and_outside_the_tolerance(tmp_path):
     print("known level 1.4 mV off: settled; 1.6 mV off: never")
     assert settled(tmp_path, table(residue_error=lambda time: 1.4e-3)) == pytest.approx(0.0955, abs=1e-3)
-    assert settled(tmp_path, table(residue_error=lambda time: 1.6e-3)) == pytest.approx(2.4955, abs=1e-3)
+    assert settled(tmp_path, table(residue_error=lambda time: 1.6e-3)) == pytest.approx(2.0955, abs=1e-3)
 
 
 def test_offset_is_removed_and_sign_is_kept(tmp_path):
     print("10 mV offset on every level settles; the known level with the wrong sign does not")
     assert settled(tmp_path, table(offset=10e-3)) == pytest.approx(0.0955, abs=1e-3)
-    assert settled(tmp_path, table(residue_error=lambda time: -0.4)) == pytest.approx(2.4955, abs=1e-3)
+    assert settled(tmp_path, table(residue_error=lambda time: -0.4)) == pytest.approx(2.0955, abs=1e-3)
 
 
 def test_stage_that_never_settles_reads_the_run_length(tmp_path):
     print("common mode off to the end of the run")
     figure = settled(tmp_path, table(cm=lambda time: VCM + 0.1 * (time > 12e-6)))
-    assert figure == pytest.approx(2.4955, abs=1e-3)
+    assert figure == pytest.approx(2.0955, abs=1e-3)
 
 
 def test_wrong_decision_is_not_settled(tmp_path):
@@ -112,27 +112,27 @@ def test_power_down_pulse_is_outside_both_windows(tmp_path):
     print("outputs at VDD and D = 0 during power-down only: both times are the first read, no code error")
     assert settled(tmp_path, table()) == pytest.approx(0.0955, abs=1e-3)
     figure, errors = wake(tmp_path, table())
-    assert figure == pytest.approx(13.0955 - 13.023, abs=1e-3)
+    assert figure == pytest.approx(12.6955 - 12.623, abs=1e-3)
     assert errors == 0
 
 
 def test_wakeup_counts_from_the_fall_of_pd(tmp_path):
-    print("output common mode 40 mV off until 14.1 us")
-    figure, errors = wake(tmp_path, table(cm=lambda time: VCM - (0.04 if time < 14.1e-6 else 0.0)))
-    assert figure == pytest.approx(14.1955 - 13.023, abs=1e-3)
+    print("output common mode 40 mV off until 13.7 us")
+    figure, errors = wake(tmp_path, table(cm=lambda time: VCM - (0.04 if time < 13.7e-6 else 0.0)))
+    assert figure == pytest.approx(13.7955 - 12.623, abs=1e-3)
     assert errors == 0
 
 
 def test_stage_that_never_wakes_reads_the_run_length(tmp_path):
     print("known level 3 mV off after power-down to the end of the run")
     figure, _ = wake(tmp_path, table(residue_error=lambda time: 3e-3 if time > PD_FALL else 0.0))
-    assert figure == pytest.approx(15.5955 - 13.023, abs=1e-3)
+    assert figure == pytest.approx(14.6955 - 12.623, abs=1e-3)
 
 
 def test_first_conversion_after_pd_reads_zero_and_later_codes_count(tmp_path):
     print("D = 0 at the first conversion after pd falls is expected; a stale code at the next is an error")
-    first = 13.0955e-6
-    second = 13.1955e-6
+    first = 12.6955e-6
+    second = 12.7955e-6
     reset_code = table(code=lambda time, vin: (0.0, 1.8) if abs(time - first) < 1e-9 else None)
     assert wake(tmp_path, reset_code)[1] == 0
     stale = table(code=lambda time, vin: (0.0, 1.8) if abs(time - second) < 1e-9 else None)

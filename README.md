@@ -36,10 +36,10 @@ into one device. A real-number SystemVerilog model of the stage
  |     cmfb <--+  vbcm follower  |               |
  +------^------------------------+     reference switches: Cs bottom
         | ib                           plates to vrefp, vcm or vrefn
-      bias            clkbuf: phi1 phi1e phi2 -> p1 p1e p2 and complements
+      bias            clkbuf: phi1 phi1e phi2 pd -> p1 p1e p2, complements, held pd
 ```
 
-The [datasheet](doc/datasheet.rst) gives the pins, timing, operating conditions, every figure on
+The [datasheet](doc/datasheet.rst) gives the pins, timing, modes, operating conditions, every figure on
 the schematics, the extracted core and the model, the capacitor sizing, the stage model, the logic
 and the layout.
 
