@@ -724,8 +724,9 @@ Power and area
 --------------
 
 The stage draws 3.16 mW at tt (10 MS/s, 1.8 V, 27 C), measured from the supply over the
-residue bench, against a limit of 6 mW, and 4.61 mW at most, at ff_hot. The drawn core is
-251.6 x 261.7 um (65828 um2). The
+residue bench, against a limit of 6 mW, and @FFHOTPOWER@ mW at most, at ff_hot. In power-down it draws
+@PDTT@ uA at tt and @PDMAX@ uA at most, at ff_hot (see Modes). The drawn core is
+253.6 x 263.3 um (66757 um2). The
 bias, comparators, ladder, logic, clock buffers and switches are not drawn.
 
 Capacitor sizing
@@ -1037,14 +1038,14 @@ array's centre.
 matches it against ``cells/core.spice`` with its three subcircuits, and runs ``benches/core_loop.sp``
 on Magic's finger-level extraction at the five corners. In the CI run named under Performance it
 ended SIGNOFF PASS, with a loop phase margin of 72.4, 80.3, 79.8, 65.2 and 64.3 deg at tt, ss_cold, ss_hot, ff_cold and
-ff_hot (at least 60). The core is 251.6 x 261.7 um (65828 um2). Magic counts the metal4 top
+ff_hot (at least 60). The core is 253.6 x 263.3 um (66757 um2). Magic counts the metal4 top
 plate over the metal3 bottom plate of each MIM unit as wiring capacitance, about 4.6 % on every
 unit alike, so Cs/Cf keeps its ratio. The planted fault ``tests/faults/layout_cf_on_cs_bus.patch``
 moves one Cf+ unit's bottom-plate tap onto the Cs+ bus, and LVS fails on it.
 
-Magic extracts 522 MOS fingers (6 of them shorted dummies), 59 MIM units and 555 wiring
+Magic extracts 530 MOS fingers (6 of them shorted dummies), 59 MIM units and 620 wiring
 capacitances. ``make extract`` merges each group of parallel fingers into one device with nf = N
-and the total width (``python3 -m mazstage.merge_extracted``), which gives the schematic's 82 MOS
+and the total width (``python3 -m mazstage.merge_extracted``), which gives the schematic's 90 MOS
 devices, and the stage's benches simulate that netlist. Signoff checks it against the schematic
 and against Magic's capacitance. ``tests/test_extracted_core.py`` checks that Magic's netlist
 keeps every MIM unit and every finger as an instance of its own, and
@@ -1053,8 +1054,11 @@ the core itself.
 
 The CMFB's sense capacitors, its two refresh pairs and their switches are routed with track
 orders mirrored about the sense node cmc, so that it couples nearly alike to both outputs. In
-Magic's extraction cmc couples 10.0 fF to outp and sensep together and 11.4 fF to outn and
-sensen (9.8 and 11.0 fF before the second refresh pair). The load replica's fingers stand in the rows of the fingers that they copy.
+Magic's extraction cmc couples 9.9 fF to outp and sensep together and 11.4 fF to outn and
+sensen (9.8 and 11.0 fF before the second refresh pair). The load replica's fingers stand in the rows of the fingers that they copy. The eight power-down
+devices sit at the ends of existing rows, the pair on o1p and o1n and the pair on the outputs each
+side by side within their nets' tracks, and pd and pdb enter through two columns of the routing
+channel.
 
 Unmet figures
 -------------

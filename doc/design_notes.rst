@@ -865,6 +865,15 @@ Wake-up
    us, and the same samples within 28 mV as one of 0.45 us (``signoff sim`` of the power-up bench
    and of a scratch copy with the longer pulse, schematic, tt, commit df48ac0).
 
+Folded-cascode source rows realigned
+   While the power-down devices were placed, the third of the four folded-cascode source rows was
+   found one unit east of the other three, which put the centroid of foldp's sources 1.45 um (0.1
+   unit pitch) from foldn's. A gap and xpdvbp now fill the sixth place of that row, so the four rows
+   line up and the centroids coincide. The core grew to 253.6 x 263.3 um (66757 um2), with DRC and
+   LVS clean, and the core's phase margin moved by 0.14 to 0.19 deg at the five corners against
+   the old core on the same benches (``signoff run signoff/core.toml`` and a scratch configuration
+   of the old core, commit df48ac0).
+
 Current in power-down
    The power-down bench starts in power-down from an operating point, runs the clocks with a
    full-scale input of +1 V and then -1 V, and sums the magnitudes of the average currents from
