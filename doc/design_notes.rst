@@ -850,6 +850,19 @@ First comparator decision from the operating point
    for two periods before the periods that are read. In the stage, the first decision after a
    reset or a wake-up may sit some 10 mV off its threshold, which the 250 mV of redundancy absorbs.
 
+Held operating point of the noise bench at ss_cold on the schematics
+   The loop and noise benches hold the stage in phi1 for their analyses, and with phi2 low at DC
+   the clock drivers' held power-down has two solutions. Those benches now hold rst_n low as well,
+   which releases it. The schematic run of the noise bench at ss_cold found no operating point
+   for the held analysis: dynamic gmin, true gmin and source stepping failed, then the transient
+   fallback stopped on a singular matrix at the summing nodes (``signoff sim signoff/mazstage.toml
+   noise --corner ss_cold --schematic``, commit fc58eb7). With rst_n held low the same three
+   stepping methods failed, and that run was stopped in its transient fallback, so its end is not
+   known (commit 526aad0). The same point converged on the
+   schematics of commit b074b2a and converges on the extracted core, each only after dynamic gmin
+   stepping, so the point was marginal before. The signed-off run on the extracted core gives the
+   figure, and the datasheet leaves the schematic cell at ss_cold empty.
+
 Vcm select path in the flow
    With pd ORed inside the vcm select's cone, the flow's setup slack fell to -0.012 ns at the slow
    library (qhi to selz through five gates), and a separate final NAND gave -0.019 ns. The RTL now

@@ -4,7 +4,10 @@ mazstage is the first stage of a 10-bit pipelined ADC on SKY130: a fully differe
 multiplying DAC (MDAC) that samples a +-1 V differential input at 10 MS/s, resolves a three-level
 decision with two StrongARM comparators, and amplifies the residue 2 vin - D Vref by two with a
 two-stage OTA in a flip-around capacitor array. It runs from 1.71 to 1.89 V and -40 to 95 C with
-vcm = 0.9 V and references of 1.4 and 0.4 V. The Cs/Cf array of `cap_mim_m3_1` units is sized by
+vcm = 0.9 V and references of 1.4 and 0.4 V. A power-down pin (`pd`) turns off the bias, the
+amplifier, the ladder's current and the clock drivers, opens every switch of the signal path but
+the vcm selects, and leaves the stage drawing @PDTT@ uA at tt, from which it wakes in @WAKE@ us at
+most. The Cs/Cf array of `cap_mim_m3_1` units is sized by
 Pelgrom's law from an error budget, with the unit mismatch measured on the PDK's statistical
 models by the direct mismatch method.
 
