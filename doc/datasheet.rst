@@ -209,7 +209,7 @@ over 0.4 us at tt (3.15 mW against 3.16 mW converting, at commit dfbc3d8 on the 
    * - conversion
      - rst_n high, pd low
      - samples, decides and amplifies every period
-     - @CONV@
+     - 1.75 mA from VDD at tt (3.16 mW, the power row)
      - -
    * - reset
      - rst_n low, pd low
@@ -221,8 +221,12 @@ over 0.4 us at tt (3.15 mW against 3.16 mW converting, at commit dfbc3d8 on the 
      - pd high
      - bias, OTA, replica, ladder current, comparator clock and clock drivers off; every switch of
        the signal path open except the vcm selects; voutp and voutn at VDD; d1 d0 read 01
-     - @PDCUR@
-     - @WAKE@
+     - 0.126 uA at tt, 5.76 uA at most (ff_hot)
+     - wake-up at most 0.873 us after pd falls
+
+The planted fault ``tests/faults/bias_running_in_power_down.patch`` ties off the bias cell's four
+power-down devices, and the power-down bench then reads 69.0, 47.1, 67.5, 71.0 and 104.9 uA at tt,
+ss_cold, ss_hot, ff_cold and ff_hot in the same CI run, which fails ``pd_current``.
 
 An assertion of pd acts at once, and the conversion in progress is lost. Its release is held
 until the next rise of phi2, which runs with the logic's register still clear, so that phi2 reads
@@ -282,11 +286,12 @@ Every row of the specification and every row that the design adds is given at ea
 is judged. A cell gives the figure on the extracted core, then on the schematics, and for the
 model's rows the figure of the real-number model with its parameters from the extracted core,
 then with its parameters from the schematics. The extracted figures and the model's first figures
-come from the CI run on a fresh clone of commit b074b2a (``bash .ci/run``, 1721 s wall and
-9961 s of CPU), whose stage and core sign-offs both ended SIGNOFF PASS at the five corners. The
+come from the CI run on a fresh clone of commit 127de6e (``bash .ci/run``, 1918 s wall and
+12343 s of CPU), whose stage and core sign-offs both ended SIGNOFF PASS at the five corners. The
 extracted core is simulated as its merged netlist. The schematic figures come from ``signoff sim
-signoff/mazstage.toml BENCH --corner CORNER --schematic --samples 0``, one bench at one corner, on
-the same circuits, and the schematic mismatch figures from a 40-sample run of a scratch copy of
+signoff/mazstage.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0``,
+one bench at a time, on the circuits of commit fc58eb7 (the later commits hold rst_n low in the
+held analyses of the loop and noise benches and change no circuit), and the schematic mismatch figures from a 40-sample run of a scratch copy of
 the mismatch deck whose two first-stage probes name the schematic's hierarchical nodes. The
 benches of the comparators, the ladder, the logic, the clock drivers and the switch hold no part
 of the core, so both of their figures come from the same netlist. Each figure is the worst over the levels and samples. Where a row is judged at
@@ -304,57 +309,51 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - ss_hot
      - ff_cold
      - ff_hot
-     - ff_hot
      - bench
    * - ``function_tt``, ``function``, ``residue_error``
      - residue error (mV)
      - at most 1.95, and 1.5
-     - 0.171 / 0.137
-     - 0.104 / 0.0822
+     - 0.174 / 0.137
+     - 0.104 / 0.0866
      - 0.152 / 0.119
      - 0.193 / 0.161
      - 0.229 / 0.192
-     - 0.23 / 0.194
      - residue
    * - ``residue_error_pos``
      - residue error at D = +1 levels (mV)
      - at most 1.5
-     - 0.171 / 0.137
-     - 0.104 / 0.0767
+     - 0.174 / 0.137
+     - 0.104 / 0.0866
      - 0.152 / 0.115
      - 0.193 / 0.161
      - 0.229 / 0.192
-     - 0.23 / 0.194
      - residue
    * - ``residue_error_neg``
      - residue error at D = -1 levels (mV)
      - at most 1.5
      - 0.17 / 0.135
-     - 0.1 / 0.0822
-     - 0.148 / 0.119
+     - 0.101 / 0.0823
+     - 0.149 / 0.119
      - 0.191 / 0.16
      - 0.226 / 0.19
-     - 0.222 / 0.191
      - residue
    * - ``held_residue``
      - residue held on the next stage (mV)
      - at most 1.5
-     - 0.143 / 0.137
-     - 0.209 / 0.2
-     - 0.139 / 0.132
-     - 0.185 / 0.133
-     - 0.171 / 0.146
-     - 0.172 / 0.147
+     - 0.152 / 0.138
+     - 0.209 / 0.199
+     - 0.138 / 0.132
+     - 0.184 / 0.136
+     - 0.16 / 0.145
      - residue
    * - ``late_decision``
      - late decision after phi2 rises (ns)
      - at least 1
-     - 2.23 / 2.23
-     - 2.42 / 2.42
-     - 2.45 / 2.45
-     - 2.06 / 2.06
-     - 2.19 / 2.19
-     - 2.16 / 2.16
+     - 2.25 / 2.25
+     - 2.46 / 2.46
+     - 2.48 / 2.48
+     - 2.08 / 2.08
+     - 2.21 / 2.21
      - select_timing
    * - ``stale_select``
      - stale select time (ns)
@@ -364,57 +363,51 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - 0 / 0
      - 0 / 0
      - 0 / 0
-     - 0 / 0
      - select_timing
    * - ``select_margin``
      - select margin (ns)
      - at least 0.1
-     - 0.21 / 0.21
-     - 0.282 / 0.282
+     - 0.211 / 0.211
+     - 0.283 / 0.283
      - 0.269 / 0.269
      - 0.17 / 0.17
      - 0.2 / 0.2
-     - 0.2 / 0.201
      - select_timing
    * - ``overload_recovery``
      - residue error at the levels after a +-1.2 V overload (mV)
      - at most 1.5
      - 0.17 / 0.113
-     - 0.0259 / 0.0413
-     - 0.0487 / 0.0467
+     - 0.0253 / 0.0683
+     - 0.0492 / 0.0466
      - 0.182 / 0.127
      - 0.218 / 0.163
-     - 
      - residue
    * - ``power``
      - power at 10 MS/s (mW)
      - at most 6 at tt
-     - 3.16 / 3.16
+     - 3.16 / 3.17
      - 1.67 / 1.67
      - 2.86 / 2.86
      - 3.47 / 3.48
-     - 4.61 / 4.63
-     - 4.61 / 4.63
+     - 4.6 / 4.62
      - residue
    * - ``tracking``
      - tracking error, 4.7 MHz sine (mV)
      - at most 1.5
-     - 0.243 / 0.24
-     - 0.302 / 0.297
-     - 0.651 / 0.587
-     - 0.111 / 0.0838
-     - 0.346 / 0.322
-     - 0.346 / 0.321
+     - 0.244 / 0.238
+     - 0.301 / 0.3
+     - 0.65 / 0.587
+     - 0.111 / 0.0811
+     - 0.345 / 0.321
      - tracking
    * - ``phase_margin``
      - loop phase margin (deg)
      - at least 60
-     - 73.4 / 81.6
-     - 79.8 / 90.3
-     - 80.7 / 89.6
-     - 66.2 / 73.9
-     - 68.7 / 76.8
-     - 68.8 / 76.7
+     - 73.2 / 81.6
+     - 79.7 / 90.3
+     - 80.5 / 89.5
+     - 66.0 / 73.9
+     - 68.6 / 76.7
      - loop
    * - ``cm_phase_margin``
      - CM loop phase margin (deg)
@@ -424,37 +417,33 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - 97.7 / 98.6
      - 104 / 104
      - 106 / 106
-     - 107 / 106
      - loop
    * - ``output_cm``
      - output common mode from vcm at the read instants, worst level (mV)
      - at most 20
-     - 5.46 / 4.85
-     - 10.6 / 7.69
-     - 6.65 / 7.11
-     - 7.91 / 6.46
-     - 17.6 / 17.5
-     - 13.6 / 14.2
+     - 5.51 / 4.82
+     - 10.7 / 7.67
+     - 6.67 / 7.13
+     - 7.99 / 6.41
+     - 17.5 / 17.4
      - residue
    * - ``output_cm_mismatch``
      - output common mode from vcm, worst level and worst of 40 samples (mV)
      - at most 20
-     - 12.6 / 8.4
-     - 
-     - 
-     - 
-     - 
-     - 
+     - 11.0 / 8.32
+     -
+     -
+     -
+     -
      - mismatch
    * - ``vbcm_phase_margin``
      - vbcm follower phase margin (deg)
      - at least 60
      - 92.1 / 93.7
-     - 97.4 / 102
+     - 97.3 / 102
      - 97.2 / 99.4
      - 88.0 / 88.7
-     - 90.3 / 91.5
-     - 86.7 / 86.4
+     - 90.2 / 91.5
      - loop
    * - ``loop_gain``
      - DC loop gain (dB)
@@ -463,16 +452,15 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - 97.0 / 97.3
      - 91.1 / 91.5
      - 93.2 / 93.9
-     - 79.6 / 80.0
      - 79.6 / 80.1
      - loop
    * -
      - loop unity-gain frequency (MHz)
-     - 
-     - 97.2 / 110
-     - 75.5 / 85.5
-     - 78.0 / 87.9
-     - 129 / 149
+     -
+     - 97.0 / 110
+     - 75.6 / 85.7
+     - 77.9 / 88.0
+     - 128 / 149
      - 114 / 132
      - loop
    * - ``startup``
@@ -483,11 +471,10 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - 0 / 0
      - 0 / 0
      - 0 / 0
-     - 0 / 0
      - startup
    * -
      - bias core current (uA)
-     - 
+     -
      - 22.8 / 22.8
      - 15.3 / 15.3
      - 22.2 / 22.2
@@ -502,42 +489,64 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - 0.0955 / 0.0955
      - 0.0955 / 0.0955
      - 0.0955 / 0.0955
-     - 0.0955 / 0.0955
      - powerup
+   * - ``wakeup``
+     - wake-up after a power-down pulse, settled after pd falls (us)
+     - at most 2
+     - 0.672 / 0.672
+     - 0.873 / 0.873
+     - 0.772 / 0.772
+     - 0.672 / 0.672
+     - 0.672 / 0.672
+     - powerup
+   * - ``wake_code``
+     - conversions after the first one after pd falls whose code is wrong
+     - 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - powerup
+   * - ``pd_current_tt``, ``pd_current``
+     - current in power-down, clocks running, full-scale input (uA)
+     - at most 2 at tt, and 50
+     - 0.126 / 0.129
+     - 0.0859 / 0.0869
+     - 0.196 / 0.196
+     - 0.0972 / 0.0981
+     - 5.76 / 5.76
+     - powerdown
    * - ``noise``
      - input-referred noise, estimate (mV)
      - at most 0.2 (stretch)
      - 0.164 / 0.159
-     - 0.093 / 0.0905
+     - 0.0931 / 
      - 0.145 / 0.14
      - 0.173 / 0.171
      - 0.198 / 0.191
-     - 0.197 / 0.191
      - noise
    * - ``comparator_decision``
      - comparator decision time (ns)
      - at most 2
-     - 0.623 / 0.623
-     - 1.04 / 1.04
-     - 0.948 / 0.948
-     - 0.522 / 0.522
-     - 0.59 / 0.59
-     - 0.59 / 0.59
+     - 0.622 / 0.622
+     - 1.25 / 1.25
+     - 0.839 / 0.839
+     - 0.488 / 0.488
+     - 0.652 / 0.652
      - comparator
    * - ``reset_release``
-     - decisions away from a fall of phi1e, rst_n released at eight phases, RTL and transistors
+     - decisions away from a fall of phi1e, rst_n and pd released at eight phases, RTL and transistors
      - 0
      - 0 / 0
      - 0 / 0
      - 0 / 0
      - 0 / 0
      - 0 / 0
-     - 
      - reset_release
    * - ``logic_gates``
      - transistor logic truth-table failures
      - 0
-     - 0 / 0
      - 0 / 0
      - 0 / 0
      - 0 / 0
@@ -551,18 +560,16 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - 1924 / 1924
      - 1876 / 1876
      - 1919 / 1919
-     - 1781 / 1781
-     - 1746 / 1746
+     - 1778 / 1778
      - bootstrap
    * - ``switch_forward_bulk``
      - switch forward bulk bias (mV)
      - at most 300
      - 143 / 143
-     - 126 / 126
+     - 127 / 127
      - 144 / 144
      - 167 / 167
-     - 154 / 154
-     - 152 / 152
+     - 155 / 155
      - bootstrap
    * - ``dnl``
      - DNL of the 10-bit pipeline, model (LSB)
@@ -572,20 +579,19 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - 0.0312 / 0.0312
      - 0.0625 / 0.0312
      - 0.0938 / 0.0626
-     - 0.0938 / 0.0626
      - model
    * -
      - INL of the 10-bit pipeline, model (LSB)
-     - 
+     -
      - 0.0312 / 0.0312
-     - 0.0215 / 0
+     - 0.0202 / 0
      - 0.0312 / 0.0312
      - 0.0431 / 0.0312
-     - 0.0625 / 0.0495
+     - 0.0625 / 0.0494
      - model
    * -
      - missing codes, model
-     - 
+     -
      - 0 / 0
      - 0 / 0
      - 0 / 0
@@ -595,72 +601,65 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
    * - ``model_agreement``
      - model residue against the transistors, 32 levels (mV)
      - at most 0.4 at tt
-     - 0.00543 / 0.0185
-     - 
-     - 
-     - 
-     - 
-     - 
+     - 0.00536 / 0.0188
+     -
+     -
+     -
+     -
      - agreement
    * - ``logic_bench``
      - RTL truth-table failures
      - 0 at tt
      - 0
-     - 
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
      - logic
    * - ``reset_test``
      - unknown outputs after reset
      - 0 at tt
      - 0
-     - 
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
      - logic
    * - ``logic_match``
      - RTL outputs that differ from the transistor logic
      - 0 at tt
      - 0
-     - 
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
      - logic
    * - ``setup_slack``
      - worst setup slack of the routed logic (ns)
      - at least 0
-     - 0.047
-     - 
-     - 
-     - 
-     - 
-     - 
+     - 0.0523
+     -
+     -
+     -
+     -
      - flow
    * - ``hold_slack``
      - worst hold slack of the routed logic (ns)
      - at least 0
-     - 0.0895
-     - 
-     - 
-     - 
-     - 
-     - 
+     - 0.102
+     -
+     -
+     -
+     -
      - flow
    * - ``route_violations``
      - violations after detailed routing
      - 0
      - 0
-     - 
-     - 
-     - 
-     - 
-     - 
+     -
+     -
+     -
+     -
      - flow
 
 The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis
@@ -680,23 +679,23 @@ Mismatch, 40 samples at tt with fixed seeds:
    * - ``gain_sigma``, ``gain_sigma_budget``
      - sigma of stage gain / gain
      - at most 0.08 %, and 0.0125 %
-     - 0.0090 %
-     - 0.0094 %
+     - 0.0095 %
+     - 0.0083 %
    * - ``offset_sigma``
      - input-referred offset sigma (mV)
      - at most 2.5
-     - 1.55
-     - 1.74
+     - 1.41
+     - 1.4
    * - ``first_stage_range``
      - first-stage differential at the end of phi1, worst sample (mV)
      - at most 300
-     - 0.71
-     - 0.72
+     - 0.528
+     - 0.571
    * - ``output_cm_mismatch``
      - output common mode from vcm, worst level of the worst sample (mV)
      - at most 20
-     - 12.6
-     - 8.4
+     - 11.0
+     - 8.32
 
 The schematic mismatch figures come from ``signoff sim signoff/mazstage.toml mismatch --corner tt
 --schematic --samples 40`` on a scratch copy of the mismatch deck whose two first-stage probes
@@ -724,8 +723,8 @@ Power and area
 --------------
 
 The stage draws 3.16 mW at tt (10 MS/s, 1.8 V, 27 C), measured from the supply over the
-residue bench, against a limit of 6 mW, and @FFHOTPOWER@ mW at most, at ff_hot. In power-down it draws
-@PDTT@ uA at tt and @PDMAX@ uA at most, at ff_hot (see Modes). The drawn core is
+residue bench, against a limit of 6 mW, and 4.60 mW at most, at ff_hot. In power-down it draws
+0.126 uA at tt and 5.76 uA at most, at ff_hot (see Modes). The drawn core is
 253.6 x 263.3 um (66757 um2). The
 bias, comparators, ladder, logic, clock buffers and switches are not drawn.
 
@@ -791,7 +790,7 @@ samples from -1.02 to +1.02 V gives 32 hits a code, and the DNL and INL come fro
 density with the two end codes left out.
 
 The parameters that the model bench measured on the extracted core, in the CI run of commit
-b074b2a:
+127de6e:
 
 .. list-table::
    :header-rows: 1
@@ -804,14 +803,14 @@ b074b2a:
      - ff_hot
    * - G
      - 1.99985
-     - 2.00016
+     - 2.00017
      - 1.99987
      - 1.99987
      - 1.99971
    * - Gd
      - 0.99980
      - 1.00000
-     - 0.99982
+     - 0.99983
      - 0.99979
      - 0.99971
    * - Vos (mV, at the output)
@@ -821,22 +820,22 @@ b074b2a:
      - 0.024
      - 0.019
    * - tau (ns)
-     - 2.00
+     - 1.99
      - 2.23
      - 2.46
-     - 1.81
-     - 1.56
+     - 1.85
+     - 1.57
    * - upper threshold (mV)
+     - 241.5
      - 242.5
-     - 243.5
      - 244.5
-     - 238.5
+     - 237.5
      - 240.5
    * - lower threshold (mV)
+     - -241.5
      - -242.5
-     - -243.5
      - -244.5
-     - -238.5
+     - -237.5
      - -240.5
    * - swing (mV)
      - 1785
@@ -846,16 +845,16 @@ b074b2a:
      - 1683
    * - residue short of its line at +-1.2 V (mV)
      - 0.007
-     - 0.190
+     - 0.191
      - 0.022
      - 0.017
-     - 0.282
+     - 0.280
    * - model against the transistors at +-1.2 V (mV)
      - 0.007
-     - 0.190
+     - 0.191
      - 0.022
      - 0.017
-     - 0.282
+     - 0.280
 
 The DNL resolution of the code density is 1/32 LSB, so the DNL figures of 0.031, 0.062 and
 0.094 LSB are one, two and three hits in 32, and 0 means that every inner code had exactly 32
@@ -1037,7 +1036,7 @@ array's centre.
 ``signoff run signoff/core.toml`` checks the core with KLayout's and Magic's full DRC rules,
 matches it against ``cells/core.spice`` with its three subcircuits, and runs ``benches/core_loop.sp``
 on Magic's finger-level extraction at the five corners. In the CI run named under Performance it
-ended SIGNOFF PASS, with a loop phase margin of 72.4, 80.3, 79.8, 65.2 and 64.3 deg at tt, ss_cold, ss_hot, ff_cold and
+ended SIGNOFF PASS, with a loop phase margin of 72.0, 80.0, 79.5, 64.9 and 64.0 deg at tt, ss_cold, ss_hot, ff_cold and
 ff_hot (at least 60). The core is 253.6 x 263.3 um (66757 um2). Magic counts the metal4 top
 plate over the metal3 bottom plate of each MIM unit as wiring capacitance, about 4.6 % on every
 unit alike, so Cs/Cf keeps its ratio. The planted fault ``tests/faults/layout_cf_on_cs_bus.patch``
@@ -1063,10 +1062,13 @@ channel.
 Unmet figures
 -------------
 
-Every row is met at the five corners, on the extracted core and on the schematics. The output
-common mode at ff_hot (17.6 mV against 20 mV) and the switch stress at ss_cold (1924.5 mV against
+Every row is met at the five corners, on the extracted core and on the schematics, except that
+the schematic run of the noise bench at ss_cold finds no operating point for its held analysis
+(the design notes say more), so that cell gives the extracted figure alone. The output
+common mode at ff_hot (17.5 mV against 20 mV) and the switch stress at ss_cold (1924.4 mV against
 1950 mV) hold with the least margin. The DC loop gain at ff_hot is 79.6 dB, below the 80 dB that its stretch row asks at ss_hot only (91.1 dB
-there). ``signoff/pending`` holds one tool item: ``signoff extract signoff/mazstage.toml core``
+there). ``signoff/pending`` holds the CI time (``ci_time``, above the 30 minutes and 200 CPU
+minutes aimed at, as the README's CI section says) and one tool item: ``signoff extract signoff/mazstage.toml core``
 writes the merged netlist over ``build/extracted/core.spice``, which ``make extract`` avoids by
 never running it. The crossing corners that no sign-off corner covers are in
 ``doc/design_notes.rst``.

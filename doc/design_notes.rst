@@ -294,12 +294,11 @@ Transient options
    move at tt is 0.010 mV of held residue, against a tenth of its margin of 0.134 mV.
 
 Time of each bench
-   The table gives the time of each run in the CI run of commit b074b2a (``bash .ci/run`` on a
-   fresh clone, 1721 s wall and 9961 s of CPU), read from the first and last file times of each
+   The table gives the time of each run in the CI run of commit 127de6e (``bash .ci/run`` on a
+   fresh clone, 1918 s wall and 12343 s of CPU), read from the first and last file times of each
    run's folder. Signoff ran eight at a time on the eight cores, so each time stands for the CPU
    time of one ngspice thread. The mismatch cell is the sum of its 40 samples, and the model and
-   agreement cells include their Icarus runs. The rows come to 8927 s and the three planted
-   faults to 468 s of wall time.
+   agreement cells include their Icarus runs. The rows come to 11340 s.
 
    .. list-table::
       :header-rows: 1
@@ -311,71 +310,77 @@ Time of each bench
         - ff_cold
         - ff_hot
       * - powerup
-        - 484
-        - 501
-        - 468
-        - 543
-        - 498
+        - 563
+        - 578
+        - 542
+        - 617
+        - 617
       * - mismatch, 40 samples
-        - 1914
+        - 2258
         - 
         - 
         - 
         - 
       * - residue
-        - 223
-        - 243
-        - 209
-        - 248
-        - 218
+        - 356
+        - 410
+        - 335
+        - 353
+        - 367
       * - tracking
-        - 194
-        - 169
-        - 209
-        - 204
+        - 229
         - 207
+        - 164
+        - 202
+        - 171
       * - model
-        - 138
-        - 138
-        - 122
-        - 135
-        - 129
+        - 155
+        - 187
+        - 195
+        - 174
+        - 177
       * - noise
-        - 69
-        - 77
-        - 62
-        - 82
-        - 69
-      * - agreement
-        - 333
-        - 
-        - 
-        - 
-        - 
+        - 105
+        - 132
+        - 90
+        - 138
+        - 123
       * - loop
-        - 60
-        - 79
-        - 62
-        - 72
-        - 58
+        - 104
+        - 98
+        - 84
+        - 158
+        - 98
+      * - agreement
+        - 449
+        - 
+        - 
+        - 
+        - 
       * - select_timing
-        - 52
-        - 43
-        - 47
-        - 47
+        - 44
+        - 46
+        - 53
+        - 59
         - 49
       * - logic_gates
-        - 30
-        - 33
-        - 27
-        - 30
-        - 27
+        - 48
+        - 45
+        - 39
+        - 46
+        - 37
       * - comparator
-        - 23
+        - 21
+        - 28
         - 24
-        - 25
-        - 33
-        - 27
+        - 26
+        - 19
+      * - logic
+        - 71
+        - 
+        - 
+        - 
+        - 
       * - flow
         - 64
         - 
@@ -383,38 +388,39 @@ Time of each bench
         - 
         - 
       * - reset_release
-        - 9
-        - 8
-        - 8
+        - 11
+        - 14
+        - 13
+        - 14
+        - 10
+      * - powerdown
+        - 10
         - 12
-        - 6
-      * - logic
-        - 41
-        - 
-        - 
-        - 
-        - 
+        - 11
+        - 11
+        - 18
       * - bootstrap
-        - 7
-        - 7
-        - 7
-        - 7
-        - 7
+        - 12
+        - 10
+        - 12
+        - 10
+        - 12
       * - startup
-        - 3
         - 2
         - 2
         - 2
-        - 3
+        - 2
+        - 2
 
-   Against the CI run of commit d333eae, the residue bench grew by 57 %, the tracking bench by
-   46 %, the power-up bench by 35 % and the mismatch samples by 60 %. Four periods of the residue
-   staircase account for 10 %. The rest came with the circuits of this change, the second refresh
-   pair in the core and the register in the logic, and how it splits between them was not
-   measured. The new benches and the longer truth-table sequence (``select_timing``,
-   ``reset_release``, ``logic_gates``) add about 340 s. The power-down issue's estimate of about 800 s more
-   would bring the whole run to about 180 CPU minutes, against the 200 that a 2-core machine can
-   run within CI's limit.
+   Against the CI run of commit b074b2a the benches of the whole stage take up to 64 % longer (the
+   tracking bench about the same, the power-up and mismatch benches 17 and 18 %, the residue bench
+   59 %, the loop and noise benches 64 %). Two causes were measured. This machine ran slower in the afternoon: the select timing bench of
+   commit 01a55a2 took 36 s at tt in the morning and 49 to 54 s in the afternoon, idle. And the
+   power-down circuits cost time: on the afternoon machine the noise bench took 137 s at tt
+   against 108 s on commit 01a55a2, and the select timing bench 64 against 54 s, where swapping the
+   clock drivers back to the old cell in a scratch copy gave 51 s and the logic 57 s. The power-up
+   bench grew by 0.75 us of simulated time to 14.75 us. The whole run is above the 30 minutes and
+   200 CPU minutes aimed at, which ``signoff/pending`` keeps as ``ci_time``.
 
 Stage benches
 -------------

@@ -6,7 +6,7 @@ decision with two StrongARM comparators, and amplifies the residue 2 vin - D Vre
 two-stage OTA in a flip-around capacitor array. It runs from 1.71 to 1.89 V and -40 to 95 C with
 vcm = 0.9 V and references of 1.4 and 0.4 V. A power-down pin (`pd`) turns off the bias, the
 amplifier, the ladder's current and the clock drivers, opens every switch of the signal path but
-the vcm selects, and leaves the stage drawing @PDTT@ uA at tt, from which it wakes in @WAKE@ us at
+the vcm selects, and leaves the stage drawing 0.126 uA at tt, from which it wakes in 0.873 us at
 most. The Cs/Cf array of `cap_mim_m3_1` units is sized by
 Pelgrom's law from an error budget, with the unit mismatch measured on the PDK's statistical
 models by the direct mismatch method.
@@ -55,10 +55,13 @@ figure on the extracted core first and on the schematics second. For the DNL and
 gives the real-number model's figure with its parameters from the extracted core first and from
 the schematics second. The extracted and model figures come from the CI run recorded under CI, on
 a fresh clone. The schematic figures come from `signoff sim signoff/mazstage.toml BENCH --corner
-CORNER --schematic --samples 0`, one bench at one corner, and the schematic mismatch figures from
-`signoff sim signoff/mazstage.toml mismatch --corner tt --schematic --samples 40` on a scratch
-copy of the mismatch deck whose two first-stage probes name the schematic's hierarchical nodes,
-all on the circuits of that commit. The benches of the comparators, the ladder, the logic, the
+tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0`, one bench at a time, and the schematic
+mismatch figures from `signoff sim signoff/mazstage.toml mismatch --corner tt --schematic --samples
+40` on a scratch copy of the mismatch deck whose two first-stage probes name the schematic's
+hierarchical nodes, all on the circuits of commit fc58eb7 (the later commits hold rst_n low in the
+held analyses of the loop and noise benches and change no circuit). The schematic noise run at
+ss_cold found no operating point for its held analysis, so that cell gives the extracted figure
+alone (the design notes say more). The benches of the comparators, the ladder, the logic, the
 clock drivers and the switch hold no part of the core, so both of their figures come from the same
 netlist. The cells' figures are the worst over the levels and samples, as `python3 -m
 mazstage.results` prints them from the runs' `spec/values.csv`. Where a row is judged at fewer
@@ -66,40 +69,43 @@ corners (power, loop gain), the other corners give the figure that its bench pri
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|---|
-| `function_tt`, `function`, `residue_error` | residue error (mV) | at most 1.95, and 1.5 | 0.171 / 0.137 | 0.104 / 0.0822 | 0.152 / 0.119 | 0.193 / 0.161 | 0.229 / 0.192 | residue |
-| `residue_error_pos` | residue error at D = +1 levels (mV) | at most 1.5 | 0.171 / 0.137 | 0.104 / 0.0767 | 0.152 / 0.115 | 0.193 / 0.161 | 0.229 / 0.192 | residue |
-| `residue_error_neg` | residue error at D = -1 levels (mV) | at most 1.5 | 0.17 / 0.135 | 0.1 / 0.0822 | 0.148 / 0.119 | 0.191 / 0.16 | 0.226 / 0.19 | residue |
-| `held_residue` | residue held on the next stage (mV) | at most 1.5 | 0.143 / 0.137 | 0.209 / 0.2 | 0.139 / 0.132 | 0.185 / 0.133 | 0.171 / 0.146 | residue |
-| `late_decision` | late decision after phi2 rises (ns) | at least 1 | 2.23 / 2.23 | 2.42 / 2.42 | 2.45 / 2.45 | 2.06 / 2.06 | 2.19 / 2.19 | select_timing |
+| `function_tt`, `function`, `residue_error` | residue error (mV) | at most 1.95, and 1.5 | 0.174 / 0.137 | 0.104 / 0.0866 | 0.152 / 0.119 | 0.193 / 0.161 | 0.229 / 0.192 | residue |
+| `residue_error_pos` | residue error at D = +1 levels (mV) | at most 1.5 | 0.174 / 0.137 | 0.104 / 0.0866 | 0.152 / 0.115 | 0.193 / 0.161 | 0.229 / 0.192 | residue |
+| `residue_error_neg` | residue error at D = -1 levels (mV) | at most 1.5 | 0.17 / 0.135 | 0.101 / 0.0823 | 0.149 / 0.119 | 0.191 / 0.16 | 0.226 / 0.19 | residue |
+| `held_residue` | residue held on the next stage (mV) | at most 1.5 | 0.152 / 0.138 | 0.209 / 0.199 | 0.138 / 0.132 | 0.184 / 0.136 | 0.16 / 0.145 | residue |
+| `late_decision` | late decision after phi2 rises (ns) | at least 1 | 2.25 / 2.25 | 2.46 / 2.46 | 2.48 / 2.48 | 2.08 / 2.08 | 2.21 / 2.21 | select_timing |
 | `stale_select` | stale select time (ns) | at most 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | select_timing |
-| `select_margin` | select margin (ns) | at least 0.1 | 0.21 / 0.21 | 0.282 / 0.282 | 0.269 / 0.269 | 0.17 / 0.17 | 0.2 / 0.2 | select_timing |
-| `overload_recovery` | residue error at the levels after a +-1.2 V overload (mV) | at most 1.5 | 0.17 / 0.113 | 0.0259 / 0.0413 | 0.0487 / 0.0467 | 0.182 / 0.127 | 0.218 / 0.163 | residue |
-| `power` | power at 10 MS/s (mW) | at most 6 at tt | 3.16 / 3.16 | 1.67 / 1.67 | 2.86 / 2.86 | 3.47 / 3.48 | 4.61 / 4.63 | residue |
-| `tracking` | tracking error, 4.7 MHz sine (mV) | at most 1.5 | 0.243 / 0.24 | 0.302 / 0.297 | 0.651 / 0.587 | 0.111 / 0.0838 | 0.346 / 0.322 | tracking |
-| `gain_sigma`, `gain_sigma_budget` | sigma of stage gain / gain, 40 samples | at most 0.08 %, and 0.0125 % | 0.009 % / 0.0094 % |  |  |  |  | mismatch |
-| `offset_sigma` | input-referred offset sigma, 40 samples (mV) | at most 2.5 | 1.55 / 1.74 |  |  |  |  | mismatch |
-| `first_stage_range` | first-stage differential at the end of phi1, worst of 40 samples (mV) | at most 300 | 0.712 / 0.722 |  |  |  |  | mismatch |
-| `phase_margin` | loop phase margin (deg) | at least 60 | 73.4 / 81.6 | 79.8 / 90.3 | 80.7 / 89.6 | 66.2 / 73.9 | 68.7 / 76.8 | loop |
+| `select_margin` | select margin (ns) | at least 0.1 | 0.211 / 0.211 | 0.283 / 0.283 | 0.269 / 0.269 | 0.17 / 0.17 | 0.2 / 0.2 | select_timing |
+| `overload_recovery` | residue error at the levels after a +-1.2 V overload (mV) | at most 1.5 | 0.17 / 0.113 | 0.0253 / 0.0683 | 0.0492 / 0.0466 | 0.182 / 0.127 | 0.218 / 0.163 | residue |
+| `power` | power at 10 MS/s (mW) | at most 6 at tt | 3.16 / 3.17 | 1.67 / 1.67 | 2.86 / 2.86 | 3.47 / 3.48 | 4.6 / 4.62 | residue |
+| `tracking` | tracking error, 4.7 MHz sine (mV) | at most 1.5 | 0.244 / 0.238 | 0.301 / 0.3 | 0.65 / 0.587 | 0.111 / 0.0811 | 0.345 / 0.321 | tracking |
+| `gain_sigma`, `gain_sigma_budget` | sigma of stage gain / gain, 40 samples | at most 0.08 %, and 0.0125 % | 0.0095 % / 0.0083 % |  |  |  |  | mismatch |
+| `offset_sigma` | input-referred offset sigma, 40 samples (mV) | at most 2.5 | 1.41 / 1.4 |  |  |  |  | mismatch |
+| `first_stage_range` | first-stage differential at the end of phi1, worst of 40 samples (mV) | at most 300 | 0.528 / 0.571 |  |  |  |  | mismatch |
+| `phase_margin` | loop phase margin (deg) | at least 60 | 73.2 / 81.6 | 79.7 / 90.3 | 80.5 / 89.5 | 66.0 / 73.9 | 68.6 / 76.7 | loop |
 | `cm_phase_margin` | CM loop phase margin (deg) | at least 45 | 101 / 101 | 94.7 / 96.2 | 97.7 / 98.6 | 104 / 104 | 106 / 106 | loop |
-| `output_cm` | output common mode from vcm at the read instants, worst level (mV) | at most 20 | 5.46 / 4.85 | 10.6 / 7.69 | 6.65 / 7.11 | 7.91 / 6.46 | 17.6 / 17.5 | residue |
-| `output_cm_mismatch` | output common mode from vcm, worst level and worst of 40 samples (mV) | at most 20 | 12.6 / 8.4 |  |  |  |  | mismatch |
-| `vbcm_phase_margin` | vbcm follower phase margin (deg) | at least 60 | 92.1 / 93.7 | 97.4 / 102 | 97.2 / 99.4 | 88.0 / 88.7 | 90.3 / 91.5 | loop |
-| `loop_gain` | DC loop gain (dB) | at least 80 at ss_hot (stretch) | 93.1 / 93.5 | 97.0 / 97.3 | 91.1 / 91.5 | 93.2 / 93.9 | 79.6 / 80.0 | loop |
+| `output_cm` | output common mode from vcm at the read instants, worst level (mV) | at most 20 | 5.51 / 4.82 | 10.7 / 7.67 | 6.67 / 7.13 | 7.99 / 6.41 | 17.5 / 17.4 | residue |
+| `output_cm_mismatch` | output common mode from vcm, worst level and worst of 40 samples (mV) | at most 20 | 11.0 / 8.32 |  |  |  |  | mismatch |
+| `vbcm_phase_margin` | vbcm follower phase margin (deg) | at least 60 | 92.1 / 93.7 | 97.3 / 102 | 97.2 / 99.4 | 88.0 / 88.7 | 90.2 / 91.5 | loop |
+| `loop_gain` | DC loop gain (dB) | at least 80 at ss_hot (stretch) | 93.1 / 93.5 | 97.0 / 97.3 | 91.1 / 91.5 | 93.2 / 93.9 | 79.6 / 80.1 | loop |
 | `startup` | bias start-up after the ramp (us) | at most 2 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | startup |
 | `powerup` | whole-stage power-up, settled after the ramp (us) | at most 2 | 0.0955 / 0.0955 | 0.0955 / 0.0955 | 0.0955 / 0.0955 | 0.0955 / 0.0955 | 0.0955 / 0.0955 | powerup |
-| `noise` | input-referred noise, estimate (mV) | at most 0.2 (stretch) | 0.164 / 0.159 | 0.093 / 0.0905 | 0.145 / 0.14 | 0.173 / 0.171 | 0.198 / 0.191 | noise |
-| `comparator_decision` | comparator decision time (ns) | at most 2 | 0.623 / 0.623 | 1.04 / 1.04 | 0.948 / 0.948 | 0.522 / 0.522 | 0.59 / 0.59 | comparator |
-| `reset_release` | decisions away from a fall of phi1e, rst_n released at eight phases, RTL and transistors | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | reset_release |
+| `wakeup` | wake-up after a power-down pulse, settled after pd falls (us) | at most 2 | 0.672 / 0.672 | 0.873 / 0.873 | 0.772 / 0.772 | 0.672 / 0.672 | 0.672 / 0.672 | powerup |
+| `wake_code` | conversions after the first one after pd falls whose code is wrong | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | powerup |
+| `pd_current_tt`, `pd_current` | current in power-down, clocks running, full-scale input (uA) | at most 2 at tt, and 50 | 0.126 / 0.129 | 0.0859 / 0.0869 | 0.196 / 0.196 | 0.0972 / 0.0981 | 5.76 / 5.76 | powerdown |
+| `noise` | input-referred noise, estimate (mV) | at most 0.2 (stretch) | 0.164 / 0.159 | 0.0931 /  | 0.145 / 0.14 | 0.173 / 0.171 | 0.198 / 0.191 | noise |
+| `comparator_decision` | comparator decision time (ns) | at most 2 | 0.622 / 0.622 | 1.25 / 1.25 | 0.839 / 0.839 | 0.488 / 0.488 | 0.652 / 0.652 | comparator |
+| `reset_release` | decisions away from a fall of phi1e, rst_n and pd released at eight phases, RTL and transistors | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | reset_release |
 | `logic_gates` | transistor logic truth-table failures | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | logic_gates |
-| `switch_stress` | switch stress, held (mV) | at most 1950 | 1877 / 1877 | 1924 / 1924 | 1876 / 1876 | 1919 / 1919 | 1781 / 1781 | bootstrap |
-| `switch_forward_bulk` | switch forward bulk bias (mV) | at most 300 | 143 / 143 | 126 / 126 | 144 / 144 | 167 / 167 | 154 / 154 | bootstrap |
+| `switch_stress` | switch stress, held (mV) | at most 1950 | 1877 / 1877 | 1924 / 1924 | 1876 / 1876 | 1919 / 1919 | 1778 / 1778 | bootstrap |
+| `switch_forward_bulk` | switch forward bulk bias (mV) | at most 300 | 143 / 143 | 127 / 127 | 144 / 144 | 167 / 167 | 155 / 155 | bootstrap |
 | `dnl` | DNL of the 10-bit pipeline, model (LSB) | at most 0.5 | 0.0312 / 0.0312 | 0.0312 / 0 | 0.0312 / 0.0312 | 0.0625 / 0.0312 | 0.0938 / 0.0626 | model |
-| `model_agreement` | model residue against the transistors, 32 levels (mV) | at most 0.4 at tt | 0.00543 / 0.0185 |  |  |  |  | agreement |
+| `model_agreement` | model residue against the transistors, 32 levels (mV) | at most 0.4 at tt | 0.00536 / 0.0188 |  |  |  |  | agreement |
 | `logic_bench` | RTL truth-table failures | 0 at tt | 0 |  |  |  |  | logic |
 | `reset_test` | unknown outputs after reset | 0 at tt | 0 |  |  |  |  | logic |
 | `logic_match` | RTL outputs that differ from the transistor logic | 0 at tt | 0 |  |  |  |  | logic |
-| `setup_slack` | worst setup slack of the routed logic (ns) | at least 0 | 0.047 |  |  |  |  | flow |
-| `hold_slack` | worst hold slack of the routed logic (ns) | at least 0 | 0.0895 |  |  |  |  | flow |
+| `setup_slack` | worst setup slack of the routed logic (ns) | at least 0 | 0.0523 |  |  |  |  | flow |
+| `hold_slack` | worst hold slack of the routed logic (ns) | at least 0 | 0.102 |  |  |  |  | flow |
 | `route_violations` | violations after detailed routing | 0 | 0 |  |  |  |  | flow |
 
 The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and
@@ -144,31 +150,34 @@ plan in `doc/design_review.rst`.
 
 CI runs `.ci/run`, which installs numpy, scipy, matplotlib and pytest (and ngspice, Magic, Netgen,
 KLayout and Icarus Verilog where they are missing), checks for OpenROAD-flow-scripts, and then runs
-`make test`, which prints the wall and CPU time of each part and `.ci/run` those of the whole. The
-last whole CI run on a fresh clone with an empty HOME, of commit b074b2a on this 8-core machine,
-ended SIGNOFF PASS on the core and on the stage at the five corners.
+`make test`, which prints the wall and CPU time of each part and `.ci/run` those of the whole.
+`make test` draws and extracts the core, then runs the tests and the core's sign-off beside the
+stage's sign-off, and prints their logs once all three have ended. The last whole CI run on a fresh
+clone with an empty HOME, of commit 127de6e on this 8-core machine, ended SIGNOFF PASS on the core and on the stage at the five corners, with every row and the four planted faults of the stage and the layout fault of the core.
 
 | part | wall (s) | CPU, user + system (s) |
 |---|---|---|
-| `make layout` | 1.3 | 1.3 |
-| `make extract` | 3.3 | 4.0 |
-| `make pytest` (196 tests) | 80 | 82 |
-| `signoff run signoff/core.toml` | 36 | 97 |
-| `signoff run signoff/mazstage.toml` (rows 1132 s, three planted faults 468 s) | 1600 | 9776 |
-| whole `.ci/run` | 1721 | 9961 |
+| `make layout` | 1.6 | 1.6 |
+| `make extract` | 5.0 | 5.7 |
+| `make pytest` (205 tests, beside the stage's sign-off) | 173 | 135 |
+| `signoff run signoff/core.toml` (beside the stage's sign-off) | 115 | 227 |
+| `signoff run signoff/mazstage.toml` | 1911 | 12336 |
+| whole `.ci/run` | 1918 | 12343 |
 
-The whole run took 28.7 minutes and 166.0 CPU minutes, so a 2-core machine needs about 83
-minutes, within CI's 120. The design notes give the time of each bench at each corner. The
-commits after b074b2a change the documents and the plots, which `make plots` redrew from that
-run, and the residue plot now leaves out the overload levels as the residue rows do
-(`mazstage/plots.py`, checked with pytest). Commit 2b7a03e moves the lookup of signoff's netlist
-files into the ngspice module and a test helper into `tests/spice.py`, checked with pytest and
-with the model, logic and reset release benches at tt, not with a second whole CI run.
+The whole run took 32.0 minutes and 205.7 CPU minutes, which is above the 30 minutes and
+200 CPU minutes that the project aims at. The stage's own cost grew with this change, and this
+machine ran slower than in the morning. The select timing bench of commit 01a55a2, the last commit
+before the power-down, took 36 s of CPU at tt at 05:24 and 49 and 54 s at 10:20 and 10:24 on this
+machine, idle both times. On the same afternoon machine the noise bench at tt took 108 s on that
+commit and 137 s on the power-down circuits, and the select timing bench 54 and 64 s. The design
+notes give the time of each bench at each corner. A 2-core machine would need about 103
+minutes, within CI's 120. The commits after 127de6e change only the documents.
 
 ## Pending
 
 Every row or part that is not met stands in `signoff/pending`, which CI prints. Every row of the
-specification and of the design is met at the five corners. One tool item stands there:
+specification and of the design is met at the five corners. The CI time stands there as `ci_time`,
+above the 30 minutes and 200 CPU minutes aimed at (see CI). One tool item stands there too:
 `signoff extract signoff/mazstage.toml core` writes the merged netlist over
 `build/extracted/core.spice`, the finger-level netlist that the core's own configuration reads,
 although signoff's help says that it only checks the project's file. `make extract` never runs it,
