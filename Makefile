@@ -9,8 +9,8 @@ SHELL := /bin/bash
 # Prerequisites expand as make reads each rule, so these stand above the first target.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS := build/layout/core.gds
-EXTRACTED := build/extracted/core.spice
-MERGED := build/extracted/core_merged.spice
+EXTRACTED := build/fingers/core.spice
+MERGED := build/merged/core.spice
 CORE_SCHEMATICS := cells/core.spice cells/ota.spice cells/cmfb.spice cells/caparray.spice
 
 .PHONY: residue model agreement logic flow test layout extract layout-plot pytest signoff sizing sizing-repeat plots pending crossing clean
@@ -61,10 +61,12 @@ $(GDS): layout/core.tcl layout/amplifier.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null
 	test -s $(GDS)
 
-# signoff/core.toml keeps Magic's finger-level netlist for the core's own rows
+# Magic's finger-level netlist, written outside build/extracted, where signoff extract writes a
+# cell's own netlist in place of Magic's once the cell has an extracted key
 $(EXTRACTED): $(GDS) $(CORE_SCHEMATICS)
 	rm -f $(EXTRACTED)
-	signoff extract signoff/core.toml core
+	signoff extract signoff/core.toml core --to $(dir $(EXTRACTED))
+	test -s $(EXTRACTED)
 
 # the stage's benches simulate one device for each group of parallel fingers
 $(MERGED): $(EXTRACTED) mazstage/merge_extracted.py
@@ -117,6 +119,7 @@ plots:
 # logic: truth table and reset test of the RTL in Icarus, and the RTL against the transistor logic
 logic:
 	signoff sim $(CONFIG) logic
+	signoff sim $(CONFIG) logic_match
 
 # crossing corners, outside sign-off: figures go to build/crossing/BENCH/spec/table.md
 CROSSING := ss_cold_high_supply,ss_passives_low,ff_passives_high

@@ -17,6 +17,10 @@ rinp vinp_source vinp 50
 binn vinn_source 0 v = {vcm} - v(vdiff)/2
 rinn vinn_source vinn 50
 
+* sparse solver, transient only, with the residue bench's charge floor and stepping, and ngspice's counts
+* Source stepping comes first, because gmin stepping fails with KLU and the runner rejects any failure.
+.option klu chgtol=1e-12 gminsteps=0 acct
+
 .control
 save v(vdiff) v(voutp) v(voutn) v(d1) v(d0) v(xload.rop) v(xload.ron) v(vcm)
 
@@ -27,7 +31,7 @@ let saturation_from = @SATURATION@
 if saturation_from > 0
   stop when time > $&saturation_from
 end
-tran 0.5n @STOP@ 0 2n
+tran 0.5n @STOP@ 0 @STEP@
 if saturation_from > 0
   let vcm_level = @vcm_source[dc]
   alter @vrefp_source[dc] = $&vcm_level
@@ -41,6 +45,7 @@ set wr_singlescale
 wrdata residue_wave.txt v(voutp)-v(voutn)
 
 set levels = @COUNT@
+rusage all
 .endc
 .include @ROOT@/benches/sample_levels.control
 .end

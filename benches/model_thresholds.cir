@@ -43,9 +43,14 @@ xmqb2 mqb qlob 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.5
 xmd1 md dlo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmd2 md dlo 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
+* ngspice's counts
+.option acct
+
 .control
 save v(vd_hi) v(vd_lo) v(qhi) v(qlo) v(dhi) v(dlo)
-tran 0.1n @STOP@
+
+* Steps of at most 2 ns between edges gave every decision of the 0.1 ns run at tt.
+tran 0.1n @STOP@ 0 2n
 linearize v(vd_hi) v(vd_lo) v(qhi) v(qlo) v(dhi) v(dlo)
 
 * read each period's input at the latch edge and its decision 40 ns later, after the lead periods
@@ -71,5 +76,6 @@ end
 set nobreak
 set width=200
 print step_hi decision_hi step_lo decision_lo decided > threshold_samples.txt
+rusage all
 .endc
 .end

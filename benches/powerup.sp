@@ -15,8 +15,8 @@ rinp vinp_source vinp 50
 binn vinn_source 0 v = v(vcm_line) * (1 - v(vdiff) / (2 * {vcm}))
 rinn vinn_source vinn 50
 
-* sparse solver, transient only
-.option klu
+* sparse solver, transient only, with the residue bench's charge floor and stepping, and ngspice's counts
+.option klu chgtol=1e-12 gminsteps=0 acct
 .control
 save v(vdiff) v(voutp) v(voutn) v(d1) v(d0)
 
@@ -37,9 +37,11 @@ alter @vcm_source[pwl] = [ 0 0 10u $&vcm_level ]
 let pd_rise = 12.173u
 let pd_fall = 12.623u
 alter @vpd_source[pwl] = [ 0 0 12.173u 0 12.1731u $&vdd_level 12.623u $&vdd_level 12.6231u 0 ]
-tran 0.5n 14.75u 0 2n
+* Steps of up to 5 ns between edges gave the 2 ns run's figures at tt with 13 % fewer timepoints.
+tran 0.5n 14.75u 0 5n
 
 set periods = 147
+rusage all
 .endc
 .include benches/powerup_samples.control
 .end

@@ -54,11 +54,17 @@ cd0 d0 VSS 10f
 
 xdut VDD 0 vinp vinn vrefp vrefn phi1 phi1e phi2 rst_n select_path
 
+* ngspice's counts
+.option acct
+
 .control
 save v(vdd_source) v(phi2) v(xdut.dhi) v(xdut.dlo) v(xdut.seln) v(xdut.xlogic.minusr) v(xdut.xlogic.decided)
-tran 0.01n 300n
+* Steps of at most 50 ps read the decision and select edges within a picosecond of 10 ps steps,
+* at a quarter of the timepoints.
+tran 0.01n 300n 0 0.05n
 set late_from = 249n
 set late_to = 297n
+rusage all
 .endc
 .include benches/late_decision_measure.control
 .end

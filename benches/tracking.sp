@@ -30,12 +30,13 @@ rinp vinp_source vinp 50
 binn vinn_source 0 v = {vcm} - v(vdiff)/2
 rinn vinn_source vinn 50
 
-* sparse solver, transient only
-.option klu
+* sparse solver, transient only, with the residue bench's charge floor and stepping, and ngspice's counts
+.option klu chgtol=1e-12 gminsteps=0 acct
 .control
 save v(vdiff) v(voutp) v(voutn) v(d1) v(d0) v(phi1e) v(phi2)
 let stop = (lead + count) * period + 1e-9
 tran 0.5n $&stop 0 2n
+rusage all
 .endc
 .include benches/tracking_samples.control
 .end

@@ -58,8 +58,7 @@ proc place {cell name x y} {
 
 # draw one 11 x 11 um unit with the kit's generator
 proc draw_unit {} {
-    load mim_unit
-    box values 0 0 0 0
+    amp::new_cell mim_unit
     set parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 11 l 11 nx 1 ny 1}]
     sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
 }
@@ -67,7 +66,7 @@ proc draw_unit {} {
 # place the units and wire their plates
 proc draw_array {} {
     global unit_pitch_x unit_pitch_y active_map top_net bottom_net bus_offset trunk_x south_inner south_outer
-    load caparray
+    amp::new_cell caparray
     set count [dict create]
 
     # place units
@@ -205,7 +204,7 @@ proc draw_core {} {
     # centre the array over the summing-node pins
     set array_x [expr {round((($sp_x + $sn_x) / 2.0 - 3.5 * $unit_pitch_x) * 200) / 200.0}]
     set array_y [expr {round(($amp_y2 + 8.0 - $south_outer + 0.8) * 200) / 200.0}]
-    load core
+    amp::new_cell core
     place amp amp 0 0
     place caparray array $array_x $array_y
 

@@ -207,20 +207,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rtl", default=RTL, help=f"logic under test (default: {RTL})")
     parser.add_argument("--folder", help="work folder (default: $SIGNOFF_DIR, else build/logic)")
+    parser.add_argument("--transistors", action="store_true",
+                        help="compare the transistor logic with the RTL instead of running the RTL's own tests")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or "build/logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        header, netlist = simulation_files()
+        header, netlist = simulation_files() if arguments.transistors else (None, None)
 
         # run the truth table in Icarus
         print(f"logic: truth table of {arguments.rtl} in Icarus, {STATES} steps from a reset", flush=True)
         vectors, failures = read_truth(simulate_rtl(TRUTH_BENCH, arguments.rtl, folder, "truth"))
 
         # run the reset test in Icarus
-        print(f"logic: reset test of {arguments.rtl} in Icarus", flush=True)
-        unknown = read_reset(simulate_rtl(RESET_BENCH, arguments.rtl, folder, "reset"))
+        if not arguments.transistors:
+            print(f"logic: reset test of {arguments.rtl} in Icarus", flush=True)
+            unknown = read_reset(simulate_rtl(RESET_BENCH, arguments.rtl, folder, "reset"))
+            print(f"failures = {failures}")
+            print(f"unknown_outputs = {unknown}")
+            return 0
 
         # drive the transistors through the same vectors
         print(f"logic: transistor logic in ngspice through the same {STATES} steps", flush=True)
@@ -234,8 +240,6 @@ def main(argv=None):
         inputs, register, outputs = vectors[step]
         print(f"step {step}: inputs {inputs}, register {register}, RTL {outputs}, "
               f"transistors {transistors[step]}, {count} differ")
-    print(f"failures = {failures}")
-    print(f"unknown_outputs = {unknown}")
     print(f"transistor_mismatches = {sum(count for _, count in differing)}")
     return 0
 

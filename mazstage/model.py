@@ -42,6 +42,11 @@ SATURATION_FROM_NS = 96.6
 # an output that gains less than a tenth of the last 0.4 V asked of it is saturated
 SATURATED_GAIN = 0.1
 
+# longest step of the stage runs; the settling fit reads the parameter run's waveform point by point,
+# and the charge floor of the decks leaves its tail to the step limit
+FIT_STEP_NS = 0.5
+LEVEL_STEP_NS = 2.0
+
 # agreement levels, evenly spread over the input range and 31 mV clear of the thresholds
 AGREEMENT_LEVELS = tuple((2 * k - 31) / 32 for k in range(32))
 
@@ -295,7 +300,7 @@ def saturation_start_ns(count):
     return (FIRST_PERIOD + count - 1) * PERIOD_NS + SATURATION_FROM_NS
 
 
-def stage_levels(directory, name, levels, vdd, saturation=()):
+def stage_levels(directory, name, levels, vdd, saturation=(), step_ns=LEVEL_STEP_NS):
     """Residue of the stage on transistors at each level, then at each saturation level with both
     references at vcm, and its waveform."""
     header, netlist = simulation_files()
@@ -303,7 +308,7 @@ def stage_levels(directory, name, levels, vdd, saturation=()):
     stop_ns = (len(steps) + FIRST_PERIOD) * PERIOD_NS + 50
     saturation_from_ns = saturation_start_ns(len(levels)) if saturation else 0
     deck = fill("benches/model_levels.cir", HEADER=header, NETLIST=netlist, ROOT=ROOT,
-                LEVELS=staircase(steps), STOP=f"{stop_ns:g}n", COUNT=len(steps),
+                LEVELS=staircase(steps), STOP=f"{stop_ns:g}n", STEP=f"{step_ns:g}n", COUNT=len(steps),
                 SATURATION=f"{saturation_from_ns * 1e-9:g}")
     run_ngspice(directory, name, deck)
     _, rows = read_print(directory / "residue_samples.txt", ("vin_sample", "vres_sample", "d1_sample", "d0_sample"))
@@ -376,7 +381,8 @@ def stage_swing(overload, saturated, gain, dac_gain, offset):
 def block_parameters(directory, vdd):
     """The model's parameters from the stage and comparator simulations at this corner, and the
     stage's residues at the overload levels."""
-    samples = stage_levels(directory, "levels", PARAMETER_LEVELS + OVERLOAD_LEVELS, vdd, SATURATION_LEVELS)
+    samples = stage_levels(directory, "levels", PARAMETER_LEVELS + OVERLOAD_LEVELS, vdd, SATURATION_LEVELS,
+                           step_ns=FIT_STEP_NS)
     overload_from = len(PARAMETER_LEVELS)
     saturation_from = overload_from + len(OVERLOAD_LEVELS)
     fitted = samples[:overload_from]

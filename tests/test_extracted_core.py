@@ -8,7 +8,7 @@ from mazstage import instances
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "extracted"
-EXTRACTED = ROOT / "build" / "extracted" / "core.spice"
+EXTRACTED = ROOT / "build" / "fingers" / "core.spice"
 SCHEMATICS = [ROOT / "cells" / name for name in ("caparray.spice", "ota.spice", "cmfb.spice")]
 ARRAY_UNITS = 48
 

@@ -193,8 +193,8 @@ def test_pwl_places_edges_at_state_starts():
 
 
 def test_command_fails_without_the_netlist(tmp_path, monkeypatch, capsys):
-    print("outside signoff the command exits 1 and prints no figure")
+    print("outside signoff the transistor comparison exits 1 and prints no figure")
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert main(["--folder", str(tmp_path)]) == 1
+    assert main(["--folder", str(tmp_path), "--transistors"]) == 1
     assert " = " not in capsys.readouterr().out

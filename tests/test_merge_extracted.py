@@ -12,7 +12,7 @@ from mazstage.merge_extracted import NetlistError, merge_file, number
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "merge"
-EXTRACTED = ROOT / "build" / "extracted" / "core.spice"
+EXTRACTED = ROOT / "build" / "fingers" / "core.spice"
 SCHEMATICS = [ROOT / "cells" / name for name in ("caparray.spice", "ota.spice", "cmfb.spice")]
 LAYOUT_DUMMIES = 6
 
