@@ -38,8 +38,7 @@ xld1 ld dec vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 p
 xld2 ld dec 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 .save v(clk) v(q) v(qb) v(dec) v(vd) v(vdd_in) i(vsupply)
-* Steps of at most 0.5 ns between edges give the threshold and decision time of 0.1 ns steps.
-.tran 0.1n 8.1u 0 0.5n
+.tran 0.1n 8.1u
 
 * ngspice's counts
 .option acct
