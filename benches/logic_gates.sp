@@ -59,7 +59,7 @@ cd0 d0 0 10f
 * 3.5 ns after each edge and listed the same failures as with 0.05 ns steps.
 .tran 0.05n 1536n 0 1n
 
-* charge floor of the residue bench and ngspice's counts
+* a 1e-12 C charge floor (see the residue bench) and ngspice's counts
 .option chgtol=1e-12 acct
 
 .control

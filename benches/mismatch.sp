@@ -16,8 +16,11 @@ rinp vinp_source vinp 50
 binn vinn_source 0 v = {vcm} - v(vdiff)/2
 rinn vinn_source vinn 50
 
-* sparse solver, transient only, with the residue bench's charge floor and stepping, and ngspice's counts
-.option klu chgtol=1e-12 gminsteps=0 acct
+* sparse solver, transient only, with a lower charge floor than the residue bench's, and ngspice's counts
+* The offset is read here without a mid-scale level to remove it, and the summing-node switches'
+* charge injection sets it. A 3e-13 C floor moved single samples' offsets by up to 0.1 mV, and a
+* 1e-12 C floor by up to 1.2 mV.
+.option klu chgtol=1e-13 gminsteps=0 acct
 .control
 save v(vdiff) v(voutp) v(voutn) v(d1) v(d0) v(xload.rop) v(xload.ron) v(vcm)
 + v(xdut.xcore.xota_o1p) v(xdut.xcore.xota_o1n)

@@ -17,8 +17,10 @@ rinp vinp_source vinp 50
 binn vinn_source 0 v = {vcm} - v(vdiff)/2
 rinn vinn_source vinn 50
 
-* sparse solver, transient only, with the residue bench's charge floor and stepping, and ngspice's counts
-* Source stepping comes first, because gmin stepping fails with KLU and the runner rejects any failure.
+* sparse solver, transient only, with a 1e-12 C charge floor (see the residue bench) and ngspice's counts
+* Without mismatch the stage's halves inject alike, so this floor moved the offset by 5 uV at most,
+* and the settling tail, which the step limit keeps. Source stepping comes first, because gmin stepping
+* fails with KLU and the runner rejects any failure.
 .option klu chgtol=1e-12 gminsteps=0 acct
 
 .control

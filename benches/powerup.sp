@@ -16,7 +16,7 @@ binn vinn_source 0 v = v(vcm_line) * (1 - v(vdiff) / (2 * {vcm}))
 rinn vinn_source vinn 50
 
 * sparse solver, transient only, with the residue bench's charge floor and stepping, and ngspice's counts
-.option klu chgtol=1e-12 gminsteps=0 acct
+.option klu chgtol=3e-13 gminsteps=0 acct
 .control
 save v(vdiff) v(voutp) v(voutn) v(d1) v(d0)
 

@@ -66,12 +66,14 @@ rinn vinn_source vinn 50
 
 * sparse solver, transient only, with a floor on the charge tolerance and ngspice's counts
 * The step control holds each capacitor's charge to reltol times the larger of its charge and chgtol.
-* A 1e-12 C floor stops the femtofarad nodes of the logic, the clock drivers and the comparators from
-* setting the step at every edge, which cuts the timepoints about threefold. The residue's capacitors
-* hold about a picocoulomb, so their tolerance is unchanged. The comparators' decisions within about
-* 15 mV of a threshold are not resolved at this floor, which the redundancy absorbs.
+* A 3e-13 C floor stops the femtofarad nodes of the logic, the clock drivers and the comparators from
+* setting the step at every edge, which cuts the timepoints about 2.5 times. The residue's
+* capacitors hold about a picocoulomb, so their tolerance is unchanged. A 1e-12 C floor moved the
+* output common mode at ff_cold by 1.2 mV, through the CMFB's 150 fF capacitors. The comparators'
+* decisions within a few millivolts of a threshold are not resolved at this floor, which the
+* redundancy absorbs.
 * With KLU, gmin stepping fails at the operating point, so source stepping is tried first.
-.option klu chgtol=1e-12 gminsteps=0 acct
+.option klu chgtol=3e-13 gminsteps=0 acct
 .control
 save v(vdiff) v(voutp) v(voutn) v(d1) v(d0) v(vdd_source) i(vsupply) v(vcm)
 + v(xload.rop) v(xload.ron)

@@ -30,8 +30,10 @@ rinp vinp_source vinp 50
 binn vinn_source 0 v = {vcm} - v(vdiff)/2
 rinn vinn_source vinn 50
 
-* sparse solver, transient only, with the residue bench's charge floor and stepping, and ngspice's counts
-.option klu chgtol=1e-12 gminsteps=0 acct
+* sparse solver, transient only, with a lower charge floor than the residue bench's, and ngspice's counts
+* The error rests on each sample's instant at a slope of up to 30 mV/ns. Floors of 3e-13 C and
+* 1e-12 C moved the figure by 0.15 mV at tt and 0.24 mV at ss_hot, 1e-13 C by under 0.01 mV.
+.option klu chgtol=1e-13 gminsteps=0 acct
 .control
 save v(vdiff) v(voutp) v(voutn) v(d1) v(d0) v(phi1e) v(phi2)
 let stop = (lead + count) * period + 1e-9
