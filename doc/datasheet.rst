@@ -286,8 +286,8 @@ Every row of the specification and every row that the design adds is given at ea
 is judged. A cell gives the figure on the extracted core, then on the schematics, and for the
 model's rows the figure of the real-number model with its parameters from the extracted core,
 then with its parameters from the schematics. The extracted figures and the model's first figures
-come from the CI run on a fresh clone of commit 127de6e (``bash .ci/run``, 1918 s wall and
-12343 s of CPU), whose stage and core sign-offs both ended SIGNOFF PASS at the five corners. The
+come from the CI run on a fresh clone of commit 4844fb1 (``bash .ci/run``, 606 s wall and
+3753 s of CPU), whose stage and core sign-offs both ended SIGNOFF PASS at the five corners. The
 extracted core is simulated as its merged netlist. The schematic figures come from ``signoff sim
 signoff/mazstage.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0``,
 one bench at a time, on the circuits of commit fc58eb7 (the later commits hold rst_n low in the
@@ -313,38 +313,38 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
    * - ``function_tt``, ``function``, ``residue_error``
      - residue error (mV)
      - at most 1.95, and 1.5
-     - 0.174 / 0.137
-     - 0.104 / 0.0866
-     - 0.152 / 0.119
-     - 0.193 / 0.161
-     - 0.229 / 0.192
+     - 0.173 / 0.137
+     - 0.106 / 0.0866
+     - 0.153 / 0.119
+     - 0.195 / 0.161
+     - 0.23 / 0.192
      - residue
    * - ``residue_error_pos``
      - residue error at D = +1 levels (mV)
      - at most 1.5
-     - 0.174 / 0.137
-     - 0.104 / 0.0866
-     - 0.152 / 0.115
-     - 0.193 / 0.161
-     - 0.229 / 0.192
+     - 0.173 / 0.137
+     - 0.106 / 0.0866
+     - 0.153 / 0.115
+     - 0.195 / 0.161
+     - 0.23 / 0.192
      - residue
    * - ``residue_error_neg``
      - residue error at D = -1 levels (mV)
      - at most 1.5
-     - 0.17 / 0.135
+     - 0.172 / 0.135
      - 0.101 / 0.0823
-     - 0.149 / 0.119
-     - 0.191 / 0.16
-     - 0.226 / 0.19
+     - 0.15 / 0.119
+     - 0.193 / 0.16
+     - 0.227 / 0.19
      - residue
    * - ``held_residue``
      - residue held on the next stage (mV)
      - at most 1.5
-     - 0.152 / 0.138
+     - 0.149 / 0.138
      - 0.209 / 0.199
      - 0.138 / 0.132
-     - 0.184 / 0.136
-     - 0.16 / 0.145
+     - 0.226 / 0.136
+     - 0.165 / 0.145
      - residue
    * - ``late_decision``
      - late decision after phi2 rises (ns)
@@ -368,19 +368,19 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - select margin (ns)
      - at least 0.1
      - 0.211 / 0.211
-     - 0.283 / 0.283
-     - 0.269 / 0.269
+     - 0.284 / 0.283
+     - 0.27 / 0.269
      - 0.17 / 0.17
-     - 0.2 / 0.2
+     - 0.201 / 0.2
      - select_timing
    * - ``overload_recovery``
      - residue error at the levels after a +-1.2 V overload (mV)
      - at most 1.5
-     - 0.17 / 0.113
-     - 0.0253 / 0.0683
-     - 0.0492 / 0.0466
-     - 0.182 / 0.127
-     - 0.218 / 0.163
+     - 0.173 / 0.113
+     - 0.0244 / 0.0683
+     - 0.0484 / 0.0466
+     - 0.188 / 0.127
+     - 0.22 / 0.163
      - residue
    * - ``power``
      - power at 10 MS/s (mW)
@@ -395,10 +395,10 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - tracking error, 4.7 MHz sine (mV)
      - at most 1.5
      - 0.244 / 0.238
-     - 0.301 / 0.3
+     - 0.299 / 0.3
      - 0.65 / 0.587
-     - 0.111 / 0.0811
-     - 0.345 / 0.321
+     - 0.112 / 0.0811
+     - 0.344 / 0.321
      - tracking
    * - ``phase_margin``
      - loop phase margin (deg)
@@ -421,10 +421,10 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
    * - ``output_cm``
      - output common mode from vcm at the read instants, worst level (mV)
      - at most 20
-     - 5.51 / 4.82
+     - 5.47 / 4.82
      - 10.7 / 7.67
-     - 6.67 / 7.13
-     - 7.99 / 6.41
+     - 6.71 / 7.13
+     - 7.91 / 6.41
      - 17.5 / 17.4
      - residue
    * - ``output_cm_mismatch``
@@ -521,7 +521,7 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - input-referred noise, estimate (mV)
      - at most 0.2 (stretch)
      - 0.164 / 0.159
-     - 0.0931 / 
+     - 0.0931 /
      - 0.145 / 0.14
      - 0.173 / 0.171
      - 0.198 / 0.191
@@ -601,7 +601,7 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
    * - ``model_agreement``
      - model residue against the transistors, 32 levels (mV)
      - at most 0.4 at tt
-     - 0.00536 / 0.0188
+     - 0.00658 / 0.0188
      -
      -
      -
@@ -633,7 +633,7 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      -
      -
      -
-     - logic
+     - logic_match
    * - ``setup_slack``
      - worst setup slack of the routed logic (ns)
      - at least 0
@@ -681,7 +681,7 @@ Mismatch, 40 samples at tt with fixed seeds:
      - at most 0.08 %, and 0.0125 %
      - 0.0095 %
      - 0.0083 %
-   * - ``offset_sigma``
+     - ``offset_sigma``
      - input-referred offset sigma (mV)
      - at most 2.5
      - 1.41
@@ -691,7 +691,7 @@ Mismatch, 40 samples at tt with fixed seeds:
      - at most 300
      - 0.528
      - 0.571
-   * - ``output_cm_mismatch``
+     - ``output_cm_mismatch``
      - output common mode from vcm, worst level of the worst sample (mV)
      - at most 20
      - 11.0
@@ -790,7 +790,7 @@ samples from -1.02 to +1.02 V gives 32 hits a code, and the DNL and INL come fro
 density with the two end codes left out.
 
 The parameters that the model bench measured on the extracted core, in the CI run of commit
-127de6e:
+4844fb1:
 
 .. list-table::
    :header-rows: 1
@@ -802,29 +802,29 @@ The parameters that the model bench measured on the extracted core, in the CI ru
      - ff_cold
      - ff_hot
    * - G
-     - 1.99985
-     - 2.00017
+     - 1.99986
+     - 2.00018
      - 1.99987
-     - 1.99987
-     - 1.99971
+     - 1.99989
+     - 1.99973
    * - Gd
      - 0.99980
-     - 1.00000
+     - 1.00001
      - 0.99983
      - 0.99979
-     - 0.99971
+     - 0.99972
    * - Vos (mV, at the output)
-     - 0.016
+     - 0.015
      - 0.018
      - 0.011
-     - 0.024
      - 0.019
+     - 0.017
    * - tau (ns)
-     - 1.99
-     - 2.23
-     - 2.46
-     - 1.85
-     - 1.57
+     - 2.02
+     - 2.16
+     - 2.35
+     - 1.93
+     - 1.63
    * - upper threshold (mV)
      - 241.5
      - 242.5
@@ -844,17 +844,17 @@ The parameters that the model bench measured on the extracted core, in the CI ru
      - 1879
      - 1683
    * - residue short of its line at +-1.2 V (mV)
-     - 0.007
-     - 0.191
-     - 0.022
-     - 0.017
-     - 0.280
+     - 0.010
+     - 0.190
+     - 0.025
+     - 0.011
+     - 0.298
    * - model against the transistors at +-1.2 V (mV)
-     - 0.007
-     - 0.191
-     - 0.022
-     - 0.017
-     - 0.280
+     - 0.010
+     - 0.190
+     - 0.025
+     - 0.011
+     - 0.298
 
 The DNL resolution of the code density is 1/32 LSB, so the DNL figures of 0.031, 0.062 and
 0.094 LSB are one, two and three hits in 32, and 0 means that every inner code had exactly 32
@@ -905,8 +905,10 @@ runs the phases with rst_n low and the comparator outputs and decided flags unkn
 power-up and from a running stage, and counts every output that is X or Z in reset and for more
 than three periods after the comparators' first decision. The window from the release to that
 decision is not checked, because d1 and d0 then follow the comparators' unknown state.
-``mazstage/logic.py`` drives the transistor logic in one ngspice run through the same 1536 steps
-and counts the outputs that differ from the RTL.
+The bench ``logic`` runs the truth table and the reset test in Icarus alone. The bench
+``logic_match`` (``python3 -m mazstage.logic --transistors``) takes the same 1536 steps from the
+RTL, drives the transistor logic through them in one ngspice run and counts the outputs that
+differ from the RTL.
 
 The command bench ``reset_release`` (``mazstage/release.py``) asserts and releases rst_n, and then
 pd, at eight phases of the period each, 12.5 ns apart, in the RTL (``benches/reset_release_tb.sv``) and in the
@@ -1067,8 +1069,7 @@ the schematic run of the noise bench at ss_cold finds no operating point for its
 (the design notes say more), so that cell gives the extracted figure alone. The output
 common mode at ff_hot (17.5 mV against 20 mV) and the switch stress at ss_cold (1924.4 mV against
 1950 mV) hold with the least margin. The DC loop gain at ff_hot is 79.6 dB, below the 80 dB that its stretch row asks at ss_hot only (91.1 dB
-there). ``signoff/pending`` holds the CI time (``ci_time``, above the 30 minutes and 200 CPU
-minutes aimed at, as the README's CI section says) and one tool item: ``signoff extract signoff/mazstage.toml core``
-writes the merged netlist over ``build/extracted/core.spice``, which ``make extract`` avoids by
-never running it. The crossing corners that no sign-off corner covers are in
-``doc/design_notes.rst``.
+there). ``signoff/pending`` holds the CI time (``ci_time``, whose CPU time is above the third of
+the old commit's asked for, as the README's CI section says) and the planted faults of the bias,
+which must patch its layout script once the bias is drawn (``bias_faults_on_layout``). The
+crossing corners that no sign-off corner covers are in ``doc/design_notes.rst``.

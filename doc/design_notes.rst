@@ -218,7 +218,7 @@ Simulation time
 ---------------
 
 The stage's benches simulate a merged copy of Magic's extraction of the core
-(``build/extracted/core_merged.spice``, written by ``python3 -m mazstage.merge_extracted`` in
+(``build/merged/core.spice``, written by ``python3 -m mazstage.merge_extracted`` in
 ``make extract``). Each group of fingers with the same gate, bulk, pair of drain and source nets,
 model and finger size becomes one device with nf = N and the total width, with its junction areas
 and perimeters summed. Every parasitic capacitance and every MIM unit stays as extracted, and the
@@ -283,144 +283,239 @@ Merge changes no figure
         - not run
 
 Transient options
-   The transient decks of the residue, tracking, mismatch and power-up benches run with
-   ``.option klu`` and a 2 ns maximum step, keeping the 0.5 ns step argument that their sampling
-   reads. The loop and noise decks keep the default solver, because KLU breaks .noise. The model's
-   block simulations take the 2 ns step alone: with KLU their operating point failed gmin stepping
-   and converged only by source stepping, which the model's runner rejects as an ngspice failure
-   (schematic run of the model bench at tt).
-   On the merged netlist at tt, the residue bench took 267 s of CPU by default and 221 s with both
-   options, and the tracking bench 271 s and 132 s (same runs as the table above). The largest
-   move at tt is 0.010 mV of held residue, against a tenth of its margin of 0.134 mV.
-
-Time of each bench
-   The table gives the time of each run in the CI run of commit 127de6e (``bash .ci/run`` on a
-   fresh clone, 1918 s wall and 12343 s of CPU), read from the first and last file times of each
-   run's folder. Signoff ran eight at a time on the eight cores, so each time stands for the CPU
-   time of one ngspice thread. The mismatch cell is the sum of its 40 samples, and the model and
-   agreement cells include their Icarus runs. The rows come to 11340 s.
+   Every deck keeps the configuration's reltol of 1e-4 and the gear method, and sets its own
+   solver, charge tolerance and step limit.
 
    .. list-table::
       :header-rows: 1
 
-      * - bench (s)
-        - tt
-        - ss_cold
-        - ss_hot
-        - ff_cold
-        - ff_hot
-      * - powerup
-        - 563
-        - 578
-        - 542
-        - 617
-        - 617
-      * - mismatch, 40 samples
-        - 2258
-        - 
-        - 
-        - 
-        - 
+      * - deck
+        - solver
+        - chgtol (C)
+        - gmin stepping
+        - step limit
       * - residue
-        - 356
-        - 410
-        - 335
-        - 353
-        - 367
-      * - tracking
-        - 229
-        - 207
-        - 164
-        - 202
-        - 171
-      * - model
-        - 155
-        - 187
-        - 195
-        - 174
-        - 177
-      * - noise
-        - 105
-        - 132
-        - 90
-        - 138
-        - 123
-      * - loop
-        - 104
-        - 98
-        - 84
-        - 158
-        - 98
-      * - agreement
-        - 449
-        - 
-        - 
-        - 
-        - 
-      * - select_timing
-        - 44
-        - 46
-        - 53
-        - 59
-        - 49
-      * - logic_gates
-        - 48
-        - 45
-        - 39
-        - 46
-        - 37
-      * - comparator
-        - 21
-        - 28
-        - 24
-        - 26
-        - 19
-      * - logic
-        - 71
-        - 
-        - 
-        - 
-        - 
-      * - flow
-        - 64
-        - 
-        - 
-        - 
-        - 
-      * - reset_release
-        - 11
-        - 14
-        - 13
-        - 14
-        - 10
-      * - powerdown
-        - 10
-        - 12
-        - 11
-        - 11
-        - 18
-      * - bootstrap
-        - 12
-        - 10
-        - 12
-        - 10
-        - 12
-      * - startup
-        - 2
-        - 2
-        - 2
-        - 2
-        - 2
+        - KLU
+        - 3e-13
+        - skipped
+        - 2 ns
+      * - power-up
+        - KLU
+        - 3e-13
+        - skipped
+        - 5 ns
+      * - tracking, mismatch
+        - KLU
+        - 1e-13
+        - skipped
+        - 2 ns
+      * - model's parameter levels, agreement levels
+        - KLU
+        - 1e-12
+        - skipped
+        - 0.5 ns, 2 ns
+      * - model's comparator thresholds
+        - default
+        - 1e-14
+        - default
+        - 2 ns
+      * - loop, noise (their transient)
+        - default
+        - 1e-12
+        - default
+        - 2 ns
+      * - select timing
+        - default
+        - 1e-14
+        - default
+        - 50 ps
+      * - logic gates
+        - default
+        - 1e-12
+        - default
+        - 1 ns
+      * - comparator, bootstrap, power-down, start-up
+        - as before
+        - 1e-14
+        - default
+        - as before
 
-   Against the CI run of commit b074b2a the benches of the whole stage take up to 64 % longer (the
-   tracking bench about the same, the power-up and mismatch benches 17 and 18 %, the residue bench
-   59 %, the loop and noise benches 64 %). Two causes were measured. This machine ran slower in the afternoon: the select timing bench of
-   commit 01a55a2 took 36 s at tt in the morning and 49 to 54 s in the afternoon, idle. And the
-   power-down circuits cost time: on the afternoon machine the noise bench took 137 s at tt
-   against 108 s on commit 01a55a2, and the select timing bench 64 against 54 s, where swapping the
-   clock drivers back to the old cell in a scratch copy gave 51 s and the logic 57 s. The power-up
-   bench grew by 0.75 us of simulated time to 14.75 us. The whole run is above the 30 minutes and
-   200 CPU minutes aimed at, which ``signoff/pending`` keeps as ``ci_time``.
+   The truncation-error control holds each capacitor's charge to reltol times the larger of its
+   charge and chgtol (1e-14 C by default). Before the floor, a period of the residue bench at tt
+   took about 610 timepoints, 560 of them in the two nanoseconds after each of the six clock
+   edges, where the femtofarad nodes of the logic, the clock drivers and the comparators set steps
+   of a few picoseconds. A floor lets those nodes switch in longer steps, while the sampling,
+   feedback and load capacitors, which hold about a picocoulomb, keep their tolerance. With a
+   floor of 1e-12 C a period takes about 175 timepoints, 50 of them at the step limit, and the
+   residue bench at tt took 7975 timepoints in place of 27544. Its residue, held residue and output
+   common mode moved by 0.003, 0.004 and 0.003 mV at tt.
+
+   Each deck's floor is the largest that left its own figures in place. The residue and power-up
+   benches take 3e-13 C, because at 1e-12 C the output common mode at ff_cold moved by 1.2 mV,
+   through the CMFB's 150 fF capacitors, and the wake-up at ff_cold by one period. The mismatch
+   bench reads the offset without a mid-scale level to remove it, and the charge that the
+   summing-node switches inject sets it, so 1e-12 C moved single samples' offsets by up to
+   1.2 mV and 3e-13 C by up to 0.1 mV. The tracking bench reads each sample at a slope of up to
+   30 mV/ns, and 1e-12 C moved its figure by 0.24 mV at ss_hot, 3e-13 C by 0.15 mV at tt. Both
+   take 1e-13 C, at which the tracking figure moved by under 0.01 mV at tt and ss_hot, and the
+   offsets of samples 2, 13, 21, 24, 32 and 34 by at most 0.07 mV. The model, loop, noise and
+   logic decks keep 1e-12 C, where their figures held. A floor of 1e-11 C moved the residue
+   bench's output common mode by 5.3 mV at tt.
+
+   With KLU, gmin stepping failed at the operating point of 35 of the 40 mismatch samples and
+   of the residue and tracking decks before source stepping or the transient operating point
+   found it, and in the mismatch samples it took about as long as the transient. Those decks now
+   go to source stepping at once. Samples 1, 10 and 23 gave the same gain and offset to six digits,
+   and the residue deck the same figures to the last digit.
+
+   The mismatch deck ends at 0.65 us, just after the held read of its last level, in place of
+   0.75 us. The select timing deck reads its edges with 50 ps steps in place of 10 ps, which moved
+   its three figures by at most 1 ps at tt.
+
+Options that moved a figure
+   Each case below was run in a scratch copy of the deck, and the deck keeps the setting given.
+
+   - chgtol 1e-12 in the model's comparator deck misplaced decisions up to 12.5 mV from the
+     threshold, and 1e-13 by 0.5 mV. That deck keeps the default, and gave every decision of its
+     0.1 ns run with a 2 ns step limit. The stage decks do not resolve a decision within a few
+     millivolts of a threshold either, which the 250 mV redundancy absorbs, since every residue
+     figure is taken against the decision made.
+   - chgtol 1e-12 with a 2 ns step left the settling tail of the model's parameter run with a point
+     every 1 to 2 ns, and the fitted time constant read 2.73 ns against 1.99 ns (1.91 ns at reltol
+     1e-5). With a 0.5 ns step it reads 2.02 ns, and with 1 ns 2.37 ns. The agreement levels, which
+     no fit reads, keep 2 ns.
+   - chgtol 1e-12 in the power-down deck moved its current from 0.126 to 0.083 uA, because the
+     average of picoamp currents rests on the charge of every node. That deck keeps the default.
+   - A 0.5 ns step limit in the comparator deck moved its decision time at ss_cold from 1.25 to
+     1.16 ns, more than a tenth of its margin, so the deck keeps 0.1 ns.
+   - A lead-in of two periods in the mismatch deck moved sample 10's gain from 1.99987 to 2.00061,
+     and of one period the output common mode of sample 1 from 2.0 to 5.6 mV. The lead-in stays
+     at three periods.
+   - Device bypass cut the residue bench's CPU time by a quarter, but moved sample 23's gain by
+     2e-5 and the output common mode by 0.5 mV. It is not used.
+   - Clock edges drawn by smooth behavioural sources in place of PULSE sources, which carry no
+     breakpoints, cut the timepoints by 1.7 but moved the output common mode to 16.2 mV, since a
+     step can then straddle an edge. The benches keep PULSE sources.
+   - The trapezoidal rule with reltol 1e-3 gave an overload-recovery figure of 0.044 mV against
+     0.170 mV. Both read the level 5 mV inside the upper threshold, which decides D = +1 in one
+     run and D = 0 in the other, so the figure follows that decision. The benches keep gear.
+
+Time of each bench
+   The old commit (127de6e, with ``.option acct`` and ``rusage all`` added to a scratch copy of each
+   deck) and the new one ran each long bench at tt with ``signoff sim signoff/mazstage.toml BENCH
+   --corner tt`` (the mismatch bench with ``--samples 40``), in rounds that alternated old and new
+   on this 8-core machine, twice each. The agreement, model, noise, loop, select timing and logic
+   gates benches ran with the other five, all eleven at once (new 16:25, old 16:29, new 16:42, old
+   16:45). The residue, tracking, power-up and mismatch benches ran again with their final charge
+   floors, four at once (new 17:40, old 17:44, new 17:51, old 17:54). The timepoints are ngspice's
+   accepted timepoints summed over a bench's runs, which no machine changes, from the first new and
+   old rounds. The CPU time is the user and system time of each ``signoff sim``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench at tt
+        - timepoints, old
+        - timepoints, new
+        - ratio
+        - CPU (s), old
+        - CPU (s), new
+        - ratio
+      * - mismatch, 40 samples
+        - 172438
+        - 77214
+        - 2.23
+        - 1450, 1436
+        - 771, 604
+        - 2.10
+      * - power-up
+        - 67342
+        - 25619
+        - 2.63
+        - 398, 415
+        - 189, 150
+        - 2.39
+      * - residue
+        - 27544
+        - 10647
+        - 2.59
+        - 191, 194
+        - 97, 74
+        - 2.26
+      * - tracking
+        - 21280
+        - 10995
+        - 1.94
+        - 150, 153
+        - 97, 78
+        - 1.73
+      * - agreement
+        - 85470
+        - 19556
+        - 4.37
+        - 427, 441
+        - 110, 110
+        - 3.95
+      * - model
+        - 64797
+        - 13419
+        - 4.83
+        - 187, 192
+        - 70, 73
+        - 2.65
+      * - noise
+        - 2608
+        - 626
+        - 4.17
+        - 112, 111
+        - 40, 51
+        - 2.46
+      * - loop
+        - 2622
+        - 626
+        - 4.19
+        - 95, 92
+        - 42, 47
+        - 2.10
+      * - select timing
+        - 30385
+        - 7061
+        - 4.30
+        - 59, 59
+        - 18, 20
+        - 3.13
+      * - logic gates
+        - 17187
+        - 7180
+        - 2.39
+        - 51, 49
+        - 23, 23
+        - 2.14
+   With a 1e-12 C floor in all four, the eleven-bench rounds had given the residue, tracking,
+   power-up and mismatch benches 3.4 to 3.9 times fewer timepoints and 3.1 to 3.5 times less CPU.
+   The floors that keep their figures give 1.9 to 2.6 and 1.7 to 2.4. The CPU time falls less than
+   the timepoints, because each run also parses the netlist and solves its operating point (about
+   3 s and 1 to 5 s a run), and the loop and noise benches solve eight operating points with gmin
+   stepping for their analyses. Between rounds of the same commit the CPU time moved by up to
+   28 %.
+
+Cost of a drawn block
+   The residue bench at tt, with a 1e-12 C floor, took 66 s of CPU on the extracted core and 64 s
+   on the schematic core (two runs each, side by side, 63.6 to 68.7 s), with 7975 and 8145
+   timepoints. At the floor the core's extraction costs no time that these runs can resolve, while
+   before it the reviewer's estimate was 1.5 to 2.6 times, since the wiring capacitances of the
+   extracted core then set steps of their own. A period of the stage is about 175 timepoints at
+   about five iterations each, 1.45 s of CPU at tt, and the core holds 90 of its 610 MOS devices.
+
+   The CI run of commit 4844fb1 spent 3748 s of CPU in the stage's sign-off and 128 s in the core's
+   (see the README). If each block, once drawn, costs what the core costs at these floors, the
+   stage's sign-off stays near 3750 s, and seven more block configurations like the core's add up
+   to about 900 s: about 4800 s, or 80 CPU minutes. If they cost what the core did before the
+   floor, the stage's benches grow 1.5 to 2.6 times, and the whole comes to 110 to 180 CPU minutes.
+   A 2-core machine at half this machine's speed runs it in about as many wall minutes as it takes
+   CPU minutes here, so CI's 120 minutes hold in the first case and at the low end of the second.
+   The drawing of each block should repeat the side-by-side run of the residue bench on its
+   extraction before the next block is drawn.
 
 Stage benches
 -------------

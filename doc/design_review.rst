@@ -373,14 +373,16 @@ E4).
        serves, hold at ff_hot.
      - ``loop`` bench at ff_hot, printed in the CI run of commit d333eae
    * - E3
-     - ``signoff extract signoff/mazstage.toml core``, run by hand, writes a merged netlist over
-       ``build/extracted/core.spice``, the finger-level netlist that the core's own configuration
-       and the merge read, although signoff's help says that it only checks the project's file.
+     - ``signoff extract signoff/mazstage.toml core``, run by hand, writes the merged netlist over
+       ``build/extracted/core.spice``, the finger-level netlist that the merge read. ``signoff
+       help drawn`` says that it does so for a cell with an ``extracted`` key, so the fault was
+       the project's, which kept its own netlists in that folder.
      - minor
-     - ``make extract`` runs only ``signoff extract signoff/core.toml core`` and the merge, and the
-       stage's sign-off run leaves the file alone (its time stamp in the CI run of commit d333eae is that of
-       ``make extract``). The case stands in ``signoff/pending`` as a tool item.
-     - ``tests/test_merge_extracted.py`` fails on a merged ``core.spice``
+     - ``make extract`` writes Magic's netlist to ``build/fingers/core.spice`` with ``--to`` and
+       the merged copy to ``build/merged/core.spice``, and no project file lies in
+       ``build/extracted/``.
+     - ``tests/test_merge_extracted.py`` and ``tests/test_extracted_core.py`` on
+       ``build/fingers/core.spice``
    * - E4
      - The first follower, on 3.3 uA, could not remove the kick that the refresh capacitors give
        vbcm at each phi1 while the outputs sit far from vcm. One mismatch sample that started with
@@ -530,3 +532,102 @@ failures that the runs of this change showed (E8 to E11).
 
 The logic benches now run 1536 steps in the RTL and the comparison and 384 on the transistors,
 because pd and rst_n each need a segment in which they clear a set register.
+
+Review of the sign-off cost
+---------------------------
+
+Before more of the stage is drawn, the sign-off was brought down in CPU time. A reviewer read the
+landed stage of commit 35647a5 with the plan of the remaining blocks, and found R1 to R6; the ids
+are that reviewer's second series. R3, R4 and R6 bear on this change. R1, R2 and R5 close with
+the drawing of the blocks and the routed logic. The lines T1 to T8 are the cases that the runs of
+this change showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3
+     - A third of the CI run's 383 CPU minutes on the slower machine is still 64 minutes on two
+       cores, and drawing the rest of the stage could add 1.5 to 2.6 times to every stage bench.
+     - serious
+     - Each deck sets its own charge tolerance, stepping and step limit, the mismatch run ends at
+       its last read, and the logic's fault reruns the RTL alone. One period of the stage was
+       timed with ``.option acct``, and the cost of a drawn block was measured as the core's
+       extraction against its schematic under the same options.
+     - the table per bench and the projection in the design notes; CI's CPU time in the README
+   * - R4
+     - The faults ``bias_running_in_power_down`` and ``bias_startup_open`` patch only
+       ``cells/bias.spice``. Once the bias is drawn, the benches simulate the extraction of the
+       unpatched layout, and both faults escape.
+     - serious
+     - None in this change, which draws no block. The change that draws the bias makes each fault
+       on a drawn cell patch its layout script too and rebuild the layout and its extraction, as
+       ``cf_unit_dropped`` does.
+     - pending with the drawing of the bias
+   * - R6
+     - One commit on one idle machine took 36 s in the morning and 49 to 54 s later that day, so a
+       single baseline run cannot show a factor of three.
+     - moderate
+     - The old and new commits ran every long bench at tt in four rounds, alternately, and the
+       ratios stand beside those of ngspice's timepoints, which no machine changes.
+     - the table per bench in the design notes; the ratios in the README
+   * - T1
+     - A charge tolerance of 1e-12 C in the model's comparator deck misplaced decisions up to
+       12.5 mV from the threshold.
+     - serious
+     - That deck, the comparator and the select timing decks keep the default tolerance. The
+       stage decks keep the floor, where the 250 mV redundancy absorbs it and every residue figure
+       is taken against the decision made.
+     - ``threshold_hi_mv`` and ``threshold_lo_mv`` of the model bench at five corners, equal to
+       those of the CI run of 127de6e
+   * - T2
+     - With the floor and a 2 ns step limit the model's settling fit read 2.73 ns at tt, against
+       1.99 ns before, since the tail held a point every 1 to 2 ns.
+     - moderate
+     - The parameter run takes a 0.5 ns step limit (2.02 ns at tt, 1.91 ns at reltol 1e-5); the
+       agreement run keeps 2 ns.
+     - ``tau_ns`` of the model bench at five corners in the CI run
+   * - T3
+     - At a floor of 1e-12 C the mismatch bench's offsets moved by up to 1.2 mV sample by sample
+       (sample 2 read 1.65 mV against 0.46 mV), and the offset sigma from 1.41 to 1.60 mV. The
+       summing-node switches' injected charge sets the offset, and no mid-scale level removes it
+       there.
+     - serious
+     - The mismatch deck takes a floor of 1e-13 C, at which six samples' offsets moved by at most
+       0.07 mV.
+     - ``offset_sigma`` and the 40 samples compared one by one with those of the old commit
+   * - T4
+     - At a floor of 1e-12 C the tracking error at ss_hot read 0.894 mV against 0.650 mV, and at
+       3e-13 C the figure at tt read 0.399 mV against 0.244 mV, since each sample's instant moved.
+     - serious
+     - The tracking deck takes a floor of 1e-13 C (0.650 and 0.244 mV).
+     - ``tracking`` at five corners
+   * - T5
+     - At a floor of 1e-12 C the output common mode at ff_cold read 6.78 mV against 7.99 mV, and
+       the wake-up at ff_cold took one period more.
+     - moderate
+     - The residue and power-up decks take a floor of 3e-13 C (7.91 mV, and the wake-up of the
+       old commit).
+     - ``output_cm`` and ``wakeup`` at five corners
+   * - T6
+     - A two-period lead-in in the mismatch deck moved sample 10's gain from 1.99987 to 2.00061.
+     - moderate
+     - The lead-in stays at three periods, and only the period after the last read goes.
+     - the 40 samples compared one by one with those of the old commit
+   * - T7
+     - The floor in the power-down deck moved the current from 0.126 to 0.083 uA, and a 0.5 ns
+       step limit in the comparator deck the decision time at ss_cold from 1.25 to 1.16 ns.
+     - minor
+     - Both decks keep their options.
+     - ``pd_current`` and ``comparator_decision`` at five corners
+   * - T8
+     - Device bypass moved sample 23's gain by 2e-5, a floor of 1e-11 C the output common mode by
+       5.3 mV, and smooth clock sources without breakpoints the output common mode to 16.2 mV.
+     - minor
+     - None of the three is used.
+     - the residue and mismatch runs at tt named in the design notes

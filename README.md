@@ -59,32 +59,35 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic --samples 0`, one bench at a time, 
 mismatch figures from `signoff sim signoff/mazstage.toml mismatch --corner tt --schematic --samples
 40` on a scratch copy of the mismatch deck whose two first-stage probes name the schematic's
 hierarchical nodes, all on the circuits of commit fc58eb7 (the later commits hold rst_n low in the
-held analyses of the loop and noise benches and change no circuit). The schematic noise run at
+held analyses of the loop and noise benches and change no circuit) and with the deck options of
+that commit. The extracted figures ran with each deck's own charge tolerance and step limit (see
+CI), and each lies within a tenth of its margin to its limit of its figure in the CI run of commit
+127de6e, which had the options of the schematic runs. The schematic noise run at
 ss_cold found no operating point for its held analysis, so that cell gives the extracted figure
 alone (the design notes say more). The benches of the comparators, the ladder, the logic, the
 clock drivers and the switch hold no part of the core, so both of their figures come from the same
-netlist. The cells' figures are the worst over the levels and samples, as `python3 -m
+netlist, with the two sets of options. The cells' figures are the worst over the levels and samples, as `python3 -m
 mazstage.results` prints them from the runs' `spec/values.csv`. Where a row is judged at fewer
 corners (power, loop gain), the other corners give the figure that its bench printed.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|---|
-| `function_tt`, `function`, `residue_error` | residue error (mV) | at most 1.95, and 1.5 | 0.174 / 0.137 | 0.104 / 0.0866 | 0.152 / 0.119 | 0.193 / 0.161 | 0.229 / 0.192 | residue |
-| `residue_error_pos` | residue error at D = +1 levels (mV) | at most 1.5 | 0.174 / 0.137 | 0.104 / 0.0866 | 0.152 / 0.115 | 0.193 / 0.161 | 0.229 / 0.192 | residue |
-| `residue_error_neg` | residue error at D = -1 levels (mV) | at most 1.5 | 0.17 / 0.135 | 0.101 / 0.0823 | 0.149 / 0.119 | 0.191 / 0.16 | 0.226 / 0.19 | residue |
-| `held_residue` | residue held on the next stage (mV) | at most 1.5 | 0.152 / 0.138 | 0.209 / 0.199 | 0.138 / 0.132 | 0.184 / 0.136 | 0.16 / 0.145 | residue |
+| `function_tt`, `function`, `residue_error` | residue error (mV) | at most 1.95, and 1.5 | 0.173 / 0.137 | 0.106 / 0.0866 | 0.153 / 0.119 | 0.195 / 0.161 | 0.23 / 0.192 | residue |
+| `residue_error_pos` | residue error at D = +1 levels (mV) | at most 1.5 | 0.173 / 0.137 | 0.106 / 0.0866 | 0.153 / 0.115 | 0.195 / 0.161 | 0.23 / 0.192 | residue |
+| `residue_error_neg` | residue error at D = -1 levels (mV) | at most 1.5 | 0.172 / 0.135 | 0.101 / 0.0823 | 0.15 / 0.119 | 0.193 / 0.16 | 0.227 / 0.19 | residue |
+| `held_residue` | residue held on the next stage (mV) | at most 1.5 | 0.149 / 0.138 | 0.209 / 0.199 | 0.138 / 0.132 | 0.226 / 0.136 | 0.165 / 0.145 | residue |
 | `late_decision` | late decision after phi2 rises (ns) | at least 1 | 2.25 / 2.25 | 2.46 / 2.46 | 2.48 / 2.48 | 2.08 / 2.08 | 2.21 / 2.21 | select_timing |
 | `stale_select` | stale select time (ns) | at most 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | select_timing |
-| `select_margin` | select margin (ns) | at least 0.1 | 0.211 / 0.211 | 0.283 / 0.283 | 0.269 / 0.269 | 0.17 / 0.17 | 0.2 / 0.2 | select_timing |
-| `overload_recovery` | residue error at the levels after a +-1.2 V overload (mV) | at most 1.5 | 0.17 / 0.113 | 0.0253 / 0.0683 | 0.0492 / 0.0466 | 0.182 / 0.127 | 0.218 / 0.163 | residue |
+| `select_margin` | select margin (ns) | at least 0.1 | 0.211 / 0.211 | 0.284 / 0.283 | 0.27 / 0.269 | 0.17 / 0.17 | 0.201 / 0.2 | select_timing |
+| `overload_recovery` | residue error at the levels after a +-1.2 V overload (mV) | at most 1.5 | 0.173 / 0.113 | 0.0244 / 0.0683 | 0.0484 / 0.0466 | 0.188 / 0.127 | 0.22 / 0.163 | residue |
 | `power` | power at 10 MS/s (mW) | at most 6 at tt | 3.16 / 3.17 | 1.67 / 1.67 | 2.86 / 2.86 | 3.47 / 3.48 | 4.6 / 4.62 | residue |
-| `tracking` | tracking error, 4.7 MHz sine (mV) | at most 1.5 | 0.244 / 0.238 | 0.301 / 0.3 | 0.65 / 0.587 | 0.111 / 0.0811 | 0.345 / 0.321 | tracking |
+| `tracking` | tracking error, 4.7 MHz sine (mV) | at most 1.5 | 0.244 / 0.238 | 0.299 / 0.3 | 0.65 / 0.587 | 0.112 / 0.0811 | 0.344 / 0.321 | tracking |
 | `gain_sigma`, `gain_sigma_budget` | sigma of stage gain / gain, 40 samples | at most 0.08 %, and 0.0125 % | 0.0095 % / 0.0083 % |  |  |  |  | mismatch |
 | `offset_sigma` | input-referred offset sigma, 40 samples (mV) | at most 2.5 | 1.41 / 1.4 |  |  |  |  | mismatch |
 | `first_stage_range` | first-stage differential at the end of phi1, worst of 40 samples (mV) | at most 300 | 0.528 / 0.571 |  |  |  |  | mismatch |
 | `phase_margin` | loop phase margin (deg) | at least 60 | 73.2 / 81.6 | 79.7 / 90.3 | 80.5 / 89.5 | 66.0 / 73.9 | 68.6 / 76.7 | loop |
 | `cm_phase_margin` | CM loop phase margin (deg) | at least 45 | 101 / 101 | 94.7 / 96.2 | 97.7 / 98.6 | 104 / 104 | 106 / 106 | loop |
-| `output_cm` | output common mode from vcm at the read instants, worst level (mV) | at most 20 | 5.51 / 4.82 | 10.7 / 7.67 | 6.67 / 7.13 | 7.99 / 6.41 | 17.5 / 17.4 | residue |
+| `output_cm` | output common mode from vcm at the read instants, worst level (mV) | at most 20 | 5.47 / 4.82 | 10.7 / 7.67 | 6.71 / 7.13 | 7.91 / 6.41 | 17.5 / 17.4 | residue |
 | `output_cm_mismatch` | output common mode from vcm, worst level and worst of 40 samples (mV) | at most 20 | 11.0 / 8.32 |  |  |  |  | mismatch |
 | `vbcm_phase_margin` | vbcm follower phase margin (deg) | at least 60 | 92.1 / 93.7 | 97.3 / 102 | 97.2 / 99.4 | 88.0 / 88.7 | 90.2 / 91.5 | loop |
 | `loop_gain` | DC loop gain (dB) | at least 80 at ss_hot (stretch) | 93.1 / 93.5 | 97.0 / 97.3 | 91.1 / 91.5 | 93.2 / 93.9 | 79.6 / 80.1 | loop |
@@ -100,10 +103,10 @@ corners (power, loop gain), the other corners give the figure that its bench pri
 | `switch_stress` | switch stress, held (mV) | at most 1950 | 1877 / 1877 | 1924 / 1924 | 1876 / 1876 | 1919 / 1919 | 1778 / 1778 | bootstrap |
 | `switch_forward_bulk` | switch forward bulk bias (mV) | at most 300 | 143 / 143 | 127 / 127 | 144 / 144 | 167 / 167 | 155 / 155 | bootstrap |
 | `dnl` | DNL of the 10-bit pipeline, model (LSB) | at most 0.5 | 0.0312 / 0.0312 | 0.0312 / 0 | 0.0312 / 0.0312 | 0.0625 / 0.0312 | 0.0938 / 0.0626 | model |
-| `model_agreement` | model residue against the transistors, 32 levels (mV) | at most 0.4 at tt | 0.00536 / 0.0188 |  |  |  |  | agreement |
+| `model_agreement` | model residue against the transistors, 32 levels (mV) | at most 0.4 at tt | 0.00658 / 0.0188 |  |  |  |  | agreement |
 | `logic_bench` | RTL truth-table failures | 0 at tt | 0 |  |  |  |  | logic |
 | `reset_test` | unknown outputs after reset | 0 at tt | 0 |  |  |  |  | logic |
-| `logic_match` | RTL outputs that differ from the transistor logic | 0 at tt | 0 |  |  |  |  | logic |
+| `logic_match` | RTL outputs that differ from the transistor logic | 0 at tt | 0 |  |  |  |  | logic_match |
 | `setup_slack` | worst setup slack of the routed logic (ns) | at least 0 | 0.0523 |  |  |  |  | flow |
 | `hold_slack` | worst hold slack of the routed logic (ns) | at least 0 | 0.102 |  |  |  |  | flow |
 | `route_violations` | violations after detailed routing | 0 | 0 |  |  |  |  | flow |
@@ -129,11 +132,11 @@ every failing item stands in `signoff/pending`.
 | `make` | draws and extracts the core where its scripts or schematics changed, then runs the residue bench at the typical corner and prints its figures |
 | `make test` | runs what CI runs: the core layout and its extraction, the pytest suite, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | draws the core in Magic and writes `build/layout/core.gds` |
-| `make extract` | extracts the drawn core to `build/extracted/core.spice`, matches it against the schematic, and writes the merged copy `build/extracted/core_merged.spice` that the stage's benches simulate |
+| `make extract` | extracts the drawn core to `build/fingers/core.spice`, matches it against the schematic, and writes the merged copy `build/merged/core.spice` that the stage's benches simulate |
 | `make layout-plot` | redraws `doc/core_layout.png` from the written GDS |
 | `make model` | runs the model's block simulations and its 10-bit pipeline at the typical corner |
 | `make agreement` | compares the model's residue with the transistors' at 32 levels at the typical corner |
-| `make logic` | runs the logic's truth table and reset test in Icarus and compares the RTL with the transistor logic |
+| `make logic` | runs the logic's truth table and reset test in Icarus, then compares the RTL with the transistor logic in ngspice |
 | `make flow` | takes the stage logic through the OpenROAD flow and prints its slack and routing violations |
 | `make sizing` | runs the direct-mismatch bench on the PDK's mismatch models and prints the array sizing |
 | `make sizing-repeat` | repeats the PDK fit over 20 seeds and counts the misses of the three-standard-error tolerance |
@@ -153,32 +156,51 @@ KLayout and Icarus Verilog where they are missing), checks for OpenROAD-flow-scr
 `make test`, which prints the wall and CPU time of each part and `.ci/run` those of the whole.
 `make test` draws and extracts the core, then runs the tests and the core's sign-off beside the
 stage's sign-off, and prints their logs once all three have ended. The last whole CI run on a fresh
-clone with an empty HOME, of commit 127de6e on this 8-core machine, ended SIGNOFF PASS on the core and on the stage at the five corners, with every row and the four planted faults of the stage and the layout fault of the core.
+clone with an empty HOME, of commit 4844fb1 on this 8-core machine, ended SIGNOFF PASS on the core
+and on the stage at the five corners, with every row and the four planted faults of the stage and
+the layout fault of the core.
 
 | part | wall (s) | CPU, user + system (s) |
 |---|---|---|
-| `make layout` | 1.6 | 1.6 |
-| `make extract` | 5.0 | 5.7 |
-| `make pytest` (205 tests, beside the stage's sign-off) | 173 | 135 |
-| `signoff run signoff/core.toml` (beside the stage's sign-off) | 115 | 227 |
-| `signoff run signoff/mazstage.toml` | 1911 | 12336 |
-| whole `.ci/run` | 1918 | 12343 |
+| `make layout` | 1.1 | 1.1 |
+| `make extract` | 3.1 | 3.8 |
+| `make pytest` (205 tests, beside the stage's sign-off) | 117 | 91 |
+| `signoff run signoff/core.toml` (beside the stage's sign-off) | 60 | 128 |
+| `signoff run signoff/mazstage.toml` | 602 | 3748 |
+| whole `.ci/run` | 606 | 3753 |
 
-The whole run took 32.0 minutes and 205.7 CPU minutes, which is above the 30 minutes and
-200 CPU minutes that the project aims at. The stage's own cost grew with this change, and this
-machine ran slower than in the morning. The select timing bench of commit 01a55a2, the last commit
-before the power-down, took 36 s of CPU at tt at 05:24 and 49 and 54 s at 10:20 and 10:24 on this
-machine, idle both times. On the same afternoon machine the noise bench at tt took 108 s on that
-commit and 137 s on the power-down circuits, and the select timing bench 54 and 64 s. The design
-notes give the time of each bench at each corner. A 2-core machine would need about 103
-minutes, within CI's 120. The commits after 127de6e change only the documents.
+The whole run took 10.1 minutes, within the 20 minutes aimed at on 8 cores, and 62.5 CPU
+minutes, which a 2-core machine of the slower kind would need about an hour to run. The CI run of
+commit 127de6e took 32.0 minutes and 205.7 CPU minutes on this kind of machine on another day, and
+its successor 35647a5, which changed documents only, 58.7 minutes and 383 CPU minutes on a slower
+machine. Machines here differ twofold, so the ratio to the old commit comes from runs on one
+machine. The old commit (127de6e, with ngspice's counts added to scratch copies of its decks) and
+the new one ran each long bench at tt in rounds alternating old and new, twice each: eleven
+benches at once from 16:25 to 16:55, then the residue, tracking, power-up and mismatch benches
+with their final floors, four at once from 17:40 to 18:05. The design notes give the table per
+bench. The timepoints fell 1.9 to 4.8 times and the CPU time 1.7 to 4.0 times, bench by bench
+(mismatch 2.1, power-up 2.4, residue 2.3, tracking 1.7, model 2.7, agreement 4.0). Scaling
+each bench's share of this CI run by its CPU ratio, with the parts that did not change at their
+own cost, puts the old commit's CI at about 8350 s of CPU on this machine, so this run takes
+about 45 % of it, and not the third asked for. Against the CI record of 127de6e from another day
+it takes 30 % of the CPU and 32 % of the wall time, but that compares two machines.
+
+Most of the saving comes from the decks' own ngspice options. Each stage deck sets a floor on the charge tolerance (3e-13 C for
+the residue and power-up benches, 1e-13 C for the tracking and mismatch benches, 1e-12 C for the
+model, loop, noise and logic decks), so that the femtofarad nodes of the logic, the clock drivers
+and the comparators no longer set a picosecond step at every clock edge, and the KLU decks skip
+gmin stepping, which failed at most of their operating points. The mismatch run ends at its last
+read, the model's comparator deck and the select timing deck take longer steps between edges, and
+the logic's planted fault reruns the RTL in Icarus alone. Every figure stays within a tenth of its
+margin to its limit of its value in the CI run of 127de6e, and the 40 mismatch samples agree one by
+one within 5e-5 of gain, 0.07 mV of offset and 0.03 mV of output common mode. The model's settling
+time constant, which no row judges, reads 2.02 ns at tt against 1.99 ns.
 
 ## Pending
 
 Every row or part that is not met stands in `signoff/pending`, which CI prints. Every row of the
 specification and of the design is met at the five corners. The CI time stands there as `ci_time`,
-above the 30 minutes and 200 CPU minutes aimed at (see CI). One tool item stands there too:
-`signoff extract signoff/mazstage.toml core` writes the merged netlist over
-`build/extracted/core.spice`, the finger-level netlist that the core's own configuration reads,
-although signoff's help says that it only checks the project's file. `make extract` never runs it,
-and `tests/test_merge_extracted.py` fails on a merged `core.spice`.
+because the CPU time is about 45 % of the old commit's on one machine, not the third asked for
+(see CI). The planted faults of the bias stand there as `bias_faults_on_layout`: they patch
+`cells/bias.spice` alone, and once the bias is drawn each must patch its layout script and rebuild
+the layout and its extraction, as `cf_unit_dropped` does.
