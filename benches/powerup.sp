@@ -37,7 +37,8 @@ alter @vcm_source[pwl] = [ 0 0 10u $&vcm_level ]
 let pd_rise = 12.173u
 let pd_fall = 12.623u
 alter @vpd_source[pwl] = [ 0 0 12.173u 0 12.1731u $&vdd_level 12.623u $&vdd_level 12.6231u 0 ]
-* Steps of up to 5 ns between edges gave the 2 ns run's figures at tt with 13 % fewer timepoints.
+* Steps of up to 5 ns between edges gave the 2 ns run's figures at tt with 13 % fewer timepoints
+* (both with a 1e-12 C floor).
 tran 0.5n 14.75u 0 5n
 
 set periods = 147
