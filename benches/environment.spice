@@ -43,7 +43,7 @@ vload_p1b load_p1b_line 0 dc {vdd} pulse({vdd} 0 0 0.1n 0.1n 45.9n {1/fs})
 rload_p1b load_p1b_line load_p1b 100
 xload VDD 0 voutp voutn vcm vrefp vrefn load_p2 load_p2b load_p2e load_p2eb load_clk load_p1 load_p1b nextstage
 
-* next stage's sampling network, half the size of this stage's
+* next stage's sampling network, ten 7 x 7 um units a side
 .subckt nextstage VDD VSS inp inn vcm vrefp vrefn p2 p2b p2e p2eb clk p1 p1b
 xbottomp inp lbp p2 p2b VDD VSS tgate_lvt wn=6 wp=12
 xbottomn inn lbn p2 p2b VDD VSS tgate_lvt wn=6 wp=12

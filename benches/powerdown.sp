@@ -33,7 +33,7 @@ binn vinn_source 0 v = {vcm} - v(vdiff) / 2
 vinn_meter vinn_source vinn_feed 0
 rinn vinn_feed vinn 50
 
-* device under test, outputs on the next stage's sampling capacitance
+* device under test, outputs on 0.5 pF with no next stage
 xdut VDD 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 rst_n pd voutp voutn d1 d0 mdac
 cloadp voutp 0 0.5p
 cloadn voutn 0 0.5p

@@ -221,7 +221,9 @@ over 0.4 us at tt (3.15 mW against 3.16 mW converting, at commit dfbc3d8 on the 
      - pd high
      - bias, OTA, replica, ladder current, comparator clock and clock drivers off; every switch of
        the signal path open except the vcm selects; voutp and voutn at VDD; d1 d0 read 01
-     - 0.126 uA at tt, 5.76 uA at most (ff_hot)
+     - 0.126 uA at tt and 5.76 uA at ff_hot, the most of the five corners, with pd high from
+       power-up and the next stage idle. Asserted during conversion, pd can leave the stage drawing
+       more.
      - wake-up at most 0.873 us after pd falls
 
 The planted fault ``tests/faults/bias_running_in_power_down.patch`` ties off the bias cell's four
@@ -235,8 +237,15 @@ decision is taken as it ends. The wake-up time runs from the fall of pd until th
 mode stays within 20 mV of vcm and a known level's residue within 1.5 mV. Conversions after the
 first one read their input's decision (``wake_code``). A low rst_n releases a held power-down at
 once, but never overrides pd itself. The clocks may run or stop in power-down, and must run for
-the stage to wake. The current is the sum of the magnitudes of the average currents from VDD,
-vrefp, vrefn, vcm and both inputs, with the clocks running and a full-scale input of either sign.
+the stage to wake.
+
+The power-down current is the sum of the magnitudes of the average currents from VDD, vrefp,
+vrefn, vcm and both inputs, with the clocks running, a full-scale input of either sign, rst_n high
+and pd high from power-up. The power-down bench loads each output with 0.5 pF and no next stage,
+so nothing switches on the outputs. A stage powered down while it converts can draw more. A next
+stage that keeps sampling draws current from VDD through the outputs, which power-down holds at
+VDD. The current is also higher at the top of the supply range on fast silicon when hot than at
+ff_hot, which runs at 1.71 V. No bench of the project measures these three cases.
 
 Operating conditions
 --------------------
@@ -276,8 +285,8 @@ Operating conditions
      - low
 
 The references reach the stage through 25 ohm lines, the input through 50 ohm a side and the
-supply through 0.5 ohm. The output drives a copy of the next stage's sampling network (half-size
-capacitors and its two comparators).
+supply through 0.5 ohm. The output drives a copy of the next stage's sampling network (ten 7 x 7
+um ``cap_mim_m3_1`` units a side, about a third of this stage's Cs + Cf, and its two comparators).
 
 Performance
 -----------
@@ -509,7 +518,8 @@ fewer corners (power, loop gain), the other corners give the figure that its ben
      - 0 / 0
      - powerup
    * - ``pd_current_tt``, ``pd_current``
-     - current in power-down, clocks running, full-scale input (uA)
+     - current in power-down, pd high from power-up, clocks running, full-scale input, next stage
+       idle (uA)
      - at most 2 at tt, and 50
      - 0.126 / 0.129
      - 0.0859 / 0.0869
@@ -724,9 +734,11 @@ Power and area
 
 The stage draws 3.16 mW at tt (10 MS/s, 1.8 V, 27 C), measured from the supply over the
 residue bench, against a limit of 6 mW, and 4.60 mW at most, at ff_hot. In power-down it draws
-0.126 uA at tt and 5.76 uA at most, at ff_hot (see Modes). The drawn core is
-253.6 x 263.3 um (66757 um2). The
-bias, comparators, ladder, logic, clock buffers and switches are not drawn.
+0.126 uA at tt and 5.76 uA at ff_hot, the most of the five corners, with pd high from power-up and
+the next stage idle. Asserted during conversion, pd can leave the stage drawing more, and the
+current is higher at the top of the supply range on fast silicon when hot (see Modes). The drawn
+core is 253.6 x 263.3 um (66757 um2). The bias, comparators, ladder, logic, clock buffers and
+switches are not drawn.
 
 Capacitor sizing
 ----------------

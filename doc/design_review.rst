@@ -476,8 +476,8 @@ this change showed (E5 to E7).
 Review of power-down
 --------------------
 
-The stage then got a power-down pin. The lines below close the reviewer's finding B5 and the
-failures that the runs of this change showed (E8 to E11).
+The stage then got a power-down pin. The lines below close the reviewer's finding B5, the
+failures that the runs of this change showed (E8 to E11) and a later finding in the documents (D1).
 
 .. list-table::
    :header-rows: 1
@@ -529,6 +529,12 @@ failures that the runs of this change showed (E8 to E11).
      - minor
      - The staircase holds its first step for two periods before the periods that it reads.
      - ``dnl`` at ff_cold; ``tests/test_model.py`` (the staircase's lead)
+   * - D1
+     - The documents gave the power-down current as a bound for any use, and called the next
+       stage's copy half-size.
+     - minor
+     - Conditions and load stated as benched.
+     - ``pd_current`` only; no bench asserts pd while converting
 
 The logic benches now run 1536 steps in the RTL and the comparison and 384 on the transistors,
 because pd and rst_n each need a segment in which they clear a set register.

@@ -6,8 +6,9 @@ decision with two StrongARM comparators, and amplifies the residue 2 vin - D Vre
 two-stage OTA in a flip-around capacitor array. It runs from 1.71 to 1.89 V and -40 to 95 C with
 vcm = 0.9 V and references of 1.4 and 0.4 V. A power-down pin (`pd`) turns off the bias, the
 amplifier, the ladder's current and the clock drivers, opens every switch of the signal path but
-the vcm selects, and leaves the stage drawing 0.126 uA at tt, from which it wakes in 0.873 us at
-most. The Cs/Cf array of `cap_mim_m3_1` units is sized by
+the vcm selects, and leaves the stage drawing 0.126 uA at tt when pd is high from power-up and
+the next stage is idle. Asserted during conversion, pd can leave the stage drawing more. The stage
+wakes in 0.873 us at most. The Cs/Cf array of `cap_mim_m3_1` units is sized by
 Pelgrom's law from an error budget, with the unit mismatch measured on the PDK's statistical
 models by the direct mismatch method.
 
@@ -95,7 +96,7 @@ corners (power, loop gain), the other corners give the figure that its bench pri
 | `powerup` | whole-stage power-up, settled after the ramp (us) | at most 2 | 0.0955 / 0.0955 | 0.0955 / 0.0955 | 0.0955 / 0.0955 | 0.0955 / 0.0955 | 0.0955 / 0.0955 | powerup |
 | `wakeup` | wake-up after a power-down pulse, settled after pd falls (us) | at most 2 | 0.672 / 0.672 | 0.873 / 0.873 | 0.772 / 0.772 | 0.672 / 0.672 | 0.672 / 0.672 | powerup |
 | `wake_code` | conversions after the first one after pd falls whose code is wrong | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | powerup |
-| `pd_current_tt`, `pd_current` | current in power-down, clocks running, full-scale input (uA) | at most 2 at tt, and 50 | 0.126 / 0.129 | 0.0859 / 0.0869 | 0.196 / 0.196 | 0.0972 / 0.0981 | 5.76 / 5.76 | powerdown |
+| `pd_current_tt`, `pd_current` | current in power-down, pd high from power-up, clocks running, full-scale input, next stage idle (uA) | at most 2 at tt, and 50 | 0.126 / 0.129 | 0.0859 / 0.0869 | 0.196 / 0.196 | 0.0972 / 0.0981 | 5.76 / 5.76 | powerdown |
 | `noise` | input-referred noise, estimate (mV) | at most 0.2 (stretch) | 0.164 / 0.159 | 0.0931 /  | 0.145 / 0.14 | 0.173 / 0.171 | 0.198 / 0.191 | noise |
 | `comparator_decision` | comparator decision time (ns) | at most 2 | 0.622 / 0.622 | 1.25 / 1.25 | 0.839 / 0.839 | 0.488 / 0.488 | 0.652 / 0.652 | comparator |
 | `reset_release` | decisions away from a fall of phi1e, rst_n and pd released at eight phases, RTL and transistors | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | reset_release |
